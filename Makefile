@@ -1,0 +1,48 @@
+# halrail build, simulation and sign-off
+
+SHELL := /bin/bash
+CONFIG := signoff/halrail.toml
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+BENCH ?= follow
+CORNER ?= tt
+
+.PHONY: setup follower sim test signoff check sweep-stage1 sweep-offset clean
+
+# Python with numpy and pytest for the measurements
+setup: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	touch $@
+
+# The follower over its input range at the typical corner
+follower: setup
+	signoff sim $(CONFIG) follow --corner tt
+
+# One testbench at one corner, e.g. make sim BENCH=thd CORNER=ss_cold
+sim: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: setup
+	python -m pytest -q -p no:cacheprovider tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+# Tests, the whole sign-off, then what is still open
+check: test
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Sweeps outside CI; their pages land in doc/
+sweep-stage1: setup
+	python scripts/sweeps.py stage1
+
+sweep-offset: setup
+	python scripts/sweeps.py offset
+
+clean:
+	rm -rf build

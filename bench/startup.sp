@@ -1,0 +1,64 @@
+* halrail power-up at three input levels
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../blocks/halrail_bias.spice
+.include ../blocks/halrail_inpair.spice
+.include ../blocks/halrail_fold.spice
+.include ../blocks/halrail_out.spice
+.include ../blocks/halrail_load.spice
+.include ../blocks/halrail.spice
+
+* supply ramp over 5 us; the fixture's source is replaced
+.param rise=5u
+vin src 0 {vdd/2}
+
+.include fixture.sp
+vfb out inn 0
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+let levels = vector(3)
+let levels[0] = 0.15
+let levels[1] = supply / 2
+let levels[2] = supply - 0.15
+alter vdd pwl = [ 0 0 5u $&supply ]
+let index = 0
+while index < 3
+  let level = levels[index]
+  alter vin dc = $&level
+  tran 0.05u 60u 0 0.05u uic
+
+  * final value and its distance from the input
+  meas tran final avg v(out) from=55u to=60u
+  let miss = abs(final - level)
+  if miss > 0.05
+    echo "error: output settles at $&final V with the input at $&level V"
+    quit 1
+  end
+
+  * time from VDD at 90 % to the output within 1 mV of its final value
+  let outside = abs(v(out) - final) - 1e-3
+  let last_out = -1
+  meas tran last_out when outside=0 cross=last
+  if last_out < 0
+    echo "error: no settling point at $&level V"
+    quit 1
+  end
+  let start_us = (last_out - 4.5e-6) * 1e6
+  echo "level = $&level"
+  echo "start_us = $&start_us"
+
+  * idle current and offset at mid-supply
+  if index = 1
+    meas tran idd avg i(vdd) from=55u to=60u
+    let idd_ua = -idd * 1e6
+    let offset_mv = (final - level) * 1000
+    echo "idd_ua = $&idd_ua"
+    echo "offset_mv = $&offset_mv"
+  end
+  let index = index + 1
+end
+.endc
+
+.end

@@ -1,0 +1,33 @@
+* halrail output stage
+
+.subckt halrail_out vdd vss o1 out pb
+
+* common-source pfet_01v8
+xmo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28 $ shortest L for a low Vt, wide for weak inversion at 20 uA
+
+* own sink bias, two PMOS units into a 2 uA diode
+xmbp1 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xmbp2 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xmbd ob ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58 $ sink unit, weak inversion at 2 uA
+
+* sink, ten units for 20 uA
+xms1 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xms2 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xms3 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xms4 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xms5 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xms6 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xms7 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xms8 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xms9 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xms10 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+
+* Miller compensation with nulling resistor
+xcc cc o1 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
+xrz out cc vss sky130_fd_pr__res_high_po w=1 l=8 $ about 1/gm of xmo
+
+* estimated wire loads
+cw1 ob vss 5f
+cw2 cc vss 10f
+
+.ends halrail_out

@@ -1,0 +1,1 @@
+# Post-run measurements for the halrail testbenches
