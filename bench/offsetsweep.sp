@@ -49,7 +49,7 @@ while index < count
   let index = index + 1
 end
 
-* step over the swing
+* report the step over the swing
 if inside < 2
   echo "error: fewer than two sweep points over the THD swing"
   quit 1

@@ -18,20 +18,19 @@ vinj inn out dc 0 ac 1
 .control
 set num_threads=1
 
-* step the common mode in 50 mV from 0.15 V to VDD - 0.15 V
+* step the common mode in 50 mV from rail to rail
 let supply = @vdd[dc]
-let top = supply - 0.15
-let count = floor((top - 0.15) / 0.05 + 0.5) + 1
+let count = floor(supply / 0.05 + 0.5) + 1
 let index = 0
 while index < count
-  let level = 0.15 + index * 0.05
+  let level = index * 0.05
   alter vcm dc = $&level
 
   * Drop the previous plot first, so a failed analysis stops the run on a missing vector instead of printing stale gains.
   destroy all
   ac lin 1 1 1
 
-  * gains at 1 Hz
+  * read the gains at 1 Hz
   let stage1 = db(v(xbuf.o1) / v(inn))
   let stage2 = db(v(out) / v(xbuf.o1))
   let loop = db(-v(out) / v(inn))
@@ -39,7 +38,7 @@ while index < count
   let stage2_db = real(stage2)
   let loop_db = real(loop)
 
-  * pair, cascode and switch currents in uA
+  * read pair, cascode and switch currents in uA
   let n_pair = @m.xbuf.xpair.xmna.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xpair.xmnb.msky130_fd_pr__nfet_01v8[id]
   let p_pair = @m.xbuf.xpair.xmpa.msky130_fd_pr__pfet_01v8[id] + @m.xbuf.xpair.xmpb.msky130_fd_pr__pfet_01v8[id]
   let n_pair_ua = abs(n_pair) * 1e6
@@ -47,7 +46,7 @@ while index < count
   let cascode_ua = abs(@m.xbuf.xfold.xmca.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
   let switch_ua = abs(@m.xbuf.xpair.xmswm.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 
-  * bulk transconductance of the inp side in uS
+  * sum the bulk transconductance of the inp side in uS
   let gmbs = @m.xbuf.xpair.xmna.msky130_fd_pr__nfet_01v8[gmbs] + @m.xbuf.xpair.xmpa.msky130_fd_pr__pfet_01v8[gmbs]
   let gmbs_us = gmbs * 1e6
 

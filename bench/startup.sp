@@ -32,20 +32,23 @@ while index < 3
   * final value and its distance from the input
   meas tran final avg v(out) from=55u to=60u
   let miss = abs(final - level)
-  if miss > 0.05
-    echo "error: output settles at $&final V with the input at $&level V"
-    quit 1
-  end
 
   * time from VDD at 90 % to the output within 1 mV of its final value
-  let outside = abs(v(out) - final) - 1e-3
-  let last_out = -1
-  meas tran last_out when outside=0 cross=last
-  if last_out < 0
-    echo "error: no settling point at $&level V"
-    quit 1
+  * An output that ends more than 50 mV from its input has not started, so it
+  * counts as the whole run after the ramp, which fails the start-up row.
+  if miss > 0.05
+    echo "note: output settles at $&final V with the input at $&level V"
+    let start_us = 60 - 4.5
+  else
+    let outside = abs(v(out) - final) - 1e-3
+    let last_out = -1
+    meas tran last_out when outside=0 cross=last
+    if last_out < 0
+      echo "error: no settling point at $&level V"
+      quit 1
+    end
+    let start_us = (last_out - 4.5e-6) * 1e6
   end
-  let start_us = (last_out - 4.5e-6) * 1e6
   echo "level = $&level"
   echo "start_us = $&start_us"
 

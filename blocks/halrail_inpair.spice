@@ -3,39 +3,63 @@
 .subckt halrail_inpair vdd vss inp inn pb nb dna dnb dpa dpb tp tn
 
 * P pair, gates at vss, each device in its own n-well
-xmpa dpa vss tp inp sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=4.64 ps=25.22 $ shortest L has the lowest Vt, wide for forward bias under 0.4 V at 0.15 V, ss, 0 C
-xmpb dpb vss tp inn sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=4.64 ps=25.22 $ matched to xmpa
+xmpa dpa vss tp inp sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54 $ shortest L has the lowest Vt, wide for forward bias under 0.4 V at 0.15 V, ss, 0 C
+xmpb dpb vss tp inn sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54 $ matched to xmpa
 
 * N pair, gates at vdd, each device in its own p-well over deep n-well
 xmna dna vdd tn inp sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ forward bias under 0.35 V at VDD - 0.15 V, ss, 0 C
 xmnb dnb vdd tn inn sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ matched to xmna
 
-* P tail, six PMOS units
+* P tail, eight PMOS units
 xmtp1 tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
 xmtp2 tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
 xmtp3 tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
 xmtp4 tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
 xmtp5 tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
 xmtp6 tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xmtp7 tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xmtp8 tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
 
-* N tail, six NMOS units
+* N tail, eight NMOS units
 xmtn1 tn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmtn2 tn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmtn3 tn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmtn4 tn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmtn5 tn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmtn6 tn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmtn7 tn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmtn8 tn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * tail switch, P tail to the N pair as the P forward bias nears its bound
-xmswa sw inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ its Vsg is the P forward bias, off below 0.3 V at tt
-xmswb sw inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ matched to xmswa
-xmswd sw sw vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16 $ wide, so sw sits well under tp at ss
-xmswm tn sw vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16 $ 1:1 into the N tail
+xmswa sw inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08 $ its Vsg is the P forward bias, under 1 % of the tail inside the swing at every corner
+xmswb sw inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08 $ matched to xmswa
+
+* switch current into a low node
+* The P pair's source falls to 0.26 V near the lower rail, which leaves no room
+* for a diode under the switch, so sw is held near 0.13 V by a common-gate stage.
+xmsws1 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmsws2 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmsws3 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmsws4 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08 $ a quarter unit more than the feed, so no current is handed while the switch is off
+xmswc hand cg sw vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ weak inversion, a low Vgs under cg
+xmswb1 cg pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58 $ PMOS unit
+xmswg cg cg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1 $ sets sw near 0.19 V, enough for the sinks and under tp at ff_hot
+xmswf1 hand pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xmswf2 hand pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xmswf3 hand pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+
+* handed current
+* The feed's 3 uA less what still flows through xmswc equals the switch
+* current, which the diode mirrors 1:1 into the N tail.
+xmswd hand hand vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ weak inversion at 3 uA
+xmswm tn hand vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ matched to xmswd
 
 * estimated wire loads
 cw1 tp vss 20f
 cw2 tn vss 20f
 cw3 sw vss 5f
+cw8 hand vss 5f
+cw9 cg vss 5f
 cw4 dna vss 10f
 cw5 dnb vss 10f
 cw6 dpa vss 10f

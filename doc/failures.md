@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry is a failure seen while the buffer was brought up on the schematic, with its cause and the fix that is now in the netlists or testbenches.
+
+## Input current of 1.4 uA from the well diodes
+
+The first follower ran 11 mV below its source, and a DC sweep showed 0.2 uA to 0.5 uA flowing out of `inp`. The current vanished when the input-well diodes were removed, and the diode instances themselves reported only femtoamperes, so the node's current sum did not balance. The kit's well diodes (`sky130_fd_pr__model__parasitic__diode_pd2nw` and `_pw2dn`) are level-3 diodes, and ngspice 45 solves a wrong operating point when such a diode shares a node with a MOS bulk. KLU and the sparse solver gave different wrong currents, and a 200 ohm series resistor did not cure it.
+
+Fix: the input-well junctions are capacitors at their mid-supply value (45 fF for each n-well to the substrate, 35 fF for each p-well to the deep n-well), computed from the kit's junction data. The MOS devices keep their own source and drain junctions through `as ad ps pd`. The reported input current therefore holds no well-to-substrate leakage.
+
+## Mirror ratios 20 % off with multi-finger devices
+
+The P tail gave 4.8 uA and the top sources 6.6 uA where 6 uA and 9 uA were meant. A device with `nf = 6` and six times the unit's width does not carry six times the unit's current in the kit's models, because the model reads the total width.
+
+Fix: every current mirror with a ratio is built from repeated instances of one unit device (PMOS `w=8 l=2`, NMOS `w=2 l=2`, output sink `w=8 l=1`). Devices that only have to match their partner keep `nf`.
+
+## Open-loop gain of 58 dB at the typical corner
+
+The output pfet_01v8 at L = 0.15 um has an intrinsic gain of 7.7, and the summing stage's cascodes at L = 0.5 um had 16 to 58. The first stage gave only 42 dB.
+
+Fix: the cascodes are L = 2 um and wide enough for weak inversion, and the output transistor is L = 0.18 um and W = 300 um (intrinsic gain 17, at the price of 70 mV more source-gate voltage).
+
+## Gain of 31 dB at the fast, hot corner and 0.15 V
+
+At ff_hot the output pfet needs only 0.4 V of source-gate voltage, so `o1` rose to 0.83 V to 0.9 V and pushed the top cascode into triode (0.13 V across it). The P pair also ran with 0.1 V across it at 0.15 V input, because `dpa` sat at 0.23 V.
+
+Fix: the longer output transistor lowers `o1` at every corner, the top-source drop was set to 0.2 V by the `pc` diode, and the bottom sinks to 0.13 V by the `nc` diode. `o1` now spans 0.29 V (ss_cold) to 0.83 V (ff_hot) with every cascode saturated.
+
+## Gain spread of 8.9 dB to 11.3 dB at the slow, cold corner
+
+At 0.95 V input the output pfet needs 0.81 V of source-gate voltage, which put `o1` at 0.29 V and left the bottom cascode 0.09 V. The gain fell to 59 dB there.
+
+Fix: the same lower `dpa` (0.14 V) gives the bottom cascode 0.15 V at that point.
+
+## Supply parameter overridden by the testbench
+
+The first `openloop` deck defined `.param vdd=1.2`, which stands after the sign-off tool's own value in the run deck. No testbench defines `vdd` now.
+
+## Start-up testbench could not find an operating point
+
+With the supply starting at 0 V, the transient's initial operating point failed. The testbench now starts the transient from zero with `uic`, which is the power-up it means to show.
+
+## Start-up check failing on offset
+
+A check that the output ends within 10 mV of the input failed 8 of 20 mismatch samples, because the untrimmed offset has a sigma of about 10 mV (bulk drive divides the input transconductance by about four). An output that has not started sits at a rail, at least 150 mV from its input, so the check now uses 50 mV.
