@@ -6,8 +6,8 @@
 xmo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28 $ shortest L for a low Vt, wide for weak inversion at 20 uA
 
 * own sink bias, two PMOS units into a 2 uA diode
-xmbp1 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xmbp2 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xmbp1 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+xmbp2 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 xmbd ob ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58 $ sink unit, weak inversion at 2 uA
 
 * sink, ten units for 20 uA

@@ -132,7 +132,8 @@ def stage1_corner(corner):
 
     # Summarize gains, transconductance and cascode current
     middle = picks[1]["cascode_ua"]
-    deviation = np.array([row["cascode_ua"] for row in rows]) / middle - 1
+    inside = [row for row in rows if EDGE - 1e-6 <= row["cm_v"] <= supply - EDGE + 1e-6]
+    deviation = np.array([row["cascode_ua"] for row in inside]) / middle - 1
     worst = int(np.argmax(np.abs(deviation)))
     result.update(
         supply=supply,
@@ -140,7 +141,7 @@ def stage1_corner(corner):
         picks=picks,
         cascode_ua=middle,
         cascode_pct=100 * deviation[worst],
-        cascode_at=rows[worst]["cm_v"],
+        cascode_at=inside[worst]["cm_v"],
         switch_na=1000 * max(row["switch_ua"] for row in rows),
     )
     print(f"stage1 {corner}: {len(rows)} points, stage-1 gain "
@@ -201,7 +202,7 @@ def stage1_page(results):
         "conduct over the whole input range and the signal moves only the wells. The first-stage gain "
         "is set by the summed bulk transconductance (gmbs) of one N device and one P device and by "
         "the resistance of the folded cascode at `o1`. "
-        "Testbench `bench/stage1.sp` steps the input common mode from 0.15 V to VDD - 0.15 V in 50 mV, "
+        "Testbench `bench/stage1.sp` steps the input common mode from rail to rail in 50 mV, "
         "opens the loop with a 1 V AC source between `out` and `inn`, and reads the gains at 1 Hz "
         "together with the operating point of the pairs, the top cascode `xmca` and the tail switch.",
         "",
@@ -244,8 +245,9 @@ def stage1_page(results):
         "## Cascode current",
         "",
         f"The current in the top cascode `xmca` must stay within {CASCODE_LIMIT:.0f} % of its mid-supply "
-        "value over the input range. The table gives the largest deviation and where it occurs, "
-        "and the largest current that the tail switch `xmswm` adds to the N tail.",
+        "value over the input range (0.15 V to VDD - 0.15 V). The table gives the largest deviation "
+        "there and where it occurs, and the largest current that the tail switch `xmswm` adds to the "
+        "N tail anywhere in the sweep, which is at the lower rail.",
         "",
         "| Corner | VDD (V) | Mid-supply (uA) | Largest deviation (%) | At (V) | Within limit | Switch current (nA) |",
         "|---|---|---|---|---|---|---|",
