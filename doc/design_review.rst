@@ -3,7 +3,7 @@ Design review
 
 The plan of halrail was reviewed before any design work by reading and hand calculation with the kit's model parameters, and again from the specification alone. Each finding below is a failing case worked through the plan, with its severity, the fix that the design now carries, and the row or run that covers it. Rows are those of ``signoff/halrail.toml``, and figures come from the run named in the README unless a sweep is named. No limit was eased.
 
-The design departs from the plan in one place that touches several findings. Both input pairs carry the whole input range at every corner, so no pair hands over inside the signal swing. The P pair is wide enough (W = 160 um at L = 0.15 um) that its forward bias at 0.15 V input stays under 0.4 V even at the slow, cold corner, and the N pair's forward bias is bounded by its gates at ``vdd``. Only one diversion is built, the P tail to the N pair near the lower rail, and it is gated by the P pair's forward bias itself.
+The design departs from the plan in one place that touches several findings. Both input pairs carry the whole input range at every corner, so no pair hands over inside the signal swing. The P pair is wide enough (W = 240 um at L = 0.15 um) that its forward bias at 0.15 V input stays under 0.4 V even at the slow, cold corner, and the N pair's forward bias is bounded by its gates at ``vdd``. Only one diversion is built, the P tail to the N pair below the input range, and it is gated by the P pair's forward bias itself.
 
 .. list-table::
    :header-rows: 1
@@ -18,26 +18,26 @@ The design departs from the plan in one place that touches several findings. Bot
      - A gain budget of 70 dB at mid-supply and 62 dB at the ends is an 8 dB spread against 6 dB. A factor of two in transconductance and a cascode current that moves with the tail split add up to more than that.
      - Breaks ``gain_spread``
      - No handover in the input range, so the summed bulk transconductance moves only with the pairs' bulk factors, which move in opposite directions. The N tail is constant over the range, so the cascode current is too. The output devices sit in weak inversion, and the bottom sinks run at 0.13 V.
-     - ``gain`` and ``gain_spread`` at every corner (spread 1.7 dB to 3.3 dB). First-stage gain against common mode, ``make sweep-stage1`` (``doc/sweeps.md``).
+     - ``gain`` and ``gain_spread`` at every corner (spread 1.6 dB to 3.5 dB). First-stage gain against common mode, ``make sweep-stage1`` (``doc/sweep_stage1.md``).
    * - R2
      - At tt the P pair's forward-bias bound lies at about 0.25 V, inside the 0.2 V to 1.0 V swing. A handover there moves the offset by 4 mV to 5 mV sigma, and 2 mV is already -55 dBc.
      - Breaks ``thd_mismatch`` by more than 10 dB
-     - No handover inside the input range at any corner. The tail switch's transistors see the P forward bias as their source-gate voltage and stay off in range.
-     - ``thd_mismatch`` at tt (-57.8 dBc worst of 20). Offset against common mode over 20 samples, ``make sweep-offset``.
+     - No handover inside the input range at any corner. The tail switch's transistors see the P forward bias as their source-gate voltage and take under 1 % of the tail inside the swing.
+     - ``thd_mismatch`` at tt (-63.9 dBc worst of 20). Offset against common mode over 20 samples, ``make sweep-offset`` (``doc/sweep_offset.md``).
    * - R3
      - A transconductance dip of two with 2 pF of Miller capacitance at the high capacitor corner gives 1.1 MHz to 1.4 MHz.
      - Breaks ``ugb``
-     - Miller capacitor of 1.5 pF (MIM), summed transconductance that stays within the pairs' bulk factors.
-     - ``ugb`` at the three common-mode points at every corner (2.27 MHz worst, at ss_cold).
+     - Miller capacitor of 2 pF (MIM) for 8 uA tails, summed transconductance that stays within the pairs' bulk factors.
+     - ``ugb`` at the three common-mode points at every corner (2.33 MHz worst, at ss_cold).
    * - R4
      - The sampling gate's RC was counted as one time constant. At 20 kohm and 5.7 pF, settling to 0.1 % through it takes 0.79 us.
      - Breaks ``model_settling``, costs ``settling`` margin
      - The gate is sized for a few kohm (nfet 10 um and pfet 20 um at L = 0.35 um), and settling is judged at ``cs``. The model's third pole for the gate waits for the model.
-     - ``settling`` at every corner (0.61 us worst). ``model_settling`` is pending.
+     - ``settling`` at every corner (0.61 us worst, at ss_cold). ``model_settling`` is pending.
    * - R5
      - Two 1:1 diverting mirrors, each feeding the other pair's tail, form a current loop with a gain of one when both divert at power-up.
      - Risk to function and start-up
-     - Only the P-side diversion is built. The N pair's forward bias stays under 0.4 V over the whole input range without one (371 mV worst, ss_cold), so no loop exists.
+     - Only the P-side diversion is built, and its handed current is capped by a fixed 3 uA feed. The N pair's forward bias stays under 0.4 V over the whole input range without one (366 mV worst, ss_cold), so no loop exists.
      - ``startup`` powers up with the input at 0.15 V, mid-supply and VDD - 0.15 V. ``follow`` opens with a full-range step.
    * - R6
      - A DC servo from ``out`` to ``inn`` holds ``inn`` at AC ground, so ``out`` loses the ``inn`` well's capacitance, and phase margin reads 7 to 20 degrees high.
@@ -47,8 +47,8 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R7
      - The bottom stack was budgeted at one current, while the plan's tail split swings it 4:1, which needs ``o1`` at 0.35 V or more at ss.
      - Costs headroom, risks ``gain`` at a common-mode end
-     - The sink current is constant over the range. ``o1`` spans 0.29 V (ss_cold) to 0.83 V (ff_hot) with 0.13 V across the sinks and at least 0.15 V across every cascode.
-     - ``gain`` at 0.15 V and VDD - 0.15 V at ss_cold (67.5 dB worst).
+     - The sink current is constant over the range. ``o1`` spans 0.29 V (ss_cold) to 0.83 V (ff_hot) with 0.14 V across the sinks and at least 0.15 V across every cascode.
+     - ``gain`` at 0.15 V and VDD - 0.15 V at ss_cold (68.5 dB worst).
    * - R8
      - The forward bias needs the pairs' common-source nodes, and an unlabelled or missing probe keeps an old value. Without junction areas the input current reads zero.
      - ``forward_bias`` and ``input_current`` can't run reliably
@@ -57,13 +57,13 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R9
      - With 10 uA top sources, one N device that takes a 12 uA N tail during a step cuts off its cascode.
      - Costs settling margin
-     - Each top source carries 9 uA, a 6 uA floor plus half the 6 uA N tail. One N device takes at most 6 uA in range.
+     - Each top source carries 10 uA, a 6 uA floor plus half the 8 uA N tail, so a cascode keeps 2 uA when one N device takes the whole tail. A 4 uA floor was tried and gave 0.8 us settling (``doc/failures.md``).
      - ``settling`` at every corner.
    * - R10
      - Bulk drive divides the pairs' transconductance by about four, so 150 nV/rtHz at 1 kHz needs thousands of um2 of gate and would cost phase margin.
      - Stretch row likely out of reach
      - Noise is an estimate and is not traded against phase margin.
-     - ``noise`` (stretch), 571 to 752 nV/rtHz, listed in ``signoff/pending``.
+     - ``noise`` (stretch), 520 to 692 nV/rtHz, listed in ``signoff/pending``.
    * - R11
      - The CI time closes only if the THD run has a fixed length and step.
      - Risk to the 30-minute CI budget
@@ -73,14 +73,14 @@ The design departs from the plan in one place that touches several findings. Bot
      - At ss_cold the plan puts both handovers inside the 0.15 V to 0.95 V swing. Half the difference of the pairs' random offsets, about 3 mV sigma, gives -53.6 dBc, and the locked mismatch row samples only the typical corner.
      - Breaks ``thd_mismatch`` at ss_cold
      - No handover inside the swing at any corner (see R2). The mismatch runs are added at both extreme corners.
-     - ``thd_mismatch_ss_cold`` (-57.2 dBc worst of 20) and ``thd_mismatch_ff_hot`` (-58.4 dBc).
+     - ``thd_mismatch_ss_cold`` (-62.0 dBc worst of 20) and ``thd_mismatch_ff_hot`` (-66.0 dBc). Offset step over the swing at every corner, ``make sweep-offset``.
    * - R13
      - The start-up row times the output to its own final value, so a follower that powers up stuck at a rail reads near zero and passes.
      - ``startup`` shows start-up for a buffer that doesn't start
-     - An output that ends more than 50 mV from its input counts as not started and reports the whole run after the ramp (55.5 us). The untrimmed offset stays within about 30 mV (3 sigma).
+     - An output that ends more than 50 mV from its input counts as not started and reports the whole run after the ramp (55.5 us). The untrimmed offset stays within 15 mV (3 sigma).
      - ``startup`` at every corner, and the planted fault ``latched_fold``, whose follower latches at 0 V.
    * - R14
      - A full copy of the N tail in each top source, with the N tail swinging from 12 uA to 0, makes the cascode current vary almost 2:1 and moves the gain by about 5 dB.
      - Breaks ``gain_spread``
-     - The N tail is constant over the input range, so each top source carries a constant 9 uA, a floor plus half of it, and the cascode current stays constant.
+     - The N tail is constant over the input range, so each top source carries a constant 10 uA, a floor plus half of it, and the cascode current stays within 1.6 % of its mid-supply value.
      - Cascode current against common mode, ``make sweep-stage1``.

@@ -43,3 +43,29 @@ With the supply starting at 0 V, the transient's initial operating point failed.
 ## Start-up check failing on offset
 
 A check that the output ends within 10 mV of the input failed 8 of 20 mismatch samples, because the untrimmed offset has a sigma of about 10 mV (bulk drive divides the input transconductance by about four). An output that has not started sits at a rail, at least 150 mV from its input, so the check now uses 50 mV.
+
+## Tail switch that never conducted
+
+The first tail switch (pfet_01v8_lvt, L = 2 um) carried under 2 nA even with the input at 0 V. Its Vsg is the P pair's forward bias, at most 0.47 V, which a long device can't use, and its drain diode sat at 0.3 V to 0.45 V under a P source that falls to 0.26 V at ff_hot near the lower rail.
+
+Fix: the switch is L = 0.35 um, and its drain is held at 0.2 V by a common-gate stage fed with 3 uA. What the switch takes from the feed is mirrored 1:1 into the N tail, and a sink a quarter unit larger than the feed keeps the handed current at zero while the switch is off. It now hands 0.23 uA to 0.41 uA of the 8 uA P tail at 0 V input and stays under 1 % inside the signal swing (`doc/sweep_stage1.md`).
+
+## Distortion over mismatch within 1 dB of its limit
+
+With 6 uA tails, sample 19 of the slow, cold corner gave -56.0 dBc against -55 dBc. Its offset was -20 mV and bowed by 2.5 mV over the swing. The untrimmed offset had a sigma of about 10 mV, most of it from the current mismatch of the summing stage's sources and sinks referred through the weak bulk transconductance, and it moves with the summed transconductance over the swing, which gives a second harmonic. Doubling both input pairs' area gained only 0.2 dB.
+
+Fix: the tails were raised from 6 uA to 8 uA, so the same summing-stage currents refer to a third less offset, and the PMOS unit was made four times larger (W = 16 um, L = 4 um) and the bottom sinks twice as long. The worst sample now reads -62.0 dBc at ss_cold and the offset sigma is under 5 mV.
+
+## Phase margin of 45 degrees after the tail change
+
+The larger input transconductance raised the unity-gain frequency to 3.3 MHz, and the phase margin fell to 45 degrees at ss_cold.
+
+Fix: the Miller capacitor went from 1.5 pF to 2 pF, and the nulling resistor from 3 kohm to 7 kohm, which moves the zero into the left half-plane. The phase margin is now 62 degrees or more.
+
+## Slower settling with a 4 uA floor
+
+Trimming the top sources to 8 uA (a 4 uA floor plus half the 8 uA N tail) improved the mismatch distortion, but a cascode then cuts off when one N device takes the whole tail during a step, and the settling time grew from 0.61 us to 0.80 us. The top sources carry 10 uA again, a 6 uA floor.
+
+## Phase margin of 54 degrees with larger bottom sinks
+
+Making the bottom sinks W = 54 um and L = 6 um gained 0.9 dB of mismatch distortion, but their gate capacitance lowered the mirror pole and the phase margin fell to 54 degrees. They stay at W = 36 um and L = 4 um.

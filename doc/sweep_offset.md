@@ -14,6 +14,6 @@ The mid-supply sigma is taken over the samples and shows the scale of the offset
 
 | Corner | VDD (V) | Swing (V) | Samples | Mean step (mV) | Largest step (mV) | Worst sample | Mid-supply sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.20 | 0.20 to 1.00 | 20 | 0.404 | 0.860 | 12 | 3.96 |
-| ss_cold | 1.10 | 0.15 to 0.95 | 20 | 0.513 | 1.117 | 12 | 3.72 |
-| ff_hot | 1.30 | 0.25 to 1.05 | 20 | 0.446 | 0.800 | 9 | 4.32 |
+| tt | 1.20 | 0.20 to 1.00 | 20 | 0.410 | 1.317 | 12 | 4.44 |
+| ss_cold | 1.10 | 0.15 to 0.95 | 20 | 0.493 | 1.721 | 12 | 4.10 |
+| ff_hot | 1.30 | 0.25 to 1.05 | 20 | 0.515 | 1.023 | 12 | 4.85 |
