@@ -31,8 +31,10 @@ while index < 3
   let loop = -v(out) / v(inn)
   let loopdb = db(loop)
   let loopphase = cph(loop) * 180 / pi
+  * clear the results first, because a failed measure keeps its old value
   let gain1hz = -1e9
   let ugb = -1
+  let phase_at_ugb = 1e9
   meas ac gain1hz find loopdb at=1
   meas ac ugb when loopdb=0 fall=1
   if ugb < 0
@@ -40,6 +42,10 @@ while index < 3
     quit 1
   end
   meas ac phase_at_ugb find loopphase at=ugb
+  if gain1hz < -1e8 | phase_at_ugb > 1e8
+    echo "error: loop gain or phase not measured at $&level V"
+    quit 1
+  end
   let pm_deg = 180 + phase_at_ugb
   let ugb_mhz = ugb / 1e6
   echo "cm = $&level"

@@ -30,7 +30,12 @@ while index < 3
   tran 0.05u 60u 0 0.05u uic
 
   * final value and its distance from the input
+  let final = -1e9
   meas tran final avg v(out) from=55u to=60u
+  if final < -1e8
+    echo "error: no final value at $&level V"
+    quit 1
+  end
   let miss = abs(final - level)
 
   * time from VDD at 90 % to the output within 1 mV of its final value
@@ -54,7 +59,12 @@ while index < 3
 
   * idle current and offset at mid-supply
   if index = 1
+    let idd = 1
     meas tran idd avg i(vdd) from=55u to=60u
+    if idd > 0
+      echo "error: supply current not measured"
+      quit 1
+    end
     let idd_ua = -idd * 1e6
     let offset_mv = (final - level) * 1000
     echo "idd_ua = $&idd_ua"

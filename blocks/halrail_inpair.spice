@@ -36,14 +36,14 @@ xmswb sw inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.
 
 * switch current into a low node
 * The P pair's source falls to 0.26 V near the lower rail, which leaves no room
-* for a diode under the switch, so sw is held near 0.13 V by a common-gate stage.
+* for a diode under the switch, so sw is held near 0.2 V by a common-gate stage.
 xmsws1 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmsws2 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmsws3 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmsws4 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08 $ a quarter unit more than the feed, so no current is handed while the switch is off
 xmswc hand cg sw vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ weak inversion, a low Vgs under cg
-xmswb1 cg pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58 $ PMOS unit
-xmswg cg cg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1 $ sets sw near 0.19 V, enough for the sinks and under tp at ff_hot
+xmcgf cg pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58 $ PMOS unit
+xmcgd cg cg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1 $ sets sw near 0.2 V, enough for the sinks and under tp at ff_hot
 xmswf1 hand pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 xmswf2 hand pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 xmswf3 hand pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
@@ -57,12 +57,12 @@ xmswm tn hand vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 p
 * estimated wire loads
 cw1 tp vss 20f
 cw2 tn vss 20f
-cw3 sw vss 5f
+cw3 dna vss 10f
+cw4 dnb vss 10f
+cw5 dpa vss 10f
+cw6 dpb vss 10f
+cw7 sw vss 5f
 cw8 hand vss 5f
 cw9 cg vss 5f
-cw4 dna vss 10f
-cw5 dnb vss 10f
-cw6 dpa vss 10f
-cw7 dpb vss 10f
 
 .ends halrail_inpair

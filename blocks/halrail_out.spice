@@ -3,7 +3,7 @@
 .subckt halrail_out vdd vss o1 out pb
 
 * common-source pfet_01v8
-xmo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28 $ shortest L for a low Vt, wide for weak inversion at 20 uA
+xmo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28 $ L = 0.18 um gives twice the intrinsic gain of 0.15 um for 70 mV more Vsg, wide for weak inversion at 20 uA
 
 * own sink bias, two PMOS units into a 2 uA diode
 xmbp1 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58

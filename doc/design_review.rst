@@ -82,5 +82,5 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R14
      - A full copy of the N tail in each top source, with the N tail swinging from 12 uA to 0, makes the cascode current vary almost 2:1 and moves the gain by about 5 dB.
      - Breaks ``gain_spread``
-     - The N tail is constant over the input range, so each top source carries a constant 10 uA, a floor plus half of it, and the cascode current stays within 1.6 % of its mid-supply value.
+     - The N tail is constant over the input range, so each top source carries a constant 10 uA, a floor plus half of it, and the cascode current stays within 1 % of its mid-supply value.
      - Cascode current against common mode, ``make sweep-stage1``.

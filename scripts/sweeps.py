@@ -295,9 +295,9 @@ def offset_page(results):
         "",
         "# halrail offset over the input range",
         "",
-        "halrail hands the input from the P pair to the N pair gradually, because both bulk-driven pairs "
-        "conduct everywhere and only their share of the transconductance changes. The offset of the "
-        "follower therefore moves with the input level, and the part of that movement inside the "
+        "Both bulk-driven input pairs of halrail conduct over the whole input range, and only their "
+        "shares of the transconductance change with the input level. The offset of the follower "
+        "therefore moves with the input level, and the part of that movement inside the "
         "THD swing shows up as distortion. Testbench `bench/offsetsweep.sp` closes the follower, sweeps "
         "the source from 0.15 V to VDD - 0.15 V in 25 mV and prints the offset (`out` minus `src`) "
         "at every point. The offset step is the largest minus the smallest offset over mid-supply "
