@@ -39,7 +39,7 @@ Every figure below comes from one run of `make check` (that is, `signoff run sig
 | Input current at 70 C, reported (nA) | | 1.74 | 2.25 | 1.35 |
 | Untrimmed offset, mean and 3 sigma of 20 samples (mV) | | -12.0 to 14.6 | | |
 
-The mismatch rows of the slow and fast corners are the project's own rows, because the locked row samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The input current holds the MOS junctions only (see `doc/failures.md`).
+The mismatch rows of the slow and fast corners are the project's own rows, because the locked row samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The input current is taken at 70 C with each corner's process and supply, and it holds the MOS junctions only (see `doc/failures.md`).
 
 ## Getting started
 
@@ -83,3 +83,7 @@ make check
 | `halrail_load` | `in cs vdd vss` | Closed sampling gate at L = 0.35 um and 5 pF of MIM capacitance |
 
 The N pair's drains fold into the top of the summing stage and the P pair's into the bottom. `o1` is in the branch fed by `dna` and `dpa`, so `out` follows `inp`.
+
+## References
+
+The bulk-driven input stage rests on the body effect on the threshold voltage, as set out in P. N. Mishra, "Design of Two Stage Bulk-Driven Operational Transconductance Amplifier (OTA) with a High Gain for Low Voltage Application", Syracuse University thesis, 2022, section 3.2 (bulk-driven input stage). Section 3.3 (folded cascoded gain stage) of the same thesis combines a bulk-driven rail-to-rail input with a folded-cascode stage, which halrail's first stage also does.
