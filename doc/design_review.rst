@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of halrail was reviewed before any design work by reading and hand calculation with the kit's model parameters, and again from the specification alone. Each finding below is a failing case worked through the plan, with its severity, the fix that the design now carries, and the row or run that covers it. Rows are those of ``signoff/halrail.toml``, and figures come from the run named in the README unless a sweep is named. No limit was eased.
+The plan of halrail was reviewed before any design work by reading and hand calculation with the kit's model parameters, and read once more against the specification later. Each finding below is a failing case worked through the plan, with its severity, the fix that the design now carries, and the row or run that covers it. Rows are those of ``signoff/halrail.toml``, and figures come from the run named in the README unless a sweep is named. No limit was eased.
 
 The design departs from the plan in one place that touches several findings. Both input pairs carry the whole input range at every corner, so no pair hands over inside the signal swing. The P pair is wide enough (W = 240 um at L = 0.15 um) that its forward bias at 0.15 V input stays under 0.4 V even at the slow, cold corner, and the N pair's forward bias is bounded by its gates at ``vdd``. Only one diversion is built, the P tail to the N pair below the input range, and it is gated by the P pair's forward bias itself.
 
