@@ -28,12 +28,12 @@ The design departs from the plan in one place that touches several findings. Bot
      - A transconductance dip of two with 2 pF of Miller capacitance at the high capacitor corner gives 1.1 MHz to 1.4 MHz.
      - Breaks ``ugb``
      - Miller capacitor of 2 pF (MIM) for 8 uA tails, summed transconductance that stays within the pairs' bulk factors.
-     - ``ugb`` at the three common-mode points at every corner (2.33 MHz worst, at ss_cold).
+     - ``ugb`` at the three common-mode points at every corner (2.35 MHz worst, at ss_cold).
    * - R4
      - The sampling gate's RC was counted as one time constant. At 20 kohm and 5.7 pF, settling to 0.1 % through it takes 0.79 us.
      - Breaks ``model_settling``, costs ``settling`` margin
-     - The gate is sized for a few kohm (nfet 10 um and pfet 20 um at L = 0.35 um), and settling is judged at ``cs``. The model's third pole for the gate waits for the model.
-     - ``settling`` at every corner (0.61 us worst, at ss_cold). ``model_settling`` is pending.
+     - The gate has 3.6 kohm at mid-supply at ss_cold (nfet 60 um and pfet 120 um at L = 0.35 um), and settling is judged at ``cs``. The model's third pole for the gate waits for the model.
+     - ``settling`` at every corner (0.63 us worst, at ss_cold). ``model_settling`` is pending.
    * - R5
      - Two 1:1 diverting mirrors, each feeding the other pair's tail, form a current loop with a gain of one when both divert at power-up.
      - Risk to function and start-up

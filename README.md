@@ -26,13 +26,13 @@ Every figure below comes from one run of `make check` (that is, `signoff run sig
 | THD over 20 mismatch samples (dBc) | at most -55 | -63.9 | -62.0 | -66.0 |
 | Open-loop DC gain at 0.15 V, mid-supply, VDD - 0.15 V (dB) | at least 60 | 67.7 | 68.5 | 62.6 |
 | Spread of that gain (dB) | at most 6 | 2.1 | 3.5 | 1.6 |
-| Unity-gain bandwidth into 5 pF (MHz) | at least 1.5 | 2.41 | 2.33 | 2.35 |
-| Phase margin (deg) | at least 55 | 62.3 | 63.1 | 62.2 |
-| Settling of a 0.5 V step to 0.1 % (us) | at most 2 | 0.55 | 0.61 | 0.50 |
+| Unity-gain bandwidth into 5 pF (MHz) | at least 1.5 | 2.46 | 2.35 | 2.35 |
+| Phase margin (deg) | at least 55 | 61.3 | 62.0 | 61.4 |
+| Settling of a 0.5 V step to 0.1 % (us) | at most 2 | 0.57 | 0.63 | 0.52 |
 | Supply current (uA) | at most 90 | 60.3 | | |
 | Tracking error over the input range (mV) | at most 10 | 0.47 | 1.26 | 2.45 |
 | Largest bulk-source forward bias (mV) | at most 400 | 310 | 366 | 277 |
-| Power-up time to 1 mV (us) | at most 20 | 0.99 | 0.87 | 1.13 |
+| Power-up time to 1 mV (us) | at most 20 | 0.99 | 0.89 | 1.13 |
 | Real-number model, 0.1 % settling error (%) | at most 15 | not built | not built | not built |
 | Input-referred noise at 1 kHz, stretch (nV/rtHz) | at most 150 | 593 | 520 | 692 |
 | THD, 2 kHz, 1.0 Vpp, stretch (dBc) | at most -50 | -90.7 | | |
@@ -80,7 +80,7 @@ make check
 | `halrail_inpair` | `vdd vss inp inn pb nb dna dnb dpa dpb tp tn` | P pair (pfet_01v8, W = 240 um, L = 0.15 um), N pair (nfet_01v8 in isolated p-wells, W = 40 um, L = 1 um), 8 uA tails and the tail switch |
 | `halrail_fold` | `vdd vss dna dnb dpa dpb pb pc nc o1` | 10 uA top sources, cascodes and the low-voltage cascode mirror that gives `o1` |
 | `halrail_out` | `vdd vss o1 out pb` | pfet_01v8 common-source stage (W = 300 um, L = 0.18 um) with a 20 uA sink, 2 pF MIM Miller capacitor and a 7 kohm poly nulling resistor |
-| `halrail_load` | `in cs vdd vss` | Closed sampling gate at L = 0.35 um and 5 pF of MIM capacitance |
+| `halrail_load` | `in cs vdd vss` | Closed sampling gate (nfet 60 um, pfet 120 um, L = 0.35 um, 3.6 kohm at mid-supply, ss_cold) and 5 pF of MIM capacitance |
 
 The N pair's drains fold into the top of the summing stage and the P pair's into the bottom. `o1` is in the branch fed by `dna` and `dpa`, so `out` follows `inp`.
 

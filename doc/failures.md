@@ -60,7 +60,7 @@ Fix: the tails were raised from 6 uA to 8 uA, so the same summing-stage currents
 
 The larger input transconductance raised the unity-gain frequency to 3.3 MHz, and the phase margin fell to 45 degrees at ss_cold.
 
-Fix: the Miller capacitor went from 1.5 pF to 2 pF, and the nulling resistor from 3 kohm to 7 kohm, which moves the zero into the left half-plane. The phase margin is now 62 degrees or more.
+Fix: the Miller capacitor went from 1.5 pF to 2 pF, and the nulling resistor from 3 kohm to 7 kohm, which moves the zero into the left half-plane. The phase margin was then 62 degrees or more.
 
 ## Slower settling with a 4 uA floor
 
@@ -69,3 +69,9 @@ Trimming the top sources to 8 uA (a 4 uA floor plus half the 8 uA N tail) improv
 ## Phase margin of 54 degrees with larger bottom sinks
 
 Making the bottom sinks W = 54 um and L = 6 um gained 0.9 dB of mismatch distortion, but their gate capacitance lowered the mirror pole and the phase margin fell to 54 degrees. They stay at W = 36 um and L = 4 um.
+
+## Sampling gate of 22 kohm at the slow corner
+
+The first gate (nfet 10 um and pfet 20 um at L = 0.35 um) measured 22 kohm at mid-supply at ss_cold, where both devices have only 0.55 V of gate drive and sit near threshold. Settling still met its row, because the 5 pF and 22 kohm time constant (0.11 us) was hidden by the loop's own settling, but it was four times the planned 5 kohm.
+
+Fix: the gate is six times wider (nfet 60 um, pfet 120 um), 3.6 kohm at that point. The phase margin fell by about 1 degree.
