@@ -8,8 +8,7 @@
 .include ../blocks/halrail_load.spice
 .include ../blocks/halrail.spice
 
-* supply ramp over 5 us; the fixture's source is replaced
-.param rise=5u
+* input level, set for each run
 vin src 0 {vdd/2}
 
 .include fixture.sp
@@ -22,16 +21,22 @@ let levels = vector(3)
 let levels[0] = 0.15
 let levels[1] = supply / 2
 let levels[2] = supply - 0.15
-alter vdd pwl = [ 0 0 5u $&supply ]
+
+* ramp the supply over 5 us and run to 60 us
+let rise = 5e-6
+let stop = 60e-6
+let ninety = 0.9 * rise
+let settled = stop - 5e-6
+alter vdd pwl = [ 0 0 $&rise $&supply ]
 let index = 0
 while index < 3
   let level = levels[index]
   alter vin dc = $&level
-  tran 0.05u 60u 0 0.05u uic
+  tran 0.05u $&stop 0 0.05u uic
 
   * final value and its distance from the input
   let final = -1e9
-  meas tran final avg v(out) from=55u to=60u
+  meas tran final avg v(out) from=$&settled to=$&stop
   if final < -1e8
     echo "error: no final value at $&level V"
     quit 1
@@ -43,7 +48,7 @@ while index < 3
   * counts as the whole run after the ramp, which fails the start-up row.
   if miss > 0.05
     echo "note: output settles at $&final V with the input at $&level V"
-    let start_us = 60 - 4.5
+    let start_us = (stop - ninety) * 1e6
   else
     let outside = abs(v(out) - final) - 1e-3
     let last_out = -1
@@ -52,7 +57,7 @@ while index < 3
       echo "error: no settling point at $&level V"
       quit 1
     end
-    let start_us = (last_out - 4.5e-6) * 1e6
+    let start_us = (last_out - ninety) * 1e6
   end
   echo "level = $&level"
   echo "start_us = $&start_us"
@@ -60,7 +65,7 @@ while index < 3
   * idle current and offset at mid-supply
   if index = 1
     let idd = 1
-    meas tran idd avg i(vdd) from=55u to=60u
+    meas tran idd avg i(vdd) from=$&settled to=$&stop
     if idd > 0
       echo "error: supply current not measured"
       quit 1
