@@ -7,8 +7,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BENCH ?= follow
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := halrail_inpair halrail_fold
 
-.PHONY: setup follower sim test signoff check sweep-stage1 sweep-offset clean
+.PHONY: setup follower sim test signoff check layout sweep-stage1 sweep-offset clean
 
 # Python with numpy and pytest for the measurements
 setup: $(VENV)/ready
@@ -25,6 +28,14 @@ follower: setup
 # One testbench at one corner, e.g. make sim BENCH=thd CORNER=ss_cold
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Drawn core, one Magic script for each block
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	test -s $@
 
 test: setup
 	python -m pytest -q -p no:cacheprovider tests

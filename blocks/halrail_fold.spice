@@ -34,8 +34,5 @@ xmbb mb nc dpb vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=2
 xmsa dpa mb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=4 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74 $ 10 uA in weak inversion for a low saturation voltage, long for matching
 xmsb dpb mb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=4 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74 $ matched to xmsa
 
-* estimated wire loads
-cw1 mb vss 10f
-cw2 o1 vss 10f
 
 .ends halrail_fold

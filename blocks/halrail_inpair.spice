@@ -54,15 +54,5 @@ xmswf3 hand pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64
 xmswd hand hand vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ weak inversion at 3 uA
 xmswm tn hand vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ matched to xmswd
 
-* estimated wire loads
-cw1 tp vss 20f
-cw2 tn vss 20f
-cw3 dna vss 10f
-cw4 dnb vss 10f
-cw5 dpa vss 10f
-cw6 dpb vss 10f
-cw7 sw vss 5f
-cw8 hand vss 5f
-cw9 cg vss 5f
 
 .ends halrail_inpair
