@@ -11,48 +11,48 @@
 * input at the common-mode level
 vcm src 0 {vdd/2}
 
-* fixture with the injection source between out and inn
+* fixture, loop broken between out and inn
+* vinj injects the voltage, iinj the current, and vsense reads the current
+* that flows on into inn, so the loop gain is taken by double injection.
 .include fixture.sp
-vinj inn out dc 0 ac 1
+vinj brk out dc 0 ac 1
+vsense brk inn dc 0
+iinj 0 brk dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
 let supply = @vdd[dc]
 let points = vector(3)
 let points[0] = 0.15
 let points[1] = supply / 2
 let points[2] = supply - 0.15
-echo "* loop gain at 1 Hz" > gains.txt
 let index = 0
 while index < 3
   let level = points[index]
+  let number = index + 1
   alter vcm dc = $&level
-  ac dec 20 1 1e9
-  let loop = -v(out) / v(inn)
-  let loopdb = db(loop)
-  let loopphase = cph(loop) * 180 / pi
-  * clear the results first, because a failed measure keeps its old value
-  let gain1hz = -1e9
-  let ugb = -1
-  let phase_at_ugb = 1e9
-  meas ac gain1hz find loopdb at=1
-  meas ac ugb when loopdb=0 fall=1
-  if ugb < 0
-    echo "error: no unity-gain crossing at $&level V"
-    quit 1
-  end
-  meas ac phase_at_ugb find loopphase at=ugb
-  if gain1hz < -1e8 | phase_at_ugb > 1e8
-    echo "error: loop gain or phase not measured at $&level V"
-    quit 1
-  end
-  let pm_deg = 180 + phase_at_ugb
-  let ugb_mhz = ugb / 1e6
   echo "cm = $&level"
-  echo "gain_db = $&gain1hz"
-  echo "ugb_mhz = $&ugb_mhz"
-  echo "pm_deg = $&pm_deg"
-  echo "gain_db = $&gain1hz" >> gains.txt
+
+  * voltage injection, Tv = -v(out)/v(brk)
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 20 1 10g
+  let tv = -v(out) / v(brk)
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  wrdata loop{$&number}_voltage.txt tv_re tv_im
+
+  * current injection, Ti = i(vinj)/i(vsense)
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 1 10g
+  let ti = i(vinj) / i(vsense)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata loop{$&number}_current.txt ti_re ti_im
   let index = index + 1
 end
 .endc

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from measure import settle, spread, thd, wave
+from measure import loop, settle, spread, thd, wave
 from measure.cli import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -244,3 +244,79 @@ def test_cases_match_generator(tmp_path):
         assert [len(line) for line in fresh] == [len(line) for line in kept], name
         for new, old in zip(itertools.chain(*fresh), itertools.chain(*kept)):
             assert new == old or float(new) == pytest.approx(float(old), rel=1e-8), name
+
+
+def loop_expected(gain):
+    # Solve the three-pole loop of the cases for its unity-gain frequency and margins
+    poles = numpy.array([1e3, 5e6, 50e6])
+    squares = numpy.poly1d([1.0])
+    for pole in poles:
+        squares *= numpy.poly1d([1 / pole**2, 1])
+    roots = (squares - gain**2).roots
+    unity = math.sqrt(max(root.real for root in roots if abs(root.imag) < 1e-6 * abs(root)))
+    phase_margin = 180 - math.degrees(sum(math.atan(unity / pole) for pole in poles))
+    low, high = unity, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if sum(math.atan(middle / pole) for pole in poles) < math.pi:
+            low = middle
+        else:
+            high = middle
+    gain_margin = 10 * math.log10(numpy.prod(1 + (low / poles) ** 2)) - 20 * math.log10(gain)
+    return 20 * math.log10(gain), unity, phase_margin, gain_margin
+
+
+@pytest.mark.parametrize("number, gain", [(1, 3000), (2, 1500), (3, 2200)])
+def test_loop_margins_of_known_loop(number, gain):
+    frequency, loop_gain = loop.read_point(CASES / f"loop{number}")
+    gain_db, unity, phase_margin, gain_margin = loop_expected(gain)
+    measured = loop.margins(frequency, loop_gain)
+    assert measured[0] == pytest.approx(gain_db, abs=0.01)
+    assert measured[1] == pytest.approx(unity, rel=0.005)
+    assert measured[2] == pytest.approx(phase_margin, abs=0.2)
+    assert measured[3] == pytest.approx(gain_margin, abs=0.2)
+
+
+def test_loop_single_injection_reads_high():
+    # Expect the voltage ratio alone to overstate the margin behind the divider
+    record = wave.read(CASES / "loop1_voltage.txt", scale="frequency")
+    voltage_ratio = record.column("tv_re") + 1j * record.column("tv_im")
+    single = loop.margins(record.scale, voltage_ratio)
+    assert single[2] - loop_expected(3000)[2] > 3
+
+
+def test_loop_command_prints_every_point_and_spread():
+    values = figures(command("loop", CASES / "loop"))
+    names = [name for name, _ in values]
+    assert names == ["gain_db", "ugb_mhz", "pm_deg", "gm_db"] * 3 + ["spread_db"]
+    assert values[-1][1] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([1, 2, 3])))
+def test_loop_spread_in_any_order(tmp_path, order):
+    for new, old in enumerate(order, 1):
+        for side in ("voltage", "current"):
+            (tmp_path / f"loop{new}_{side}.txt").write_text((CASES / f"loop{old}_{side}.txt").read_text())
+    values = figures(command("loop", tmp_path / "loop"))
+    assert values[-1] == ("spread_db", pytest.approx(20 * math.log10(2), abs=0.01))
+
+
+def test_loop_inverted_sign_fails():
+    with pytest.raises(MeasureError, match="not negative"):
+        loop.margins(*loop.read_point(CASES / "loopinverted1"))
+    assert_fails(command("loop", CASES / "loopinverted", "--points", 1))
+
+
+def test_loop_grids_that_differ_fail():
+    with pytest.raises(MeasureError, match="frequency grids"):
+        loop.read_point(CASES / "loopshifted1")
+    assert_fails(command("loop", CASES / "loopshifted", "--points", 1))
+
+
+def test_loop_missing_or_truncated_point_fails(tmp_path):
+    assert_fails(command("loop", CASES / "loop", "--points", 4))
+    for side in ("voltage", "current"):
+        (tmp_path / f"loop1_{side}.txt").write_text((CASES / f"loop1_{side}.txt").read_text())
+    text = (tmp_path / "loop1_current.txt").read_text()
+    (tmp_path / "loop1_current.txt").write_text(text[:-20])
+    assert_fails(command("loop", tmp_path / "loop", "--points", 1))

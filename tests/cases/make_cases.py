@@ -10,6 +10,7 @@ FREQUENCY = 2000.0
 AMPLITUDE = 0.4
 MIDDLE = 0.6
 TAU = 100e-9
+LOOP_POLES_HZ = [1e3, 5e6, 50e6]
 
 
 def wrdata(path, names, columns):
@@ -96,6 +97,38 @@ def write_gains(directory):
     (directory / "gains_garbled.txt").write_text(f"{GENERATED}\ngain_db = 70.0\nugb_mhz = 2.1\ngain_db = 64.0\n")
 
 
+def loop_ratios(frequency, gain, poles_hz, input_farad, output_ohm):
+    # Give both injection ratios of a loop whose true gain has the given poles
+    s = 2j * math.pi * frequency
+    loop = gain / numpy.prod([1 + s / (2 * math.pi * pole) for pole in poles_hz], axis=0)
+    forward = loop * (1 + s * output_ohm * input_farad)
+    voltage_ratio = forward + s * output_ohm * input_farad
+    current_ratio = (1 + forward) / (s * output_ohm * input_farad)
+    return voltage_ratio, current_ratio
+
+
+def write_loops(directory):
+    # Write three common-mode points of a three-pole loop behind a 10 kohm, 1 pF divider
+    frequency = 10 ** (numpy.arange(201) / 20)
+    cases = {"loop": [3000, 1500, 2200], "loopinverted": [-3000]}
+    for prefix, gains in cases.items():
+        for number, gain in enumerate(gains, 1):
+            voltage_ratio, current_ratio = loop_ratios(frequency, gain, LOOP_POLES_HZ, 1e-12, 10e3)
+            wrdata(directory / f"{prefix}{number}_voltage.txt", ["frequency", "tv_re", "tv_im"],
+                   [frequency, voltage_ratio.real, voltage_ratio.imag])
+            wrdata(directory / f"{prefix}{number}_current.txt", ["frequency", "ti_re", "ti_im"],
+                   [frequency, current_ratio.real, current_ratio.imag])
+
+    # Write a current injection on a grid shifted by a quarter point
+    voltage_ratio = loop_ratios(frequency, 3000, LOOP_POLES_HZ, 1e-12, 10e3)[0]
+    shifted = frequency * 10 ** (1 / 80)
+    current_ratio = loop_ratios(shifted, 3000, LOOP_POLES_HZ, 1e-12, 10e3)[1]
+    wrdata(directory / "loopshifted1_voltage.txt", ["frequency", "tv_re", "tv_im"],
+           [frequency, voltage_ratio.real, voltage_ratio.imag])
+    wrdata(directory / "loopshifted1_current.txt", ["frequency", "ti_re", "ti_im"],
+           [shifted, current_ratio.real, current_ratio.imag])
+
+
 def main():
     directory = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
     directory.mkdir(parents=True, exist_ok=True)
@@ -103,6 +136,7 @@ def main():
     write_settling(directory)
     write_broken(directory)
     write_gains(directory)
+    write_loops(directory)
 
 
 if __name__ == "__main__":
