@@ -40,8 +40,11 @@ echo "error_mv = $&error_mv"
 echo "forward_mv = $&forward_mv"
 
 * input current from a DC sweep over the range
+* Reset first, because a DC sweep that follows a transient in the same run
+* gives the kit's level-3 well diodes 0.1 uA to 1 uA of false reverse current.
 let supply = @vdd[dc]
 let top = supply - 0.15
+reset
 dc vin 0.15 $&top 0.01
 let input_current = abs(v(src) - v(inp)) / 10e3
 let iin_max = -1

@@ -4,9 +4,12 @@ Each entry is a failure seen while the buffer was brought up on the schematic, w
 
 ## Input current of 1.4 uA from the well diodes
 
-The first follower ran 11 mV below its source, and a DC sweep showed 0.2 uA to 0.5 uA flowing out of `inp`. The current vanished when the input-well diodes were removed, and the diode instances themselves reported only femtoamperes, so the node's current sum did not balance. The kit's well diodes (`sky130_fd_pr__model__parasitic__diode_pd2nw` and `_pw2dn`) are level-3 diodes, and ngspice 45 solves a wrong operating point when such a diode shares a node with a MOS bulk. KLU and the sparse solver gave different wrong currents, and a 200 ohm series resistor did not cure it.
+The first follower ran 11 mV below its source, and a DC sweep showed 0.2 uA to 0.5 uA flowing out of `inp`. The first reading blamed ngspice for mishandling a level-3 diode that shares a node with a MOS bulk, and the well junctions were replaced with linear capacitors. Small decks with one diode each show two other causes, and the MOS bulk plays no part in either.
 
-Fix: the input-well junctions are capacitors at their mid-supply value (45 fF for each n-well to the substrate, 35 fF for each p-well to the deep n-well), computed from the kit's junction data. The MOS devices keep their own source and drain junctions through `as ad ps pd`. The reported input current therefore holds no well-to-substrate leakage.
+- `sky130_fd_pr__model__parasitic__diode_pw2dn` carries a series resistance of 900e-12 ohm. Whenever its anode is off ground, its terminal current is lost in rounding and reads 0 or whole steps of 15.26 uA (2^-16 A). With its anode at 1.0 V and its cathode at 0.45 V, the anode source read 15.26 uA and the cathode source 9.74 uA. With the resistance removed, both read 9.74 uA.
+- A DC sweep that runs after a transient in the same ngspice session gives the kit's level-3 well diodes a false reverse current. With only the p-well diodes in the buffer, `xwna` reported 0.14 uA at 0.15 V of reverse bias, and with only the n-well diodes the input read 0.96 uA. The same sweep after `reset` reads under 0.1 nA at 27 C.
+
+Fix: the n-wells are the kit's `pd2nw` diodes again (anode on `vss`). The p-wells use a copy of the kit's `pw2dn` card in `blocks/halrail.spice` with only its series resistance removed. The `follow` testbench resets before its DC sweep of the input current. The n-well capacitor of the first cut was 60 fF, where the kit gives 44.4 fF at 0.6 V of reverse bias and 56 fF at 0 V for 224 um2 and 62 um.
 
 ## Mirror ratios 20 % off with multi-finger devices
 
