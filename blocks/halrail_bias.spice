@@ -19,7 +19,7 @@ xmpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=2 nf=1 ad=0.35 as=0.35 pd
 
 * nc, NMOS cascode gate
 xmpnc nc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58 $ PMOS unit
-xmnc nc nc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=2 nf=1 ad=0.2 as=0.2 pd=1.28 ps=1.28 $ 0.35 of the unit's W/L, leaves about 0.14 V across the bottom sinks
+xmnc nc nc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=3 nf=1 ad=0.2 as=0.2 pd=1.28 ps=1.28 $ 0.23 of the unit's W/L, leaves about 0.16 V across the bottom sinks
 
 * estimated wire loads
 cw1 ibias vss 10f
