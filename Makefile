@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/halrail.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -11,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := halrail_inpair halrail_fold
 
-.PHONY: setup follower sim test signoff check layout sweep-stage1 sweep-offset clean
+.PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset clean
 
 # Python with numpy and pytest for the measurements
 setup: $(VENV)/ready
@@ -37,15 +38,22 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	test -s $@
 
+# Layout pictures for the documents
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(foreach cell,$(DRAWN),build/layout/$(cell).gds doc/$(cell).png)
+
 test: setup
 	python -m pytest -q -p no:cacheprovider tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
-# Tests, the whole sign-off, then what is still open
-check: test
-	status=0; signoff run $(CONFIG) || status=$$?; \
+# Tests, both sign-offs, then what is still open
+check: test layout
+	status=0; \
+	signoff run $(CONFIG) || status=$$?; \
+	signoff run signoff/core.toml || status=$$?; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Sweeps outside CI; their pages land in doc/

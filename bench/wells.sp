@@ -6,16 +6,16 @@
 * n-well to substrate, reverse biased from an input at 0.15 V
 vna nwell 0 dc 0.15
 vsa sub 0 dc 0
-xnwell sub nwell sky130_fd_pr__model__parasitic__diode_pd2nw area=224 perim=62
+xnwell sub nwell halrail_nwell area=181.2 perim=78.4
 
 * p-well to deep n-well, anode off ground, reverse and forward biased
 vdd dnw 0 dc {vdd}
 vpr pwell_r 0 dc 0.15
 vcr dnw_r dnw dc 0
-xpwell_r pwell_r dnw_r halrail_pw2dn area=92 perim=39
+xpwell_r pwell_r dnw_r halrail_pwell area=102.8 perim=65.4
 vpf pwell_f 0 dc 1.0
 vcf nwell_f 0 dc 0.45
-xpwell_f pwell_f nwell_f halrail_pw2dn area=92 perim=39
+xpwell_f pwell_f nwell_f halrail_pwell area=102.8 perim=65.4
 
 .control
 set num_threads=1

@@ -51,8 +51,8 @@ xmswf3 hand pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64
 * handed current
 * The feed's 3 uA less what still flows through xmswc equals the switch
 * current, which the diode mirrors 1:1 into the N tail.
-xmswd hand hand vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ weak inversion at 3 uA
-xmswm tn hand vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ matched to xmswd
+xmswd hand hand vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ weak inversion at 3 uA
+xmswm tn hand vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ matched to xmswd
 
 
 .ends halrail_inpair

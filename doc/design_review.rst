@@ -42,7 +42,7 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R6
      - A DC servo from ``out`` to ``inn`` holds ``inn`` at AC ground, so ``out`` loses the ``inn`` well's capacitance, and phase margin reads 7 to 20 degrees high.
      - ``phase_margin`` can pass while the follower has less
-     - The loop gain of the closed follower is measured by injection at ``inn``. The input wells' junction capacitance is instanced at the top level. It is linear capacitance because ngspice 45 mishandles the kit's level-3 well diodes (``doc/failures.md``).
+     - The loop gain of the closed follower is taken at the break between ``out`` and ``inn`` (see R15). The input wells' junctions are the kit's diodes at the top level (see R16).
      - ``openloop`` for ``gain``, ``ugb`` and ``phase_margin``.
    * - R7
      - The bottom stack was budgeted at one current, while the plan's tail split swings it 4:1, which needs ``o1`` at 0.35 V or more at ss.
@@ -84,3 +84,28 @@ The design departs from the plan in one place that touches several findings. Bot
      - Breaks ``gain_spread``
      - The N tail is constant over the input range, so each top source carries a constant 10 uA, a floor plus half of it, and the cascode current stays within 1 % of its mid-supply value.
      - Cascode current against common mode, ``make sweep-stage1``.
+   * - R15
+     - A single voltage injection at ``inn`` ignores the current that the ``inn`` well draws from ``out``. It read the phase margin 1.2 to 1.6 degrees high and the unity-gain frequency 1 % low, left a floor near -22 dB above 10 MHz, and gave a false second crossing near 200 MHz at ss_cold.
+     - ``phase_margin`` can pass with less than 55 degrees
+     - The loop gain is measured by double injection at the same break, a voltage and then a current, joined by Middlebrook's formula in ``measure/loop.py``. The gain margin is printed beside the phase margin.
+     - ``openloop`` for ``gain``, ``ugb`` and ``phase_margin`` at every corner, on the extracted core. Tests of ``measure/loop.py`` on a three-pole loop behind a 10 kohm, 1 pF divider, where the voltage ratio alone reads the margin more than 3 degrees high.
+   * - R16
+     - The input wells were linear capacitors (60 fF and 35 fF) on a wrong diagnosis. The kit's ``pw2dn`` card loses its terminal current in rounding when its anode is off ground, and a DC sweep after a transient gives the kit's well diodes a false reverse current. The first cut's values were also off the kit's (44.4 fF for each n-well at 0.6 V of reverse bias).
+     - ``input_current`` meaningless, input capacitance wrong
+     - The n-wells are the kit's ``pd2nw`` diodes. The p-wells use a copy of the kit's ``pw2dn`` card with only its series resistance removed. The ``follow`` testbench resets before its input-current sweep. ``doc/failures.md`` records the cause.
+     - ``well_junctions`` row (current lost between a junction's terminals at most 1 pA, where the kit's card loses 15 uA) and ``input_current`` at 70 C.
+   * - R17
+     - At ff_hot the bottom sinks of the summing stage kept 33 mV to 36 mV over their saturation voltage, and set the weakest gain. The tail switch's common-gate device ``xmswc`` sat in triode at every input level.
+     - Costs ``gain`` at ff, risks ``gain_spread``
+     - The ``nc`` diode is 3 um long instead of 2 um, which gives the sinks 69 mV or more over their saturation voltage. ``xmswc`` needs less while the switch is off. The sinks under it ask a quarter unit more than the feed, so the diode above it starves and ``xmswc`` drops into triode, which is what holds the handed current at zero. Where the switch hands current, ``xmswc`` is saturated (72 mV at ff_hot with the input at 0 V, 0.22 uA handed), and it leaves saturation only as the handed current falls under 0.02 uA, a quarter of a percent of the P tail.
+     - ``margins`` testbench (vds - vdsat of each signal-path device at 0 V, 0.15 V, mid-supply and VDD - 0.15 V), ``make margins`` (``doc/margins.md``)
+   * - R18
+     - The sweep script parsed the logs and decks of signoff's runs, which are no interface of the tool.
+     - A sweep can read a stale or misparsed figure
+     - The sweeps read ``spec/values.csv`` that ``signoff sim`` leaves, through stretch rows of a configuration written into ``build/``.
+     - ``make sweep-stage1``, ``make sweep-offset``
+   * - R19
+     - The noise row's pending reason named bulk drive only.
+     - The reason does not tell where the noise comes from
+     - At tt ``.noise`` puts 84 % of the 1 kHz noise in the flicker noise of the N pair, 8 % in the bottom sinks and 5 % in the P pair. The row stays an estimate, and no phase margin is traded for it.
+     - ``noise`` (stretch), listed in ``signoff/pending``
