@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/halrail.toml
+JOBS ?= 2
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -12,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := halrail_inpair halrail_fold
 
-.PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset clean
+.PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset sweep-margins crossings clean
 
 # Python with numpy and pytest for the measurements
 setup: $(VENV)/ready
@@ -56,12 +57,18 @@ check: test layout
 	signoff run signoff/core.toml || status=$$?; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# Sweeps outside CI; their pages land in doc/
+# Sweeps and crossing corners outside CI; their pages land in doc/
 sweep-stage1: setup
-	python scripts/sweeps.py stage1
+	python scripts/sweeps.py stage1 -j $(JOBS)
+
+sweep-margins: setup
+	python scripts/sweeps.py margins -j $(JOBS)
 
 sweep-offset: setup
-	python scripts/sweeps.py offset
+	python scripts/sweeps.py offset -j $(JOBS)
+
+crossings: setup
+	python scripts/crossings.py -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -17,6 +17,9 @@ vfb out inn 0
 .control
 set num_threads=1
 
+* Print twelve digits, because signoff keeps a value printed twice in one run only once.
+set numdgt=12
+
 * sweep the source in 25 mV from 0.15 V to VDD - 0.15 V
 let supply = @vdd[dc]
 let top = supply - 0.15
@@ -35,8 +38,8 @@ let index = 0
 while index < count
   let cm_v = level[index]
   let offset_mv = offset[index]
-  echo "cm_v = $&cm_v"
-  echo "offset_mv = $&offset_mv"
+  print cm_v
+  print offset_mv
   if abs(cm_v - middle) < 0.400001
     if offset_mv > offset_max
       let offset_max = offset_mv
@@ -55,7 +58,7 @@ if inside < 2
   quit 1
 end
 let offset_step_mv = offset_max - offset_min
-echo "offset_step_mv = $&offset_step_mv"
+print offset_step_mv
 .endc
 
 .end

@@ -18,6 +18,9 @@ vinj inn out dc 0 ac 1
 .control
 set num_threads=1
 
+* Print twelve digits, because signoff keeps a value printed twice in one run only once.
+set numdgt=12
+
 * step the common mode in 50 mV from rail to rail
 let supply = @vdd[dc]
 let count = floor(supply / 0.05 + 0.5) + 1
@@ -51,14 +54,14 @@ while index < count
   let gmbs_us = gmbs * 1e6
 
   echo "cm_v = $&level"
-  echo "stage1_db = $&stage1_db"
-  echo "stage2_db = $&stage2_db"
-  echo "loop_db = $&loop_db"
-  echo "n_pair_ua = $&n_pair_ua"
-  echo "p_pair_ua = $&p_pair_ua"
-  echo "cascode_ua = $&cascode_ua"
-  echo "switch_ua = $&switch_ua"
-  echo "gmbs_us = $&gmbs_us"
+  print stage1_db
+  print stage2_db
+  print loop_db
+  print n_pair_ua
+  print p_pair_ua
+  print cascode_ua
+  print switch_ua
+  print gmbs_us
   let index = index + 1
 end
 .endc

@@ -98,7 +98,7 @@ The design departs from the plan in one place that touches several findings. Bot
      - At ff_hot the bottom sinks of the summing stage kept 33 mV to 36 mV over their saturation voltage, and set the weakest gain. The tail switch's common-gate device ``xmswc`` sat in triode at every input level.
      - Costs ``gain`` at ff, risks ``gain_spread``
      - The ``nc`` diode is 3 um long instead of 2 um, which gives the sinks 69 mV or more over their saturation voltage. ``xmswc`` needs less while the switch is off. The sinks under it ask a quarter unit more than the feed, so the diode above it starves and ``xmswc`` drops into triode, which is what holds the handed current at zero. Where the switch hands current, ``xmswc`` is saturated (72 mV at ff_hot with the input at 0 V, 0.22 uA handed), and it leaves saturation only as the handed current falls under 0.02 uA, a quarter of a percent of the P tail.
-     - ``margins`` testbench (vds - vdsat of each signal-path device at 0 V, 0.15 V, mid-supply and VDD - 0.15 V), ``make margins`` (``doc/margins.md``)
+     - ``margins`` testbench (vds - vdsat of each signal-path device at 0 V, 0.15 V, mid-supply and VDD - 0.15 V), ``make sweep-margins`` (``doc/margins.md``)
    * - R18
      - The sweep script parsed the logs and decks of signoff's runs, which are no interface of the tool.
      - A sweep can read a stale or misparsed figure

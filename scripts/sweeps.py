@@ -2,200 +2,247 @@
 # halrail input-range sweeps
 import argparse
 import re
-import subprocess
+import statistics
 import sys
-import time
-from pathlib import Path
+import tomllib
+from typing import Callable, NamedTuple
 
-import numpy as np
+from runs import ROOT, RunFailed, commit, read_values, simulate, write_config, write_page
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/halrail.toml"
+CONFIG = "build/sweeps/halrail_sweeps.toml"
+LIMITS = "signoff/halrail.limits.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SAMPLES = 20
-CORES = 4
 EDGE = 0.15
 SWING = 0.4
 CASCODE_LIMIT = 20.0
-LINE = re.compile(r"(\w+) = (\S+)")
-SUPPLY = re.compile(r"\.param vdd=(\S+)")
-STAGE1_FIELDS = ["cm_v", "stage1_db", "stage2_db", "loop_db", "n_pair_ua", "p_pair_ua",
-                 "cascode_ua", "switch_ua", "gmbs_us"]
+MARGIN_LIMIT = 50.0
+MARGIN_DEVICES = {
+    "pair_pa": "xmpa", "pair_pb": "xmpb", "pair_na": "xmna", "pair_nb": "xmnb",
+    "tail_p": "xmtp1", "tail_n": "xmtn1", "switch_sink": "xmsws1", "switch_gate": "xmswc",
+    "switch_diode": "xmswd", "switch_mirror": "xmswm", "source_a": "xmta1", "source_b": "xmtb1",
+    "cascode_pa": "xmca", "cascode_pb": "xmcb", "cascode_na": "xmba", "cascode_nb": "xmbb",
+    "sink_a": "xmsa", "sink_b": "xmsb", "output": "xmo", "output_sink": "xms1",
+}
+WHERE = re.compile(r"(?P<corner>\S+?)(?:[ _]sample[ _](?P<sample>\d+))?")
 
 
-class RunFailed(Exception):
-    pass
+class Sweep(NamedTuple):
+    bench: str
+    point: dict
+    once: dict
+    samples: int
+    points: Callable[[float], int]
 
 
-def command(bench, corner, samples):
-    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic"]
-    if samples:
-        words += ["--samples", str(samples), "-j", str(CORES)]
-    return words
+# Sweep benches: figures printed at every point and once a run, with units
+SWEEPS = {
+    "stage1": Sweep(
+        bench="stage1",
+        point={"cm_v": "V", "stage1_db": "dB", "stage2_db": "dB", "loop_db": "dB", "n_pair_ua": "uA",
+               "p_pair_ua": "uA", "cascode_ua": "uA", "switch_ua": "uA", "gmbs_us": "uS"},
+        once={},
+        samples=0,
+        points=lambda supply: round(supply / 0.05) + 1,
+    ),
+    "margins": Sweep(
+        bench="margins",
+        point={"cm_v": "V", "hand_ua": "uA", **{f"{device}_mv": "mV" for device in MARGIN_DEVICES}},
+        once={},
+        samples=0,
+        points=lambda supply: 4,
+    ),
+    "offset": Sweep(
+        bench="offsetsweep",
+        point={"cm_v": "V", "offset_mv": "mV"},
+        once={"offset_step_mv": "mV"},
+        samples=SAMPLES,
+        points=lambda supply: round((supply - 2 * EDGE) / 0.025) + 1,
+    ),
+}
 
 
-def simulate(sweep, bench, corner, samples=0):
-    # Run one corner and return its exit code, output and run folders
-    words = command(bench, corner, samples)
-    print(f"{sweep} {corner}: {' '.join(words)}", flush=True)
-    started = time.time()
-    try:
-        result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-        code, text = result.returncode, (result.stdout + result.stderr).strip()
-    except OSError as error:
-        code, text = -1, f"error: signoff did not start, {error.strerror}"
-    seconds = time.time() - started
-    print(f"{sweep} {corner}: finished in {seconds:.0f} s with exit code {code}", flush=True)
-    folder = ROOT / "build" / "signoff" / f"halrail.sim.{bench}" / "spec" / bench
-    if samples:
-        runs = [folder / f"{corner}_sample_{number}" for number in range(1, samples + 1)]
-    else:
-        runs = [folder / corner]
-    return code, text, runs, started, seconds
+def config_lines():
+    lines = ["# Stretch rows for the sweep figures, written by scripts/sweeps.py",
+             'include = "signoff/halrail.toml"', 'name = "halrail_sweeps"', ""]
+    for sweep in SWEEPS.values():
+        for figure, unit in {**sweep.point, **sweep.once}.items():
+            lines += ["[[spec]]", f'name = "{sweep.bench}_{figure}"', f'figure = "{sweep.bench}.{figure}"',
+                      f'unit = "{unit}"']
+            if sweep.samples:
+                lines.append(f"samples = {sweep.samples}")
+            lines += ["stretch = true", ""]
+    return lines
 
 
-def first_problem(text):
-    # Pick the line of signoff's output that names the failure
-    lines = text.splitlines()
-    for line in lines:
-        if "error" in line.lower():
-            return line.strip()
-    return lines[0].strip() if lines else "no output"
+def supplies():
+    with open(ROOT / LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return {corner["name"]: float(corner["vdd"]) for corner in corners}
 
 
-def read_run(run, started):
-    # Read the supply and every printed figure of one run
-    log = run / "run.log"
-    deck = run / "run.sp"
-    if not log.is_file() or not deck.is_file():
-        raise RunFailed(f"{run.relative_to(ROOT)} holds no run.log or run.sp")
+def run_sweep(name, jobs):
+    # Run every corner in one command and group its values by run
+    sweep = SWEEPS[name]
+    out = f"build/sweeps/{name}"
+    words = ["signoff", "sim", CONFIG, sweep.bench, "--corner", ",".join(CORNERS), "--schematic",
+             "-j", str(jobs), "--out", out]
+    code, seconds = simulate(words, out)
+    if code != 0:
+        raise RunFailed(f"signoff sim exited with {code}, see {out}/spec")
+    series = {}
+    for entry in read_values(out):
+        match = WHERE.fullmatch(entry["where"])
+        if not match:
+            raise RunFailed(f"{out}/spec/values.csv: cannot read the place {entry['where']!r}")
+        run = (match["corner"], int(match["sample"]) if match["sample"] else 0)
+        series.setdefault(run, {}).setdefault(entry["row"], []).append(entry["value"])
 
-    # Reject a log left over from an earlier run, which a failed start would not have removed
-    if log.stat().st_mtime < started:
-        raise RunFailed(f"{log.relative_to(ROOT)} is older than this run")
-    supply = SUPPLY.search(deck.read_text())
-    if not supply:
-        raise RunFailed(f"{deck.relative_to(ROOT)} sets no vdd")
-    pairs = []
-    for line in log.read_text(errors="replace").splitlines():
-        text = line.strip()
-        if text.lower().startswith("error"):
-            raise RunFailed(f"{log.relative_to(ROOT)}: {text}")
-        match = LINE.fullmatch(text)
-        if match:
-            try:
-                pairs.append((match[1], float(match[2])))
-            except ValueError:
-                raise RunFailed(f"{log.relative_to(ROOT)}: not a number: {text}") from None
-    return float(supply[1]), pairs
+    # Check that every run printed every figure the expected number of times
+    # values.csv lists a value that one run prints twice only once, so a sweep that comes back to an
+    # earlier value fails here rather than losing a point in silence.
+    numbers = range(1, sweep.samples + 1) if sweep.samples else [0]
+    expected = [(corner, number) for corner in CORNERS for number in numbers]
+    unexpected = sorted(set(series) - set(expected))
+    if unexpected:
+        raise RunFailed(f"{out}/spec/values.csv holds runs that were not asked for: {unexpected}")
+    supply = supplies()
+    runs = {}
+    for corner, number in expected:
+        label = f"{corner} sample {number}" if number else corner
+        values = series.get((corner, number), {})
+        counts = {figure: sweep.points(supply[corner]) for figure in sweep.point}
+        counts.update({figure: 1 for figure in sweep.once})
+        for figure, count in counts.items():
+            found = len(values.get(f"{sweep.bench}_{figure}", []))
+            if found != count:
+                raise RunFailed(f"{label}: {out}/spec/values.csv holds {found} values of {sweep.bench}.{figure}, "
+                                f"not the {count} that the testbench prints, as when a run prints one value twice")
+        columns = [values[f"{sweep.bench}_{figure}"] for figure in sweep.point]
+        runs[(corner, number)] = {
+            "supply": supply[corner],
+            "points": [dict(zip(sweep.point, row)) for row in zip(*columns)],
+            "once": {figure: values[f"{sweep.bench}_{figure}"][0] for figure in sweep.once},
+        }
+    return runs, words, seconds
 
 
-def rows_of(pairs, fields):
-    # Group the figures into rows, one per cm_v line
-    rows = []
-    for name, value in pairs:
-        if name == fields[0]:
-            rows.append({})
-        if name in fields and rows:
-            rows[-1][name] = value
-    if not rows:
-        raise RunFailed("the log holds no table")
-    for row in rows:
-        missing = [name for name in fields if name not in row]
-        if missing:
-            raise RunFailed(f"the point at {row[fields[0]]} V lacks {', '.join(missing)}")
-    return rows
-
-
-def point(rows, level):
-    # Find the sweep point at one input level
-    for row in rows:
+def point(points, level, where):
+    for row in points:
         if abs(row["cm_v"] - level) < 1e-3:
             return row
-    raise RunFailed(f"the sweep has no point at {level:.3f} V")
+    raise RunFailed(f"{where}: the sweep has no point at {level:.3f} V")
 
 
-def stage1_corner(corner):
-    code, text, runs, started, seconds = simulate("stage1", "stage1", corner)
-    result = {"corner": corner, "seconds": seconds}
-    try:
-        if code != 0:
-            raise RunFailed(first_problem(text))
-        supply, pairs = read_run(runs[0], started)
-        rows = rows_of(pairs, STAGE1_FIELDS)
-        levels = [EDGE, supply / 2, supply - EDGE]
-        picks = [point(rows, level) for level in levels]
-    except RunFailed as error:
-        print(f"stage1 {corner}: FAILED, {error}", flush=True)
-        result["failure"] = str(error)
-        return result
-
-    # Summarize gains, transconductance and cascode current
-    middle = picks[1]["cascode_ua"]
-    inside = [row for row in rows if EDGE - 1e-6 <= row["cm_v"] <= supply - EDGE + 1e-6]
-    deviation = np.array([row["cascode_ua"] for row in inside]) / middle - 1
-    worst = int(np.argmax(np.abs(deviation)))
-    result.update(
-        supply=supply,
-        rows=rows,
-        picks=picks,
-        cascode_ua=middle,
-        cascode_pct=100 * deviation[worst],
-        cascode_at=inside[worst]["cm_v"],
-        switch_na=1000 * max(row["switch_ua"] for row in rows),
-    )
-    print(f"stage1 {corner}: {len(rows)} points, stage-1 gain "
-          f"{picks[0]['stage1_db']:.2f}/{picks[1]['stage1_db']:.2f}/{picks[2]['stage1_db']:.2f} dB, "
-          f"cascode current within {abs(result['cascode_pct']):.1f} %", flush=True)
-    return result
+def stage1_results(runs):
+    # Summarize gains, transconductance and cascode current for each corner
+    results = []
+    for corner in CORNERS:
+        run = runs[(corner, 0)]
+        supply, rows = run["supply"], run["points"]
+        picks = [point(rows, level, corner) for level in (EDGE, supply / 2, supply - EDGE)]
+        middle = picks[1]["cascode_ua"]
+        inside = [row for row in rows if EDGE - 1e-6 <= row["cm_v"] <= supply - EDGE + 1e-6]
+        worst = max(inside, key=lambda row: abs(row["cascode_ua"] / middle - 1))
+        result = {
+            "corner": corner, "supply": supply, "rows": rows, "picks": picks, "cascode_ua": middle,
+            "cascode_pct": 100 * (worst["cascode_ua"] / middle - 1), "cascode_at": worst["cm_v"],
+            "switch_na": 1000 * max(row["switch_ua"] for row in rows),
+        }
+        print(f"stage1 {corner}: {len(rows)} points, stage-1 gain "
+              f"{'/'.join(format(pick['stage1_db'], '.2f') for pick in picks)} dB, "
+              f"cascode current within {abs(result['cascode_pct']):.1f} %", flush=True)
+        results.append(result)
+    return results
 
 
-def offset_corner(corner):
-    code, text, runs, started, seconds = simulate("offset", "offsetsweep", corner, SAMPLES)
-    result = {"corner": corner, "seconds": seconds, "runs": len(runs), "failed": [], "steps": [], "middle": []}
-    if code != 0:
-        result["failure"] = first_problem(text)
-
-    # Read every sample, keeping the failed ones by number
-    for number, run in enumerate(runs, 1):
-        try:
-            supply, pairs = read_run(run, started)
-            rows = rows_of(pairs, ["cm_v", "offset_mv"])
-            steps = [value for name, value in pairs if name == "offset_step_mv"]
-            if len(steps) != 1:
-                raise RunFailed("no offset_step_mv line")
-            result["supply"] = supply
-            result["steps"].append((number, steps[0]))
-            result["middle"].append(point(rows, supply / 2)["offset_mv"])
-        except RunFailed as error:
-            print(f"offset {corner}: sample {number} FAILED, {error}", flush=True)
-            result["failed"].append(number)
-            result.setdefault("first_error", str(error))
-    if code != 0 and not result["failed"]:
-        print(f"offset {corner}: FAILED, {result['failure']}", flush=True)
-        result["failed"] = list(range(1, len(runs) + 1))
-        result["steps"] = []
-        result["middle"] = []
-
-    if result["steps"]:
-        values = np.array([value for _, value in result["steps"]])
-        print(f"offset {corner}: {len(values)} samples, step mean {values.mean():.3f} mV, "
-              f"largest {values.max():.3f} mV", flush=True)
-    return result
+def offset_results(runs):
+    # Collect the step and the mid-supply offset of every sample
+    results = []
+    for corner in CORNERS:
+        samples = [(number, runs[(corner, number)]) for number in range(1, SAMPLES + 1)]
+        supply = samples[0][1]["supply"]
+        steps = [(number, run["once"]["offset_step_mv"]) for number, run in samples]
+        middle = [point(run["points"], supply / 2, f"{corner} sample {number}")["offset_mv"]
+                  for number, run in samples]
+        worst = max(steps, key=lambda step: step[1])
+        result = {"corner": corner, "supply": supply, "mean": statistics.mean(value for _, value in steps),
+                  "largest": worst[1], "worst": worst[0], "sigma": statistics.stdev(middle)}
+        print(f"offset {corner}: {len(steps)} samples, step mean {result['mean']:.3f} mV, "
+              f"largest {result['largest']:.3f} mV", flush=True)
+        results.append(result)
+    return results
 
 
-def swing_text(supply):
-    low = max(EDGE, supply / 2 - SWING)
-    high = min(supply - EDGE, supply / 2 + SWING)
-    return f"{low:.2f} to {high:.2f}"
+def margins_results(runs):
+    # Find the smallest margin of each device over the three input levels of the rows
+    results = []
+    for corner in CORNERS:
+        run = runs[(corner, 0)]
+        rows = run["points"]
+        inside = [row for row in rows if row["cm_v"] >= EDGE - 1e-6]
+        short = {device: min(row[f"{device}_mv"] for row in inside) for device in MARGIN_DEVICES}
+        short = {device: value for device, value in short.items() if value < MARGIN_LIMIT}
+        print(f"margins {corner}: under {MARGIN_LIMIT:.0f} mV at 0.15 V to VDD - 0.15 V: "
+              f"{', '.join(MARGIN_DEVICES[device] for device in short) or 'none'}", flush=True)
+        results.append({"corner": corner, "supply": run["supply"], "rows": rows, "short": short})
+    return results
 
 
-def stage1_page(results):
+def margins_page(results, jobs, words, seconds, made):
     lines = [
-        "This page is generated by `scripts/sweeps.py` (`python3 scripts/sweeps.py stage1`), which runs "
-        f"`signoff sim {CONFIG} stage1 --corner CORNER --schematic` at the corners "
-        f"{', '.join(CORNERS)}, without mismatch samples, on the schematic netlists.",
+        "# halrail saturation margins",
         "",
+        "Testbench `bench/margins.sp` closes the follower, sets the input to 0 V, 0.15 V, mid-supply and "
+        "VDD - 0.15 V, and prints vds - vdsat of every device in the signal path from the operating point, "
+        "with vdsat as the kit's BSIM4 model gives it. Every device must keep "
+        f"{MARGIN_LIMIT:.0f} mV or more at the three input levels of the gain rows. The 0 V column shows "
+        "the tail switch at work, below the input range.",
+        "",
+        "The tail switch's common-gate device `xmswc` is the one exception, by design. While the switch "
+        "is off, the sinks under it ask a quarter unit more current than the feed above it, so the diode "
+        "`xmswd` starves and `xmswc` drops into triode. That is what holds the handed current at zero. "
+        "`xmswc` is saturated wherever the switch hands a current that matters, and the handed current "
+        "is printed beside it.",
+        "",
+        "## Running the sweep",
+        "",
+        f"The sweep runs at the corners {', '.join(CORNERS)}, without mismatch samples, on the schematic "
+        f"netlists, because the device operating points need `--schematic`. {origin('margins', jobs, words, seconds, made)}",
+        "",
+    ]
+    for result in results:
+        rows = result["rows"]
+        levels = " | ".join(f"{row['cm_v']:.2f} V" for row in rows)
+        lines += [
+            f"## {result['corner']}, VDD = {result['supply']:.2f} V",
+            "",
+            f"| Device | {levels} |",
+            "|---|" + "---|" * len(rows),
+        ]
+        for device, instance in MARGIN_DEVICES.items():
+            cells = " | ".join(f"{row[f'{device}_mv']:.0f}" for row in rows)
+            lines.append(f"| `{instance}` (mV) | {cells} |")
+        cells = " | ".join(f"{1000 * row['hand_ua']:.0f}" for row in rows)
+        lines += [f"| Handed current (nA) | {cells} |", ""]
+        if result["short"]:
+            listed = ", ".join(f"`{MARGIN_DEVICES[device]}` ({value:.0f} mV)" for device, value in result["short"].items())
+            lines += [f"Under {MARGIN_LIMIT:.0f} mV at 0.15 V to VDD - 0.15 V: {listed}.", ""]
+        else:
+            lines += [f"Every device keeps {MARGIN_LIMIT:.0f} mV or more at 0.15 V to VDD - 0.15 V.", ""]
+    return lines
+
+
+def origin(name, jobs, words, seconds, made):
+    return (f"The tables below were made by `make sweep-{name}` (`python3 scripts/sweeps.py {name} -j {jobs}`) "
+            f"at {made}. The script writes `{CONFIG}`, which includes `signoff/halrail.toml` and adds a stretch "
+            f"row with no limit for every figure of the sweep, and runs `{' '.join(words)}`. The run took "
+            f"{seconds:.0f} s on {jobs} cores, and its figures are read from `{words[-1]}/spec/values.csv`. "
+            "Change the script rather than this page, because every run rewrites it.")
+
+
+def stage1_page(results, jobs, words, seconds, made):
+    lines = [
         "# halrail first-stage gain over the input range",
         "",
         "Both input pairs of halrail are bulk driven. Their gates are tied to the rails, so both tails "
@@ -208,18 +255,13 @@ def stage1_page(results):
         "",
         "## Running the sweep",
         "",
-        "Run `python3 scripts/sweeps.py stage1` from the project root. Each corner takes a few seconds, "
-        "and every point prints as one set of `name = value` lines in "
-        "`build/signoff/halrail.sim.stage1/spec/stage1/CORNER/run.log`. The folder is emptied by each "
-        "run, so it holds the last corner only. The device operating points need `--schematic`, "
-        "because the instances are renumbered in the other netlists.",
+        f"The sweep runs at the corners {', '.join(CORNERS)}, without mismatch samples, on the schematic "
+        f"netlists. {origin('stage1', jobs, words, seconds, made)}",
         "",
-    ]
-    failed = [result for result in results if "failure" in result]
-    done = [result for result in results if "failure" not in result]
-
-    # List gains and transconductance at three levels
-    lines += [
+        f"Every point prints as one set of `name = value` lines in `{words[-1]}/spec/stage1/CORNER/run.log`. "
+        "The device operating points need `--schematic`, because the instances are renumbered in the "
+        "other netlists.",
+        "",
         "## Gain and transconductance",
         "",
         "Stage 1 is 20 log |v(o1)/v(inn)| and stage 2 is 20 log |v(out)/v(o1)|. "
@@ -228,12 +270,11 @@ def stage1_page(results):
         "| Corner | Figure | 0.15 V | Mid-supply | VDD - 0.15 V | Spread |",
         "|---|---|---|---|---|---|",
     ]
+
+    # List gains and transconductance at three levels
     figures = [("stage1_db", "Stage-1 gain (dB)", 2), ("stage2_db", "Stage-2 gain (dB)", 2),
                ("loop_db", "Loop gain (dB)", 2), ("gmbs_us", "gmbs, xmna + xmpa (uS)", 1)]
     for result in results:
-        if "failure" in result:
-            lines.append(f"| {result['corner']} | failed | | | | |")
-            continue
         for key, label, digits in figures:
             values = [pick[key] for pick in result["picks"]]
             cells = " | ".join(f"{value:.{digits}f}" for value in values)
@@ -253,9 +294,6 @@ def stage1_page(results):
         "|---|---|---|---|---|---|---|",
     ]
     for result in results:
-        if "failure" in result:
-            lines.append(f"| {result['corner']} | failed | | | | | |")
-            continue
         within = "yes" if abs(result["cascode_pct"]) <= CASCODE_LIMIT else "no"
         lines.append(
             f"| {result['corner']} | {result['supply']:.2f} | {result['cascode_ua']:.2f} "
@@ -264,35 +302,26 @@ def stage1_page(results):
     lines.append("")
 
     # List the whole sweep at the typical corner
-    typical = next((result for result in done if result["corner"] == "tt"), None)
-    if typical:
-        lines += [
-            "## Sweep at the typical corner",
-            "",
-            "Pair currents are the sums of both devices of each pair.",
-            "",
-            "| CM (V) | Stage 1 (dB) | Stage 2 (dB) | Loop (dB) | N pair (uA) | P pair (uA) "
-            "| Cascode (uA) | Switch (nA) | gmbs (uS) |",
-            "|---|---|---|---|---|---|---|---|---|",
-        ]
-        for row in typical["rows"]:
-            lines.append(
-                f"| {row['cm_v']:.2f} | {row['stage1_db']:.2f} | {row['stage2_db']:.2f} "
-                f"| {row['loop_db']:.2f} | {row['n_pair_ua']:.2f} | {row['p_pair_ua']:.2f} "
-                f"| {row['cascode_ua']:.2f} | {1000 * row['switch_ua']:.2f} | {row['gmbs_us']:.1f} |")
-        lines.append("")
-
-    lines += failure_section(failed, "stage1")
+    typical = next(result for result in results if result["corner"] == "tt")
+    lines += [
+        "## Sweep at the typical corner",
+        "",
+        "Pair currents are the sums of both devices of each pair.",
+        "",
+        "| CM (V) | Stage 1 (dB) | Stage 2 (dB) | Loop (dB) | N pair (uA) | P pair (uA) "
+        "| Cascode (uA) | Switch (nA) | gmbs (uS) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in typical["rows"]:
+        lines.append(
+            f"| {row['cm_v']:.2f} | {row['stage1_db']:.2f} | {row['stage2_db']:.2f} "
+            f"| {row['loop_db']:.2f} | {row['n_pair_ua']:.2f} | {row['p_pair_ua']:.2f} "
+            f"| {row['cascode_ua']:.2f} | {1000 * row['switch_ua']:.2f} | {row['gmbs_us']:.1f} |")
     return lines
 
 
-def offset_page(results):
+def offset_page(results, jobs, words, seconds, made):
     lines = [
-        "This page is generated by `scripts/sweeps.py` (`python3 scripts/sweeps.py offset`), which runs "
-        f"`signoff sim {CONFIG} offsetsweep --corner CORNER --schematic --samples {SAMPLES} -j {CORES}` "
-        f"at the corners {', '.join(CORNERS)}, with {SAMPLES} fixed-seed mismatch samples each, "
-        "on the schematic netlists.",
-        "",
         "# halrail offset over the input range",
         "",
         "Both bulk-driven input pairs of halrail conduct over the whole input range, and only their "
@@ -305,11 +334,11 @@ def offset_page(results):
         "",
         "## Running the sweep",
         "",
-        "Run `python3 scripts/sweeps.py offset` from the project root. Each corner runs its "
-        f"{SAMPLES} samples on {CORES} cores and takes under a minute. The logs are in "
-        "`build/signoff/halrail.sim.offsetsweep/spec/offsetsweep/CORNER_sample_N/run.log`, "
-        "for the last corner only. Note that the offset includes the drop across the 10 kohm source "
-        "resistor, 10 uV for every nA of input current.",
+        f"The sweep runs at the corners {', '.join(CORNERS)}, with {SAMPLES} mismatch samples each from "
+        f"signoff's fixed seeds, on the schematic netlists. {origin('offset', jobs, words, seconds, made)}",
+        "",
+        f"The logs are in `{words[-1]}/spec/offsetsweep/CORNER_sample_N/run.log`. Note that the offset "
+        "includes the drop across the 10 kohm source resistor, 10 uV for every nA of input current.",
         "",
         "## Offset step",
         "",
@@ -319,82 +348,36 @@ def offset_page(results):
         "| Mid-supply sigma (mV) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    failed = []
     for result in results:
-        if not result["steps"]:
-            lines.append(f"| {result['corner']} | failed | | | | | | |")
-            failed.append(result)
-            continue
-        if result["failed"]:
-            failed.append(result)
-        numbers = [number for number, _ in result["steps"]]
-        steps = np.array([value for _, value in result["steps"]])
-        middle = np.array(result["middle"])
-        count = f"{len(steps)}" if not result["failed"] else f"{len(steps)} ({len(result['failed'])} failed)"
+        supply = result["supply"]
+        low, high = max(EDGE, supply / 2 - SWING), min(supply - EDGE, supply / 2 + SWING)
         lines.append(
-            f"| {result['corner']} | {result['supply']:.2f} | {swing_text(result['supply'])} | {count} "
-            f"| {steps.mean():.3f} | {steps.max():.3f} | {numbers[int(np.argmax(steps))]} "
-            f"| {middle.std(ddof=1) if len(middle) > 1 else float('nan'):.2f} |")
-    lines.append("")
-
-    lines += failure_section(failed, "offset")
+            f"| {result['corner']} | {supply:.2f} | {low:.2f} to {high:.2f} | {SAMPLES} "
+            f"| {result['mean']:.3f} | {result['largest']:.3f} | {result['worst']} | {result['sigma']:.2f} |")
     return lines
-
-
-def failure_section(failed, sweep):
-    if not failed:
-        return []
-    lines = ["## Failed runs", "",
-             "These runs failed, so their figures are missing or incomplete. Rerun "
-             f"`python3 scripts/sweeps.py {sweep}` after the cause is fixed.", "",
-             "| Corner | Samples | Failure |", "|---|---|---|"]
-    for result in failed:
-        numbers = result.get("failed", [])
-        if not numbers:
-            samples = "none taken"
-        elif len(numbers) == result.get("runs", 0):
-            samples = "all"
-        else:
-            samples = ", ".join(str(number) for number in numbers)
-        text = result.get("failure") or result.get("first_error", "")
-        lines.append(f"| {result['corner']} | {samples} | {text.replace('|', '/')} |")
-    lines.append("")
-    return lines
-
-
-def write(path, lines):
-    target = ROOT / path
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("\n".join(lines).rstrip() + "\n")
-    print(f"wrote {path}", flush=True)
 
 
 def main():
     parser = argparse.ArgumentParser(description="halrail input-range sweeps")
-    parser.add_argument("sweep", nargs="?", choices=["all", "stage1", "offset"], default="all")
+    parser.add_argument("sweep", nargs="?", choices=["all", *SWEEPS], default="all")
+    parser.add_argument("-j", dest="jobs", type=int, default=2, help="cores for signoff sim")
     options = parser.parse_args()
-    failures = 0
+    names = list(SWEEPS) if options.sweep == "all" else [options.sweep]
+    pages = {"stage1": (stage1_results, stage1_page, "doc/sweep_stage1.md"),
+             "margins": (margins_results, margins_page, "doc/margins.md"),
+             "offset": (offset_results, offset_page, "doc/sweep_offset.md")}
 
-    # Run the stage-1 sweep
-    if options.sweep in ("all", "stage1"):
-        start = time.monotonic()
-        results = [stage1_corner(corner) for corner in CORNERS]
-        write("doc/sweep_stage1.md", stage1_page(results))
-        failures += sum("failure" in result for result in results)
-        print(f"stage1: {time.monotonic() - start:.0f} s in all", flush=True)
-
-    # Run the offset sweep with mismatch
-    if options.sweep in ("all", "offset"):
-        start = time.monotonic()
-        results = [offset_corner(corner) for corner in CORNERS]
-        write("doc/sweep_offset.md", offset_page(results))
-        failures += sum(bool(result["failed"]) or "failure" in result for result in results)
-        print(f"offset: {time.monotonic() - start:.0f} s in all", flush=True)
-
-    if failures:
-        print(f"{failures} corner runs failed", flush=True)
+    try:
+        made = commit()
+        write_config(CONFIG, config_lines())
+        for name in names:
+            summarize, page, path = pages[name]
+            runs, words, seconds = run_sweep(name, options.jobs)
+            write_page(path, page(summarize(runs), options.jobs, words, seconds, made))
+    except RunFailed as error:
+        print(f"sweeps FAILED: {error}", flush=True)
         return 1
-    print("all sweeps passed", flush=True)
+    print("sweeps done", flush=True)
     return 0
 
 
