@@ -23,7 +23,7 @@ xms9 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=
 xms10 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
 
 * Miller compensation with nulling resistor
-xcc cc o1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
+xcc cc o1 sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5 $ 2.2 pF
 xrz out cc vss sky130_fd_pr__res_high_po w=1 l=20 $ 7 kohm, about 2.5/gm of xmo, puts the zero in the left half-plane for phase lead
 
 * estimated wire loads

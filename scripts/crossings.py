@@ -63,7 +63,7 @@ def row_names():
 def run_corner(corner, names, jobs):
     # Run the short testbenches at one corner and take signoff's verdict of every row
     out = f"build/crossings/{corner}"
-    words = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--schematic", "--samples", "0",
+    words = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0",
              "-j", str(jobs), "--out", out]
     code, seconds = simulate(words, out)
     if code not in (0, 1):
@@ -109,7 +109,8 @@ def page(results, words, jobs, minutes, made):
         "0 C, ff at 1.3 V and 70 C). At the crossing corners below they pull apart, and the resistors and "
         "capacitors are set against the transistors, so a stage that works only where its errors cancel "
         "shows up here. The short testbenches (`thd` at 0.8 Vpp, `openloop`, `settle`, `startup` and "
-        "`follow`) run at every crossing corner on the schematic netlists, without mismatch, and every row "
+        "`follow`) run at every crossing corner on the netlists that sign-off simulates, with the input pair "
+        "and the summing stage drawn and extracted, without mismatch, and every row "
         "of the locked limits that they feed is judged there. Corners ss_1v1_0c and ff_1v3_70c are the "
         "sign-off corners ss_cold and ff_hot, repeated to complete their group.",
         "",

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-WIDTH = 900
+WIDTH = 700
 
 
 def draw(gds, png):

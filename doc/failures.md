@@ -78,3 +78,25 @@ Making the bottom sinks W = 54 um and L = 6 um gained 0.9 dB of mismatch distort
 The first gate (nfet 10 um and pfet 20 um at L = 0.35 um) measured 22 kohm at mid-supply at ss_cold, where both devices have only 0.55 V of gate drive and sit near threshold. Settling still met its row, because the 5 pF and 22 kohm time constant (0.11 us) was hidden by the loop's own settling, but it was four times the planned 5 kohm.
 
 Fix: the gate is six times wider (nfet 60 um, pfet 120 um), 3.6 kohm at that point. The phase margin fell by about 1 degree.
+
+## Gain spread of 7.1 dB with a 4 um cascode bias diode
+
+The bottom sinks of the summing stage kept only 33 mV to 36 mV over their saturation voltage at ff_hot. Lengthening the `nc` diode from 2 um to 4 um gave them about 100 mV, but it took the same amount from the bottom cascode `xmba`, which fell to 49 mV at ss_cold with the input at 0.95 V. The gain there dropped and the spread at ss_cold rose to 7.1 dB.
+
+Fix: the diode is 3 um long. The sinks keep 69 mV or more and `xmba` 73 mV or more at every corner, and the spread at ss_cold is 4.9 dB.
+
+## Handed current inside the swing with a wider cg diode
+
+Doubling the width of `xmcgd` lowers `cg` and the switch node `sw` by about 25 mV, which would give the common-gate device `xmswc` more drain-source voltage. The sinks under `sw` then left saturation and drew less than the feed, so the diode `xmswd` took the difference and 0.12 uA to 0.59 uA was handed to the N tail inside the signal swing, 1.5 % of the P tail or more.
+
+Fix: `xmcgd` stays at 0.42 um. The triode state of `xmswc` while the switch is off is what holds the handed current at zero (`doc/margins.md`).
+
+## Layout script stopped by a procedure name
+
+The first version of the input pair's script named a rounding procedure `snap`, which replaced Magic's own `snap` command. The kit's device generators call `snap internal`, so the script stopped at the first device with "wrong # args". The procedure is now `on_grid`.
+
+## Phase margin of 54.6 degrees at a crossing corner
+
+With the input pair and the summing stage extracted, the slow corner with low resistors and capacitors at 1.1 V and 70 C gave 54.6 degrees at 0.15 V input. The low MIM capacitance raises the unity-gain frequency to 2.66 MHz, toward the output pole, and the low poly resistance moves the nulling zero up. The schematic without wire loads read 56 degrees there and hid the miss.
+
+Fix: the Miller capacitor is 2.2 pF instead of 2 pF. The same corner now gives 57.7 degrees, and the lowest unity-gain frequency of any corner is 1.76 MHz (ff with high resistors and capacitors). The crossing corners now run on the extracted core.
