@@ -18,32 +18,42 @@ The input stage is a complementary pair of bulk-driven transistors. Their gates 
 
 ## Results
 
-Every figure below comes from one run of `make check` (that is, `signoff run signoff/halrail.toml`) on the schematic netlists with estimated wire loads, at the three corners of the specification. The worst value of each corner is given. No block is drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from one run of `make check` on the tree of commit 536cf63, which runs `signoff run signoff/halrail.toml` and `signoff run signoff/core.toml`. The input pair and the summing stage are simulated as drawn and extracted by Magic (capacitance only), and the bias generator, the output stage and the sampling load from their schematics with estimated wire loads. signoff's status text reads "on the schematic" for such a mix. The worst value of each corner is given.
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.3 V, 70 C |
 |---|---|---|---|---|
-| THD, 2 kHz, 0.8 Vpp (dBc) | at most -55 | -93.0 | -85.2 | -81.1 |
-| THD over 20 mismatch samples (dBc) | at most -55 | -63.9 | -62.0 | -66.0 |
-| Open-loop DC gain at 0.15 V, mid-supply, VDD - 0.15 V (dB) | at least 60 | 67.7 | 68.5 | 62.6 |
-| Spread of that gain (dB) | at most 6 | 2.1 | 3.5 | 1.6 |
-| Unity-gain bandwidth into 5 pF (MHz) | at least 1.5 | 2.46 | 2.35 | 2.35 |
-| Phase margin (deg) | at least 55 | 61.3 | 62.0 | 61.4 |
-| Settling of a 0.5 V step to 0.1 % (us) | at most 2 | 0.57 | 0.63 | 0.52 |
-| Supply current (uA) | at most 90 | 60.3 | | |
-| Tracking error over the input range (mV) | at most 10 | 0.47 | 1.26 | 2.45 |
-| Largest bulk-source forward bias (mV) | at most 400 | 310 | 366 | 277 |
-| Power-up time to 1 mV (us) | at most 20 | 0.99 | 0.89 | 1.13 |
+| THD, 2 kHz, 0.8 Vpp (dBc) | at most -55 | -92.1 | -85.9 | -84.5 |
+| THD over 20 mismatch samples (dBc) | at most -55 | -62.7 | -62.1 | -63.9 |
+| Open-loop DC gain at 0.15 V, mid-supply, VDD - 0.15 V (dB) | at least 60 | 68.6 | 67.2 | 63.5 |
+| Spread of that gain (dB) | at most 6 | 2.2 | 4.9 | 2.0 |
+| Unity-gain bandwidth into 5 pF (MHz) | at least 1.5 | 2.24 | 2.08 | 2.21 |
+| Unity-gain bandwidth, drawn core configuration (MHz) | at least 1.5 | 2.24 | 2.08 | 2.21 |
+| Phase margin (deg) | at least 55 | 63.1 | 64.2 | 62.6 |
+| Settling of a 0.5 V step to 0.1 % (us) | at most 2 | 0.57 | 0.58 | 0.54 |
+| Supply current (uA) | at most 90 | 60.0 | | |
+| Tracking error over the input range (mV) | at most 10 | 0.48 | 1.31 | 2.23 |
+| Largest bulk-source forward bias (mV) | at most 400 | 309 | 367 | 277 |
+| Power-up time to 1 mV (us) | at most 20 | 1.05 | 0.94 | 1.18 |
 | Real-number model, 0.1 % settling error (%) | at most 15 | not built | not built | not built |
-| Input-referred noise at 1 kHz, stretch (nV/rtHz) | at most 150 | 593 | 520 | 692 |
-| THD, 2 kHz, 1.0 Vpp, stretch (dBc) | at most -50 | -90.7 | | |
-| Input current at 70 C, reported (nA) | | 1.74 | 2.25 | 1.35 |
-| Untrimmed offset, mean and 3 sigma of 20 samples (mV) | | -12.0 to 14.6 | | |
+| Input-referred noise at 1 kHz, stretch (nV/rtHz) | at most 150 | 586 | 509 | 688 |
+| THD, 2 kHz, 1.0 Vpp, stretch (dBc) | at most -50 | -89.3 | | |
+| Input current at 70 C, reported (nA) | | 7.5 | 9.4 | 6.0 |
+| Untrimmed offset, mean and 3 sigma of 20 samples (mV) | | 0.7 +/- 15.2 | | |
+| Area of the input pair and of the summing stage (um2) | | 4221 and 3621 | | |
 
-The mismatch rows of the slow and fast corners are the project's own rows, because the locked row samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The input current is taken at 70 C with each corner's process and supply, and it holds the MOS junctions only (see `doc/failures.md`).
+The loop gain is measured by double injection at the break between `out` and `inn`, and the gain margin (16 dB or more) is printed beside the phase margin. The mismatch rows of the slow and fast corners are the project's own, because the locked row samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The input current at 70 C is taken with each corner's process and supply, and holds the extracted devices' junctions and the input wells' side walls and leakage.
+
+The drawn core's own configuration, `signoff/core.toml`, passes with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match for both cells and `ugb_core` met at every corner. The whole buffer also meets every binding row at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`). What is still open stands in `signoff/pending`: the real-number model and its row, the planted fault that must move a figure of the model, the datasheet and the noise stretch row.
+
+## Layout
+
+The input pair (left) and the summing stage (right) are drawn by `layout/halrail_inpair.tcl` and `layout/halrail_fold.tcl` from the kit's device generators. Each P half (ABBA) sits in its own n-well tied to its input, and each N half in its own p-well island over one deep n-well. The tail units, the switch pair, the top sources, the cascodes and the bottom sinks are interdigitated or common-centroid, with dummies at the ends of every matched row.
+
+<img src="doc/halrail_inpair.png" width="45%"> <img src="doc/halrail_fold.png" width="45%">
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with `venv`, GNU make and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows and parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayout with its Python module, Python 3 with `venv`, GNU make and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows and parts stand in `signoff/pending`, the verdict of `signoff/halrail.toml` is SIGNOFF OPEN.
 
 Set up and run the follower over its input range at the typical corner:
 
@@ -51,38 +61,41 @@ Set up and run the follower over its input range at the typical corner:
 make follower
 ```
 
-Run the measurement tests, the whole sign-off and print what is still open:
+Run the measurement tests, draw the core and run both sign-offs, then print what is still open:
 
 ```
 make check
 ```
 
-`make setup` alone creates `build/venv` with numpy and pytest. `make sim BENCH=thd CORNER=ss_cold` runs one testbench at one corner. `make sweep-stage1` and `make sweep-offset` run the common-mode sweeps, which are too long for CI, and rewrite their pages in `doc/`.
+`make setup` alone creates `build/venv` with numpy and pytest, and `make layout` writes both layouts into `build/layout/`. `make sim BENCH=thd CORNER=ss_cold` runs one testbench at one corner. `make sweep-stage1`, `make sweep-offset` and `make sweep-margins` run the input-range sweeps, and `make crossings` runs the short testbenches at corners where process, supply and temperature pull apart. These are too long for CI and rewrite their pages in `doc/` (`JOBS=2` sets the cores). `make layout-png` redraws the layout pictures.
+
+halrail holds no logic, since the tail switch is continuous and the sampling gate is held closed, so there is no logic testbench or flow.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `blocks/` | One hand-written SPICE subcircuit for each block, and the top level `halrail.spice` |
-| `bench/` | ngspice testbenches (`openloop`, `thd`, `settle`, `follow`, `startup`, `noise`) and their shared fixture |
-| `measure/` | THD, settling time and gain spread, run after the testbenches |
+| `blocks/` | One hand-written SPICE subcircuit for each block, and the top level `halrail.spice` with the input wells' junctions |
+| `layout/` | One Magic script for each drawn block |
+| `bench/` | ngspice testbenches (`openloop`, `thd`, `settle`, `follow`, `startup`, `noise`, `wells`, and the sweeps `stage1`, `offsetsweep`, `margins`) and their shared fixture |
+| `measure/` | Loop gain by double injection, THD, settling time and gain spread, run after the testbenches |
 | `tests/` | pytest tests of `measure/`, their cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `scripts/sweeps.py` | Runs the common-mode sweeps outside CI and writes their pages in `doc/` |
-| `doc/` | Design review table (`design_review.rst`), design failures (`failures.md`) and the sweep pages (`sweep_stage1.md`, `sweep_offset.md`) |
+| `signoff/` | Sign-off configurations of the buffer (`halrail.toml`) and of the drawn core (`core.toml`), the locked limits and the pending list |
+| `scripts/` | Input-range sweeps (`sweeps.py`) and crossing corners (`crossings.py`) outside CI, with their shared run helpers (`runs.py`), and the layout pictures (`layout_png.py`) |
+| `doc/` | Design review table (`design_review.rst`), design failures (`failures.md`), the sweep pages (`sweep_stage1.md`, `sweep_offset.md`, `margins.md`), the crossing corners (`crossings.md`) and the layout pictures |
 
 ## Blocks
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `halrail` | `vdd vss inp inn out ibias` | Top level with the input wells' junction capacitance |
+| `halrail` | `vdd vss inp inn out ibias` | Top level with the input wells' junction side walls and leakage |
 | `halrail_bias` | `vdd vss ibias pb pc nb nc` | Mirrors the 1 uA reference into the gate voltages of the PMOS sources and cascodes and the NMOS sinks and cascodes |
-| `halrail_inpair` | `vdd vss inp inn pb nb dna dnb dpa dpb tp tn` | P pair (pfet_01v8, W = 240 um, L = 0.15 um), N pair (nfet_01v8 in isolated p-wells, W = 40 um, L = 1 um), 8 uA tails and the tail switch |
-| `halrail_fold` | `vdd vss dna dnb dpa dpb pb pc nc o1` | 10 uA top sources, cascodes and the low-voltage cascode mirror that gives `o1` |
-| `halrail_out` | `vdd vss o1 out pb` | pfet_01v8 common-source stage (W = 300 um, L = 0.18 um) with a 20 uA sink, 2 pF MIM Miller capacitor and a 7 kohm poly nulling resistor |
+| `halrail_inpair` | `vdd vss inp inn pb nb dna dnb dpa dpb tp tn` | P pair (pfet_01v8, W = 240 um, L = 0.15 um), N pair (nfet_01v8 in isolated p-wells, W = 40 um, L = 1 um), 8 uA tails and the tail switch. Drawn. |
+| `halrail_fold` | `vdd vss dna dnb dpa dpb pb pc nc o1` | 10 uA top sources, cascodes and the low-voltage cascode mirror that gives `o1`. Drawn. |
+| `halrail_out` | `vdd vss o1 out pb` | pfet_01v8 common-source stage (W = 300 um, L = 0.18 um) with a 20 uA sink, 2.2 pF MIM Miller capacitor and a 7 kohm poly nulling resistor |
 | `halrail_load` | `in cs vdd vss` | Closed sampling gate (nfet 60 um, pfet 120 um, L = 0.35 um, 3.6 kohm at mid-supply, ss_cold) and 5 pF of MIM capacitance |
 
-The N pair's drains fold into the top of the summing stage and the P pair's into the bottom. `o1` is in the branch fed by `dna` and `dpa`, so `out` follows `inp`.
+The N pair's drains fold into the top of the summing stage and the P pair's into the bottom. `o1` is in the branch fed by `dna` and `dpa`, so `out` follows `inp`. The extracted input pair carries the wells' area capacitance, so the top level adds only their side walls and leakage, from copies of the kit's `pd2nw` and `pw2dn` cards with the area capacitance removed (and, for `pw2dn`, its series resistance, see `doc/failures.md`).
 
 ## References
 
