@@ -17,27 +17,27 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R1
      - A gain budget of 70 dB at mid-supply and 62 dB at the ends is an 8 dB spread against 6 dB. A factor of two in transconductance and a cascode current that moves with the tail split add up to more than that.
      - Breaks ``gain_spread``
-     - No handover in the input range, so the summed bulk transconductance moves only with the pairs' bulk factors, which move in opposite directions. The N tail is constant over the range, so the cascode current is too. The output devices sit in weak inversion, and the bottom sinks run at 0.13 V.
-     - ``gain`` and ``gain_spread`` at every corner (spread 1.6 dB to 3.5 dB). First-stage gain against common mode, ``make sweep-stage1`` (``doc/sweep_stage1.md``).
+     - No handover in the input range, so the summed bulk transconductance moves only with the pairs' bulk factors, which move in opposite directions. The N tail is constant over the range, so the cascode current is too. The output devices sit in weak inversion, and the bottom sinks keep 69 mV or more over their saturation voltage.
+     - ``gain`` and ``gain_spread`` at every corner (spread 2.0 dB to 4.9 dB). First-stage gain against common mode, ``make sweep-stage1`` (``doc/sweep_stage1.md``).
    * - R2
      - At tt the P pair's forward-bias bound lies at about 0.25 V, inside the 0.2 V to 1.0 V swing. A handover there moves the offset by 4 mV to 5 mV sigma, and 2 mV is already -55 dBc.
      - Breaks ``thd_mismatch`` by more than 10 dB
      - No handover inside the input range at any corner. The tail switch's transistors see the P forward bias as their source-gate voltage and take under 1 % of the tail inside the swing.
-     - ``thd_mismatch`` at tt (-63.9 dBc worst of 20). Offset against common mode over 20 samples, ``make sweep-offset`` (``doc/sweep_offset.md``).
+     - ``thd_mismatch`` at tt (-62.7 dBc worst of 20). Offset against common mode over 20 samples, ``make sweep-offset`` (``doc/sweep_offset.md``).
    * - R3
      - A transconductance dip of two with 2 pF of Miller capacitance at the high capacitor corner gives 1.1 MHz to 1.4 MHz.
      - Breaks ``ugb``
-     - Miller capacitor of 2 pF (MIM) for 8 uA tails, summed transconductance that stays within the pairs' bulk factors.
-     - ``ugb`` at the three common-mode points at every corner (2.35 MHz worst, at ss_cold).
+     - Miller capacitor of 2.2 pF (MIM) for 8 uA tails, summed transconductance that stays within the pairs' bulk factors.
+     - ``ugb`` at the three common-mode points at every corner (2.08 MHz worst, at ss_cold), and ``ugb_core`` on the drawn core.
    * - R4
      - The sampling gate's RC was counted as one time constant. At 20 kohm and 5.7 pF, settling to 0.1 % through it takes 0.79 us.
      - Breaks ``model_settling``, costs ``settling`` margin
      - The gate has 3.6 kohm at mid-supply at ss_cold (nfet 60 um and pfet 120 um at L = 0.35 um), and settling is judged at ``cs``. The model's third pole for the gate waits for the model.
-     - ``settling`` at every corner (0.63 us worst, at ss_cold). ``model_settling`` is pending.
+     - ``settling`` at every corner (0.58 us worst, at ss_cold). ``model_settling`` is pending.
    * - R5
      - Two 1:1 diverting mirrors, each feeding the other pair's tail, form a current loop with a gain of one when both divert at power-up.
      - Risk to function and start-up
-     - Only the P-side diversion is built, and its handed current is capped by a fixed 3 uA feed. The N pair's forward bias stays under 0.4 V over the whole input range without one (366 mV worst, ss_cold), so no loop exists.
+     - Only the P-side diversion is built, and its handed current is capped by a fixed 3 uA feed. The N pair's forward bias stays under 0.4 V over the whole input range without one (367 mV worst, ss_cold), so no loop exists.
      - ``startup`` powers up with the input at 0.15 V, mid-supply and VDD - 0.15 V. ``follow`` opens with a full-range step.
    * - R6
      - A DC servo from ``out`` to ``inn`` holds ``inn`` at AC ground, so ``out`` loses the ``inn`` well's capacitance, and phase margin reads 7 to 20 degrees high.
@@ -47,8 +47,8 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R7
      - The bottom stack was budgeted at one current, while the plan's tail split swings it 4:1, which needs ``o1`` at 0.35 V or more at ss.
      - Costs headroom, risks ``gain`` at a common-mode end
-     - The sink current is constant over the range. ``o1`` spans 0.29 V (ss_cold) to 0.83 V (ff_hot) with 0.14 V across the sinks and at least 0.15 V across every cascode.
-     - ``gain`` at 0.15 V and VDD - 0.15 V at ss_cold (68.5 dB worst).
+     - The sink current is constant over the range. Every device of the bottom stack keeps 69 mV or more over its saturation voltage at 0.15 V, mid-supply and VDD - 0.15 V at every corner (``doc/margins.md``).
+     - ``gain`` at 0.15 V and VDD - 0.15 V at ss_cold (67.2 dB worst).
    * - R8
      - The forward bias needs the pairs' common-source nodes, and an unlabelled or missing probe keeps an old value. Without junction areas the input current reads zero.
      - ``forward_bias`` and ``input_current`` can't run reliably
@@ -63,7 +63,7 @@ The design departs from the plan in one place that touches several findings. Bot
      - Bulk drive divides the pairs' transconductance by about four, so 150 nV/rtHz at 1 kHz needs thousands of um2 of gate and would cost phase margin.
      - Stretch row likely out of reach
      - Noise is an estimate and is not traded against phase margin.
-     - ``noise`` (stretch), 520 to 692 nV/rtHz, listed in ``signoff/pending``.
+     - ``noise`` (stretch), 509 to 688 nV/rtHz, listed in ``signoff/pending``.
    * - R11
      - The CI time closes only if the THD run has a fixed length and step.
      - Risk to the 30-minute CI budget
@@ -73,12 +73,12 @@ The design departs from the plan in one place that touches several findings. Bot
      - At ss_cold the plan puts both handovers inside the 0.15 V to 0.95 V swing. Half the difference of the pairs' random offsets, about 3 mV sigma, gives -53.6 dBc, and the locked mismatch row samples only the typical corner.
      - Breaks ``thd_mismatch`` at ss_cold
      - No handover inside the swing at any corner (see R2). The mismatch runs are added at both extreme corners.
-     - ``thd_mismatch_ss_cold`` (-62.0 dBc worst of 20) and ``thd_mismatch_ff_hot`` (-66.0 dBc). Offset step over the swing at every corner, ``make sweep-offset``.
+     - ``thd_mismatch_ss_cold`` (-62.1 dBc worst of 20) and ``thd_mismatch_ff_hot`` (-63.9 dBc). Offset step over the swing at every corner, ``make sweep-offset``.
    * - R13
      - The start-up row times the output to its own final value, so a follower that powers up stuck at a rail reads near zero and passes.
      - ``startup`` shows start-up for a buffer that doesn't start
-     - An output that ends more than 50 mV from its input counts as not started and reports the whole run after the ramp (55.5 us). The untrimmed offset stays within 15 mV (3 sigma).
-     - ``startup`` at every corner, and the planted fault ``latched_fold``, whose follower latches at 0 V.
+     - An output that ends more than 50 mV from its input counts as not started and reports the whole run after the ramp (55.5 us). The untrimmed offset stays within 16 mV (mean and 3 sigma).
+     - ``startup`` at every corner, and the planted fault ``swapped_fold``, whose follower latches at a rail.
    * - R14
      - A full copy of the N tail in each top source, with the N tail swinging from 12 uA to 0, makes the cascode current vary almost 2:1 and moves the gain by about 5 dB.
      - Breaks ``gain_spread``
@@ -92,7 +92,7 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R16
      - The input wells were linear capacitors (60 fF and 35 fF) on a wrong diagnosis. The kit's ``pw2dn`` card loses its terminal current in rounding when its anode is off ground, and a DC sweep after a transient gives the kit's well diodes a false reverse current. The first cut's values were also off the kit's (44.4 fF for each n-well at 0.6 V of reverse bias).
      - ``input_current`` meaningless, input capacitance wrong
-     - The n-wells are the kit's ``pd2nw`` diodes. The p-wells use a copy of the kit's ``pw2dn`` card with only its series resistance removed. The ``follow`` testbench resets before its input-current sweep. ``doc/failures.md`` records the cause.
+     - The extracted input pair carries the wells' area capacitance. The top level adds their side walls and leakage from copies of the kit's ``pd2nw`` and ``pw2dn`` cards with the area capacitance removed, sized from the drawn wells, and the ``pw2dn`` copy also without its series resistance. The ``follow`` testbench resets before its input-current sweep. ``doc/failures.md`` records the cause.
      - ``well_junctions`` row (current lost between a junction's terminals at most 1 pA, where the kit's card loses 15 uA) and ``input_current`` at 70 C.
    * - R17
      - At ff_hot the bottom sinks of the summing stage kept 33 mV to 36 mV over their saturation voltage, and set the weakest gain. The tail switch's common-gate device ``xmswc`` sat in triode at every input level.

@@ -1,6 +1,6 @@
 # halrail at the crossing corners
 
-The sign-off corners of halrail move process, supply and temperature together (ss at 1.1 V and 0 C, ff at 1.3 V and 70 C). At the crossing corners below they pull apart, and the resistors and capacitors are set against the transistors, so a stage that works only where its errors cancel shows up here. The short testbenches (`thd` at 0.8 Vpp, `openloop`, `settle`, `startup` and `follow`) run at every crossing corner on the schematic netlists, without mismatch, and every row of the locked limits that they feed is judged there. Corners ss_1v1_0c and ff_1v3_70c are the sign-off corners ss_cold and ff_hot, repeated to complete their group.
+The sign-off corners of halrail move process, supply and temperature together (ss at 1.1 V and 0 C, ff at 1.3 V and 70 C). At the crossing corners below they pull apart, and the resistors and capacitors are set against the transistors, so a stage that works only where its errors cancel shows up here. The short testbenches (`thd` at 0.8 Vpp, `openloop`, `settle`, `startup` and `follow`) run at every crossing corner on the netlists that sign-off simulates, with the input pair and the summing stage drawn and extracted, without mismatch, and every row of the locked limits that they feed is judged there. Corners ss_1v1_0c and ff_1v3_70c are the sign-off corners ss_cold and ff_hot, repeated to complete their group.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -19,7 +19,7 @@ The sign-off corners of halrail move process, supply and temperature together (s
 
 ## Running the crossings
 
-The tables below were made by `make crossings` (`python3 scripts/crossings.py -j 6`) at commit 9dbfffbc7304 with uncommitted changes. The script writes `build/crossings/halrail_crossings.toml`, which includes `signoff/halrail.toml`, and through it the locked limits, and adds the corners above. It runs `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow --corner CORNER --schematic --samples 0 -j 6 --out build/crossings/CORNER` once for each corner and reads the verdicts from `spec/table.md` of each run. The whole run took 2.1 min on 6 cores. The crossings are not part of CI, and every run rewrites this page.
+The tables below were made by `make crossings` (`python3 scripts/crossings.py -j 6`) at commit 508f336de428. The script writes `build/crossings/halrail_crossings.toml`, which includes `signoff/halrail.toml`, and through it the locked limits, and adds the corners above. It runs `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow --corner CORNER --samples 0 -j 6 --out build/crossings/CORNER` once for each corner and reads the verdicts from `spec/table.md` of each run. The whole run took 7.2 min on 6 cores. The crossings are not part of CI, and every run rewrites this page.
 
 The rows that the locked limits give at the typical corner only (`supply_current`, `function_tt` and `thd_1vpp`) are judged at every crossing corner here as well. `thd_1vpp` runs `thd` a second time at 1.0 Vpp, and `input_current` runs `follow` at 70 C at every corner. The mismatch rows are left out (`--samples 0`).
 
@@ -31,55 +31,55 @@ Each cell gives the row's worst value at that corner and the verdict of `signoff
 
 | Row | Unit | Limit | ss_1v1_0c | ss_1v1_70c | ss_1v3_0c | ss_1v3_70c | ff_1v1_0c | ff_1v1_70c | ff_1v3_0c | ff_1v3_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `thd` (vpp=0.8) | dBc | at most -55 | -87.141, met | -90.739, met | -94.168, met | -88.766, met | -90.704, met | -90.363, met | -84.549, met | -84.819, met |
-| `gain` | dB | at least 60 | 67.771, met | 71.085, met | 72.623, met | 71.933, met | 63.501, met | 63.402, met | 64.745, met | 63.494, met |
-| `gain_spread` | dB | at most 6 | 4.837, met | 2.858, met | 2.4065, met | 2.867, met | 2.7003, met | 1.703, met | 2.1059, met | 1.9859, met |
-| `ugb` | MHz | at least 1.5 | 2.384, met | 2.1118, met | 2.5136, met | 2.1321, met | 2.8645, met | 2.3965, met | 2.871, met | 2.4001, met |
-| `phase_margin` | deg | at least 55 | 61.9, met | 63.461, met | 62.867, met | 64.133, met | 59.723, met | 61.171, met | 60.565, met | 61.817, met |
-| `settling` | us | at most 2 | 0.62952, met | 0.66536, met | 0.52947, met | 0.6144, met | 0.50588, met | 0.54341, met | 0.47254, met | 0.52137, met |
-| `supply_current` | uA | at most 90 | 56.714, met | 59.038, met | 59.562, met | 61.459, met | 59.343, met | 61.398, met | 62.189, met | 63.826, met |
-| `function_tt` | mV | at most 10 | 1.1885, met | 0.47338, met | 0.50128, met | 0.97479, met | 0.96282, met | 1.1161, met | 0.93243, met | 2.2, met |
-| `function` | mV | at most 10 | 1.1885, met | 0.47338, met | 0.50128, met | 0.97479, met | 0.96282, met | 1.1161, met | 0.93243, met | 2.2, met |
-| `forward_bias` | mV | at most 400 | 367.43, met | 295.64, met | 369.2, met | 298.26, met | 313.58, met | 274.13, met | 315.91, met | 277.23, met |
-| `startup` | us | at most 20 | 0.88826, met | 1.0452, met | 0.98413, met | 1.1781, met | 0.80801, met | 0.99524, met | 0.92016, met | 1.1256, met |
-| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -84.426, met | -77.723, met | -91.731, met | -85.499, met | -85.395, met | -78.19, met | -82.263, met | -83.72, met |
-| `input_current` (temp=70), stretch | nA | no limit | 2.2538, measured | 2.2538, measured | 2.3925, measured | 2.3925, measured | 1.274, measured | 1.274, measured | 1.3486, measured | 1.3486, measured |
+| `thd` (vpp=0.8) | dBc | at most -55 | -85.865, met | -82.354, met | -92.073, met | -87.141, met | -89.931, met | -84.5, met | -84.257, met | -84.547, met |
+| `gain` | dB | at least 60 | 67.214, met | 70.68, met | 72.044, met | 71.579, met | 63.305, met | 63.44, met | 64.618, met | 63.547, met |
+| `gain_spread` | dB | at most 6 | 4.8882, met | 2.9373, met | 2.45, met | 2.9431, met | 2.7461, met | 1.7063, met | 2.1254, met | 2.0164, met |
+| `ugb` | MHz | at least 1.5 | 2.0816, met | 1.8614, met | 2.1846, met | 1.8875, met | 2.5813, met | 2.1972, met | 2.5938, met | 2.2056, met |
+| `phase_margin` | deg | at least 55 | 64.174, met | 65.187, met | 64.975, met | 65.747, met | 61.442, met | 62.1, met | 61.872, met | 62.605, met |
+| `settling` | us | at most 2 | 0.58337, met | 0.66283, met | 0.57815, met | 0.58628, met | 0.52504, met | 0.56668, met | 0.47451, met | 0.53854, met |
+| `supply_current` | uA | at most 90 | 56.134, met | 58.512, met | 58.969, met | 60.922, met | 59.25, met | 61.352, met | 62.096, met | 63.783, met |
+| `function_tt` | mV | at most 10 | 1.3112, met | 0.59878, met | 0.57375, met | 1.045, met | 1.0103, met | 1.1448, met | 0.97263, met | 2.2281, met |
+| `function` | mV | at most 10 | 1.3112, met | 0.59878, met | 0.57375, met | 1.045, met | 1.0103, met | 1.1448, met | 0.97263, met | 2.2281, met |
+| `forward_bias` | mV | at most 400 | 367.08, met | 293.28, met | 368.8, met | 296.18, met | 312.39, met | 273.88, met | 314.98, met | 277.19, met |
+| `startup` | us | at most 20 | 0.94283, met | 1.124, met | 1.057, met | 1.2615, met | 0.86182, met | 1.0515, met | 0.97336, met | 1.1846, met |
+| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -83.103, met | -67.467, met | -89.659, met | -80.689, met | -84.825, met | -70.718, met | -81.963, met | -81.308, met |
+| `input_current` (temp=70), stretch | nA | no limit | 9.3865, measured | 9.3865, measured | 10.049, measured | 10.049, measured | 5.623, measured | 5.623, measured | 5.9925, measured | 5.9925, measured |
 
 ### Passives against the transistors
 
 | Row | Unit | Limit | ss_rclow_1v1_70c | ff_rchigh_1v1_70c |
 |---|---|---|---|---|
-| `thd` (vpp=0.8) | dBc | at most -55 | -91.526, met | -90.052, met |
-| `gain` | dB | at least 60 | 71.085, met | 63.402, met |
-| `gain_spread` | dB | at most 6 | 2.858, met | 1.703, met |
-| `ugb` | MHz | at least 1.5 | 2.6254, met | 1.924, met |
-| `phase_margin` | deg | at least 55 | 55.956, met | 67.945, met |
-| `settling` | us | at most 2 | 0.64579, met | 0.57542, met |
-| `supply_current` | uA | at most 90 | 59.038, met | 61.398, met |
-| `function_tt` | mV | at most 10 | 0.41341, met | 1.1795, met |
-| `function` | mV | at most 10 | 0.41341, met | 1.1795, met |
-| `forward_bias` | mV | at most 400 | 295.63, met | 274.08, met |
-| `startup` | us | at most 20 | 0.93715, met | 1.1095, met |
-| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -77.866, met | -78.035, met |
-| `input_current` (temp=70), stretch | nA | no limit | 2.2538, measured | 1.274, measured |
+| `thd` (vpp=0.8) | dBc | at most -55 | -82.51, met | -84.413, met |
+| `gain` | dB | at least 60 | 70.68, met | 63.44, met |
+| `gain_spread` | dB | at most 6 | 2.9373, met | 1.7063, met |
+| `ugb` | MHz | at least 1.5 | 2.3147, met | 1.7634, met |
+| `phase_margin` | deg | at least 55 | 57.734, met | 68.935, met |
+| `settling` | us | at most 2 | 0.58215, met | 0.61955, met |
+| `supply_current` | uA | at most 90 | 58.512, met | 61.352, met |
+| `function_tt` | mV | at most 10 | 0.53003, met | 1.2143, met |
+| `function` | mV | at most 10 | 0.53003, met | 1.2143, met |
+| `forward_bias` | mV | at most 400 | 293.27, met | 273.83, met |
+| `startup` | us | at most 20 | 1.014, met | 1.1734, met |
+| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -67.486, met | -70.684, met |
+| `input_current` (temp=70), stretch | nA | no limit | 9.3865, measured | 5.623, measured |
 
 ### Mixed process
 
 | Row | Unit | Limit | sf_1v2_27c | fs_1v2_27c |
 |---|---|---|---|---|
-| `thd` (vpp=0.8) | dBc | at most -55 | -92.885, met | -92.284, met |
-| `gain` | dB | at least 60 | 68.308, met | 69.23, met |
-| `gain_spread` | dB | at most 6 | 2.4966, met | 1.9227, met |
-| `ugb` | MHz | at least 1.5 | 2.5098, met | 2.5229, met |
-| `phase_margin` | deg | at least 55 | 60.295, met | 62.733, met |
-| `settling` | us | at most 2 | 0.56102, met | 0.57046, met |
-| `supply_current` | uA | at most 90 | 59.276, met | 61.386, met |
-| `function_tt` | mV | at most 10 | 0.5245, met | 0.58492, met |
-| `function` | mV | at most 10 | 0.5245, met | 0.58492, met |
-| `forward_bias` | mV | at most 400 | 319.04, met | 331.48, met |
-| `startup` | us | at most 20 | 0.96493, met | 0.95498, met |
-| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -90.609, met | -89.829, met |
-| `input_current` (temp=70), stretch | nA | no limit | 0.99654, measured | 3.0632, measured |
+| `thd` (vpp=0.8) | dBc | at most -55 | -92.231, met | -91.083, met |
+| `gain` | dB | at least 60 | 68.267, met | 68.709, met |
+| `gain_spread` | dB | at most 6 | 2.4903, met | 1.9471, met |
+| `ugb` | MHz | at least 1.5 | 2.2534, met | 2.2288, met |
+| `phase_margin` | deg | at least 55 | 61.702, met | 64.616, met |
+| `settling` | us | at most 2 | 0.57646, met | 0.52148, met |
+| `supply_current` | uA | at most 90 | 58.72, met | 61.289, met |
+| `function_tt` | mV | at most 10 | 0.56089, met | 0.63414, met |
+| `function` | mV | at most 10 | 0.56089, met | 0.63414, met |
+| `forward_bias` | mV | at most 400 | 320.02, met | 329.7, met |
+| `startup` | us | at most 20 | 1.0173, met | 1.0366, met |
+| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -89.815, met | -87.279, met |
+| `input_current` (temp=70), stretch | nA | no limit | 4.3287, measured | 13.073, measured |
 
 ## Misses
 

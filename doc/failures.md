@@ -9,7 +9,7 @@ The first follower ran 11 mV below its source, and a DC sweep showed 0.2 uA to 0
 - `sky130_fd_pr__model__parasitic__diode_pw2dn` carries a series resistance of 900e-12 ohm. Whenever its anode is off ground, its terminal current is lost in rounding and reads 0 or whole steps of 15.26 uA (2^-16 A). With its anode at 1.0 V and its cathode at 0.45 V, the anode source read 15.26 uA and the cathode source 9.74 uA. With the resistance removed, both read 9.74 uA.
 - A DC sweep that runs after a transient in the same ngspice session gives the kit's level-3 well diodes a false reverse current. With only the p-well diodes in the buffer, `xwna` reported 0.14 uA at 0.15 V of reverse bias, and with only the n-well diodes the input read 0.96 uA. The same sweep after `reset` reads under 0.1 nA at 27 C.
 
-Fix: the n-wells are the kit's `pd2nw` diodes again (anode on `vss`). The p-wells use a copy of the kit's `pw2dn` card in `blocks/halrail.spice` with only its series resistance removed. The `follow` testbench resets before its DC sweep of the input current. The n-well capacitor of the first cut was 60 fF, where the kit gives 44.4 fF at 0.6 V of reverse bias and 56 fF at 0 V for 224 um2 and 62 um.
+Fix: the input wells are the kit's junctions again, sized from the drawn wells. The extracted input pair carries each well's area capacitance (120 aF/um2 in the kit's Magic rules), so `blocks/halrail.spice` adds only the side walls and the leakage, from copies of the kit's `pd2nw` card (anode on `vss`) and `pw2dn` card with the area capacitance set to zero. The `pw2dn` copy also has no series resistance. The `follow` testbench resets before its DC sweep of the input current, and the `well_junctions` row holds both copies to their current sum. The n-well capacitor of the first cut was 60 fF, where the kit gives 44.4 fF at 0.6 V of reverse bias and 56 fF at 0 V for 224 um2 and 62 um.
 
 ## Mirror ratios 20 % off with multi-finger devices
 

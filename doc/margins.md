@@ -6,7 +6,7 @@ The tail switch's common-gate device `xmswc` is the one exception, by design. Wh
 
 ## Running the sweep
 
-The sweep runs at the corners tt, ss_cold, ff_hot, without mismatch samples, on the schematic netlists, because the device operating points need `--schematic`. The tables below were made by `make sweep-margins` (`python3 scripts/sweeps.py margins -j 3`) at commit db0a0a3ed96b with uncommitted changes. The script writes `build/sweeps/halrail_sweeps.toml`, which includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the sweep, and runs `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/sweeps/margins`. The run took 1 s on 3 cores, and its figures are read from `build/sweeps/margins/spec/values.csv`. Change the script rather than this page, because every run rewrites it.
+The sweep runs at the corners tt, ss_cold, ff_hot, without mismatch samples, on the schematic netlists, because the device operating points need `--schematic`. The tables below were made by `make sweep-margins` (`python3 scripts/sweeps.py margins -j 6`) at commit 508f336de428. The script writes `build/sweeps/halrail_sweeps.toml`, which includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the sweep, and runs `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot --schematic -j 6 --out build/sweeps/margins`. The run took 2 s on 6 cores, and its figures are read from `build/sweeps/margins/spec/values.csv`. Change the script rather than this page, because every run rewrites it.
 
 ## tt, VDD = 1.20 V
 

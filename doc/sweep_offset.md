@@ -4,7 +4,7 @@ Both bulk-driven input pairs of halrail conduct over the whole input range, and 
 
 ## Running the sweep
 
-The sweep runs at the corners tt, ss_cold, ff_hot, with 20 mismatch samples each from signoff's fixed seeds, on the schematic netlists. The tables below were made by `make sweep-offset` (`python3 scripts/sweeps.py offset -j 6`) at commit db0a0a3ed96b with uncommitted changes. The script writes `build/sweeps/halrail_sweeps.toml`, which includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the sweep, and runs `signoff sim build/sweeps/halrail_sweeps.toml offsetsweep --corner tt,ss_cold,ff_hot --schematic -j 6 --out build/sweeps/offset`. The run took 24 s on 6 cores, and its figures are read from `build/sweeps/offset/spec/values.csv`. Change the script rather than this page, because every run rewrites it.
+The sweep runs at the corners tt, ss_cold, ff_hot, with 20 mismatch samples each from signoff's fixed seeds, on the schematic netlists. The tables below were made by `make sweep-offset` (`python3 scripts/sweeps.py offset -j 6`) at commit 508f336de428. The script writes `build/sweeps/halrail_sweeps.toml`, which includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the sweep, and runs `signoff sim build/sweeps/halrail_sweeps.toml offsetsweep --corner tt,ss_cold,ff_hot --schematic -j 6 --out build/sweeps/offset`. The run took 30 s on 6 cores, and its figures are read from `build/sweeps/offset/spec/values.csv`. Change the script rather than this page, because every run rewrites it.
 
 The logs are in `build/sweeps/offset/spec/offsetsweep/CORNER_sample_N/run.log`. Note that the offset includes the drop across the 10 kohm source resistor, 10 uV for every nA of input current.
 

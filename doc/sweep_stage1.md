@@ -4,7 +4,7 @@ Both input pairs of halrail are bulk driven. Their gates are tied to the rails, 
 
 ## Running the sweep
 
-The sweep runs at the corners tt, ss_cold, ff_hot, without mismatch samples, on the schematic netlists. The tables below were made by `make sweep-stage1` (`python3 scripts/sweeps.py stage1 -j 4`) at commit db0a0a3ed96b with uncommitted changes. The script writes `build/sweeps/halrail_sweeps.toml`, which includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the sweep, and runs `signoff sim build/sweeps/halrail_sweeps.toml stage1 --corner tt,ss_cold,ff_hot --schematic -j 4 --out build/sweeps/stage1`. The run took 4 s on 4 cores, and its figures are read from `build/sweeps/stage1/spec/values.csv`. Change the script rather than this page, because every run rewrites it.
+The sweep runs at the corners tt, ss_cold, ff_hot, without mismatch samples, on the schematic netlists. The tables below were made by `make sweep-stage1` (`python3 scripts/sweeps.py stage1 -j 6`) at commit 508f336de428. The script writes `build/sweeps/halrail_sweeps.toml`, which includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the sweep, and runs `signoff sim build/sweeps/halrail_sweeps.toml stage1 --corner tt,ss_cold,ff_hot --schematic -j 6 --out build/sweeps/stage1`. The run took 5 s on 6 cores, and its figures are read from `build/sweeps/stage1/spec/values.csv`. Change the script rather than this page, because every run rewrites it.
 
 Every point prints as one set of `name = value` lines in `build/sweeps/stage1/spec/stage1/CORNER/run.log`. The device operating points need `--schematic`, because the instances are renumbered in the other netlists.
 
