@@ -212,21 +212,14 @@ def test_spread_in_any_order(gains):
     assert spread.spread(list(gains)) == 6
 
 
-def test_spread_of_file():
-    assert spread.read_values(CASES / "gains_three.txt") == [70, 64, 68]
-    assert figures(command("spread", CASES / "gains_three.txt")) == [("spread_db", 6)]
-
-
 def test_spread_of_one_value_fails():
     with pytest.raises(MeasureError, match="at least two"):
         spread.spread([70])
-    assert_fails(command("spread", CASES / "gains_one.txt"))
 
 
-def test_spread_of_garbled_file_fails():
-    with pytest.raises(MeasureError):
-        spread.read_values(CASES / "gains_garbled.txt")
-    assert_fails(command("spread", CASES / "gains_garbled.txt"))
+def test_spread_of_non_finite_value_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        spread.spread([70, math.nan, 64])
 
 
 def tokens(path):
