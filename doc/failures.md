@@ -6,8 +6,8 @@ Each entry is a failure seen while the buffer was brought up on the schematic, w
 
 The first follower ran 11 mV below its source, and a DC sweep showed 0.2 uA to 0.5 uA flowing out of `inp`. The first reading blamed ngspice for mishandling a level-3 diode that shares a node with a MOS bulk, and the well junctions were replaced with linear capacitors. Small decks with one diode each show two other causes, and the MOS bulk plays no part in either.
 
-- `sky130_fd_pr__model__parasitic__diode_pw2dn` carries a series resistance of 900e-12 ohm. Whenever its anode is off ground, its terminal current is lost in rounding and reads 0 or whole steps of 15.26 uA (2^-16 A). With its anode at 1.0 V and its cathode at 0.45 V, the anode source read 15.26 uA and the cathode source 9.74 uA. With the resistance removed, both read 9.74 uA.
-- A DC sweep that runs after a transient in the same ngspice session gives the kit's level-3 well diodes a false reverse current. With only the p-well diodes in the buffer, `xwna` reported 0.14 uA at 0.15 V of reverse bias, and with only the n-well diodes the input read 0.96 uA. The same sweep after `reset` reads under 0.1 nA at 27 C.
+- `sky130_fd_pr__model__parasitic__diode_pw2dn` carries a series resistance of 900e-12 ohm. Whenever its anode is off ground, its terminal current is lost in rounding and reads 0 or whole steps of 15.26 uA (2^-16 A). With its anode at 1.0 V and its cathode at 0.45 V, the anode source read 15.26 uA and the cathode source 9.74 uA. With the resistance removed, both read 9.74 uA (`bench/wells.sp`, run by `signoff sim signoff/halrail.toml wells`).
+- A DC sweep that runs after a transient in the same ngspice session gives the kit's level-3 well diodes a false reverse current. With only the p-well diodes in the buffer, `xwna` reported 0.14 uA at 0.15 V of reverse bias, and with only the n-well diodes the input read 0.96 uA. The same sweep after `reset` reads under 0.1 nA at 27 C. These figures come from the `follow` run deck that `signoff sim` writes, rerun by hand in ngspice with one kind of diode at a time.
 
 Fix: the input wells are the kit's junctions again, sized from the drawn wells. The extracted input pair carries each well's area capacitance (120 aF/um2 in the kit's Magic rules), so `blocks/halrail.spice` adds only the side walls and the leakage, from copies of the kit's `pd2nw` card (anode on `vss`) and `pw2dn` card with the area capacitance set to zero. The `pw2dn` copy also has no series resistance. The `follow` testbench resets before its DC sweep of the input current, and the `well_junctions` row holds both copies to their current sum. The n-well capacitor of the first cut was 60 fF, where the kit gives 44.4 fF at 0.6 V of reverse bias and 56 fF at 0 V for 224 um2 and 62 um.
 
@@ -81,13 +81,13 @@ Fix: the gate is six times wider (nfet 60 um, pfet 120 um), 3.6 kohm at that poi
 
 ## Gain spread of 7.1 dB with a 4 um cascode bias diode
 
-The bottom sinks of the summing stage kept only 33 mV to 36 mV over their saturation voltage at ff_hot. Lengthening the `nc` diode from 2 um to 4 um gave them about 100 mV, but it took the same amount from the bottom cascode `xmba`, which fell to 49 mV at ss_cold with the input at 0.95 V. The gain there dropped and the spread at ss_cold rose to 7.1 dB.
+The bottom sinks of the summing stage kept only 33 mV to 36 mV over their saturation voltage at ff_hot. Lengthening the `nc` diode from 2 um to 4 um gave them about 100 mV, but it took the same amount from the bottom cascode `xmba`, which fell to 49 mV at ss_cold with the input at 0.95 V. The gain there dropped and the spread at ss_cold rose to 7.1 dB (`signoff sim signoff/halrail.toml margins --schematic` and `openloop`, at the three corners).
 
 Fix: the diode is 3 um long. The sinks keep 69 mV or more and `xmba` 73 mV or more at every corner, and the spread at ss_cold is 4.9 dB.
 
 ## Handed current inside the swing with a wider cg diode
 
-Doubling the width of `xmcgd` lowers `cg` and the switch node `sw` by about 25 mV, which would give the common-gate device `xmswc` more drain-source voltage. The sinks under `sw` then left saturation and drew less than the feed, so the diode `xmswd` took the difference and 0.12 uA to 0.59 uA was handed to the N tail inside the signal swing, 1.5 % of the P tail or more.
+Doubling the width of `xmcgd` lowers `cg` and the switch node `sw` by about 25 mV, which would give the common-gate device `xmswc` more drain-source voltage. The sinks under `sw` then left saturation and drew less than the feed, so the diode `xmswd` took the difference and 0.12 uA to 0.59 uA was handed to the N tail inside the signal swing, 1.5 % of the P tail or more (`signoff sim signoff/halrail.toml margins --schematic`, at the three corners).
 
 Fix: `xmcgd` stays at 0.42 um. The triode state of `xmswc` while the switch is off is what holds the handed current at zero (`doc/margins.md`).
 
@@ -97,6 +97,6 @@ The first version of the input pair's script named a rounding procedure `snap`, 
 
 ## Phase margin of 54.6 degrees at a crossing corner
 
-With the input pair and the summing stage extracted, the slow corner with low resistors and capacitors at 1.1 V and 70 C gave 54.6 degrees at 0.15 V input. The low MIM capacitance raises the unity-gain frequency to 2.66 MHz, toward the output pole, and the low poly resistance moves the nulling zero up. The schematic without wire loads read 56 degrees there and hid the miss.
+With the input pair and the summing stage extracted, the slow corner with low resistors and capacitors at 1.1 V and 70 C gave 54.6 degrees at 0.15 V input. The low MIM capacitance raises the unity-gain frequency to 2.66 MHz, toward the output pole, and the low poly resistance moves the nulling zero up. The schematic without wire loads read 56 degrees there and hid the miss (`signoff sim` of `openloop` on the crossing configuration that `make crossings` writes, with and without `--schematic`).
 
-Fix: the Miller capacitor is 2.2 pF instead of 2 pF. The same corner now gives 57.7 degrees, and the lowest unity-gain frequency of any corner is 1.76 MHz (ff with high resistors and capacitors). The crossing corners now run on the extracted core.
+Fix: the Miller capacitor is 2.2 pF instead of 2 pF. The same corner now gives 57.7 degrees (`doc/crossings.md`), and the lowest unity-gain frequency of any corner is 1.76 MHz (ff with high resistors and capacitors). The crossing corners now run on the extracted core.
