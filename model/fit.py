@@ -1,0 +1,144 @@
+# Fits of the model's parameters
+import math
+
+import numpy
+
+from measure.cli import MeasureError
+from measure.loop import LOW_PHASE_DEG, at, crossing
+
+# Parameter file order: scalars first, then one table row for each point
+SCALARS = ("out_low", "out_high", "slew_stage1", "slew_sink")
+TABLES = ("cm", "gain", "pole1", "pole2", "pole3", "delay")
+
+
+def two_pole(gain, unity_hz, phase_margin):
+    # Solve A/((1 + jf/p1)(1 + jf/p2)) for the poles that give unity gain and
+    # the phase margin at unity_hz. With a = atan(fu/p1) and b = atan(fu/p2),
+    # a + b = 180 - PM and cos(a) cos(b) = 1/A, so cos(a - b) = 2/A - cos(a + b).
+    if gain <= 1 or unity_hz <= 0:
+        raise MeasureError(f"no two-pole fit for a gain of {gain:g} and a unity-gain frequency of {unity_hz:g} Hz")
+    total = math.radians(180.0 - phase_margin)
+    spread = 2.0 / gain - math.cos(total)
+    if not 0 < total < math.pi or not -1 <= spread <= 1:
+        raise MeasureError(f"no two-pole response has {phase_margin:.1f} deg of phase margin at a gain of {gain:g}")
+    difference = math.acos(spread)
+    first, second = (total + difference) / 2, (total - difference) / 2
+    if second <= 0:
+        raise MeasureError(f"no two-pole response has {phase_margin:.1f} deg of phase margin at a gain of {gain:g}")
+    return unity_hz / math.tan(first), unity_hz / math.tan(second)
+
+
+def crossover(frequency, loop):
+    # Gain at the lowest frequency, unity-gain frequency and phase margin
+    magnitude = 20 * numpy.log10(numpy.abs(loop))
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
+    if abs(phase[0]) > LOW_PHASE_DEG or magnitude[0] <= 0:
+        raise MeasureError(f"no negative feedback with gain at {frequency[0]:g} Hz")
+    unity = crossing(frequency, magnitude, 0.0)
+    if unity is None:
+        raise MeasureError("the loop gain does not fall through 0 dB")
+    return 10 ** (magnitude[0] / 20), unity[1], 180 + at(frequency, phase, unity[1])
+
+
+def closed_loop(gain, pole1, pole2, delay, frequency):
+    # Follower's response of a two-pole loop behind a pure delay
+    loop = gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+    return loop / (1 + loop) * numpy.exp(-2j * numpy.pi * frequency * delay)
+
+
+def loop_poles(frequency, loop, top=2.0, rounds=8):
+    # Take the DC gain from the loop, then fit the follower's response up to
+    # top times the unity-gain frequency with two poles and a delay. The delay
+    # stands for the poles above the second, which slow the start of a step
+    # but leave the loop better damped than two poles matched at crossover.
+    gain, unity_hz, phase_margin = crossover(frequency, loop)
+    start1, start2 = two_pole(gain, unity_hz, phase_margin)
+    band = (frequency >= unity_hz / 30) & (frequency <= top * unity_hz)
+    if numpy.count_nonzero(band) < 10:
+        raise MeasureError(f"too few frequencies between {unity_hz / 30:g} Hz and {top * unity_hz:g} Hz")
+    band_frequency, target = frequency[band], loop[band] / (1 + loop[band])
+
+    # Search a grid about the crossover solution, then narrow it round by round
+    centre = numpy.array([numpy.log(gain * start1), numpy.log(start2), 0.0])
+    span = numpy.array([numpy.log(2.0), numpy.log(3.0), 0.5 / unity_hz])
+    grid = numpy.linspace(-1, 1, 21)
+    for _ in range(rounds):
+        bandwidth = numpy.exp(centre[0] + span[0] * grid)[:, None, None, None]
+        pole2 = numpy.exp(centre[1] + span[1] * grid)[None, :, None, None]
+        delay = numpy.maximum(centre[2] + span[2] * grid, 0)[None, None, :, None]
+        model = closed_loop(gain, bandwidth / gain, pole2, delay, band_frequency[None, None, None, :])
+        error = numpy.sum(numpy.abs(model - target) ** 2, axis=-1)
+        i, j, k = numpy.unravel_index(numpy.argmin(error), error.shape)
+        centre = numpy.array([numpy.log(bandwidth[i, 0, 0, 0]), numpy.log(pole2[0, j, 0, 0]), delay[0, 0, k, 0]])
+        span = span / 3
+    bandwidth, pole2, delay = numpy.exp(centre[0]), numpy.exp(centre[1]), centre[2]
+    return gain, bandwidth / gain, pole2, delay
+
+
+def gate_pole(frequency, ratio):
+    # Take the sampling gate's pole where its phase falls through -45 deg
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(ratio)))
+    if abs(phase[0]) > 1 or abs(abs(ratio[0]) - 1) > 1e-3:
+        raise MeasureError(f"the gate's transfer at {frequency[0]:g} Hz is not 1")
+    found = crossing(frequency, phase, -45.0)
+    if found is None:
+        raise MeasureError(f"the gate's phase does not reach -45 deg by {frequency[-1]:g} Hz")
+    return found[1]
+
+
+def slew_rate(time, values, start, stop, low=0.2, high=0.8):
+    # Take the steepest slope while a step crosses the middle of its swing
+    inside = (time >= start) & (time <= stop)
+    time, values = time[inside], values[inside]
+    if time.size < 8:
+        raise MeasureError(f"too few samples between {start * 1e6:g} us and {stop * 1e6:g} us")
+    initial, final = values[0], values[-1]
+    size = final - initial
+    if abs(size) < 0.1:
+        raise MeasureError(f"no step between {start * 1e6:g} us and {stop * 1e6:g} us ({size * 1e3:.3g} mV)")
+    share = (values - initial) / size
+    reached = numpy.flatnonzero(share >= high)
+    if reached.size == 0:
+        raise MeasureError(f"the step from {start * 1e6:g} us never reaches {high:.0%} of its swing")
+    middle = numpy.flatnonzero(share[: reached[0] + 1] >= low)
+    first, last = middle[0], reached[0]
+    slopes = numpy.diff(values[first - 1 : last + 1]) / numpy.diff(time[first - 1 : last + 1])
+    return float(numpy.max(numpy.abs(slopes)))
+
+
+def interpolate(points, values, level):
+    # Same piecewise-linear table as the model, held at its ends
+    return numpy.interp(level, points, values)
+
+
+def offset_polynomial(level, out, points, gains, order, low, high):
+    # Fit the input-referred offset, out (1 + A) / A - in, over the fit range
+    if not low < high:
+        raise MeasureError(f"empty polynomial range {low:g} V to {high:g} V")
+    inside = (level >= low) & (level <= high)
+    if numpy.count_nonzero(inside) < 2 * (order + 1):
+        raise MeasureError(f"too few points between {low:g} V and {high:g} V for order {order}")
+    level, out = level[inside], out[inside]
+    gain = interpolate(points, gains, level)
+    offset = out * (1 + gain) / gain - level
+    scaled = (2 * level - low - high) / (high - low)
+    coefficients = numpy.polynomial.polynomial.polyfit(scaled, offset, order)
+    residual = offset - numpy.polynomial.polynomial.polyval(scaled, coefficients)
+    return coefficients, float(numpy.sqrt(numpy.mean(residual**2)))
+
+
+def write_parameters(path, scalars, table, polynomial, low, high):
+    # Write name and value lines in the order that the model reads
+    lines = [f"{name} {scalars[name]:.12e}" for name in SCALARS]
+    lines.append(f"points {len(table)}")
+    for row in table:
+        lines += [f"{name} {row[name]:.12e}" for name in TABLES]
+    lines.append(f"order {len(polynomial) - 1}")
+    lines += [f"poly {value:.12e}" for value in polynomial]
+    lines += [f"poly_low {low:.12e}", f"poly_high {high:.12e}"]
+    for line in lines:
+        value = float(line.split()[1])
+        if not math.isfinite(value):
+            raise MeasureError(f"parameter {line.split()[0]} is not finite")
+    with open(path, "w", encoding="ascii") as stream:
+        stream.write("\n".join(lines) + "\n")

@@ -1,0 +1,253 @@
+// halrail real-number model
+`timescale 1ns / 1fs
+
+module halrail_model #(
+  parameter real STEP = 1.0e-9,
+  parameter integer MAX_POINTS = 16,
+  parameter integer MAX_ORDER = 12,
+  parameter integer HISTORY = 1024
+) (
+  input logic clock,
+  input real vin,
+  output real out,
+  output real cs
+);
+
+  localparam real TWO_PI = 6.283185307179586;
+
+  // swing limits, the follower's output at 0 V and at VDD in a DC sweep
+  real out_low, out_high;
+
+  // slew rates, the steepest slopes of full-swing rising and falling steps (V/s)
+  real slew_stage1, slew_sink;
+
+  // common-mode tables, one entry for each input level
+  // The DC gain is the loop gain's by double injection at 1 Hz. pole1, pole2
+  // and delay fit the follower's response that the loop gain gives, and pole3
+  // is where the gate's phase from out to cs passes -45 deg.
+  integer points;
+  real cm [0:MAX_POINTS-1];
+  real gain [0:MAX_POINTS-1];
+  real pole1 [0:MAX_POINTS-1];
+  real pole2 [0:MAX_POINTS-1];
+  real pole3 [0:MAX_POINTS-1];
+  real delay [0:MAX_POINTS-1];
+
+  // input-referred offset, a polynomial fitted to the DC sweep, out (1 + A) / A - in
+  integer order;
+  real poly_low, poly_high;
+  real poly [0:MAX_ORDER];
+
+  // state: dominant pole, second pole, sampling capacitor, input history
+  real x1, x2, x3;
+  real history [0:HISTORY-1];
+  integer newest;
+  reg ready = 1'b0;
+
+  // Find a level's place in the common-mode tables, held at their ends
+  integer place;
+  real share;
+  task locate(input real level);
+    begin
+      place = 0;
+      while (place < points - 2 && level > cm[place + 1]) place = place + 1;
+      share = (level - cm[place]) / (cm[place + 1] - cm[place]);
+      if (share < 0.0) share = 0.0;
+      if (share > 1.0) share = 1.0;
+    end
+  endtask
+
+  function real clip(input real value, input real low, input real high);
+    clip = value < low ? low : (value > high ? high : value);
+  endfunction
+
+  // Input-referred offset, held at the ends of the fit range
+  function real offset(input real level);
+    integer k;
+    real u, sum;
+    begin
+      u = (2.0 * clip(level, poly_low, poly_high) - poly_low - poly_high) / (poly_high - poly_low);
+      sum = 0.0;
+      for (k = order; k >= 0; k = k - 1) sum = sum * u + poly[k];
+      offset = sum;
+    end
+  endfunction
+
+  // coefficients of the present step
+  real held, target, open_gain, w1, w2, gate_share;
+
+  // Rate of the dominant pole's state, w1 (A e - x1)
+  // The first stage's current into the Miller capacitor runs out softly, as a
+  // tanh, because a bulk-driven pair leaves its linear range gradually.
+  function real first(input real s1, input real s2);
+    real demand;
+    begin
+      demand = w1 * (open_gain * (target - clip(s2, out_low, out_high)) - s1);
+      first = slew_stage1 * $tanh(demand / slew_stage1);
+    end
+  endfunction
+
+  // Rate of the output's state
+  // The second pole follows the output pfet's current, which is the sink's
+  // current plus the load's, since the pfet runs in weak inversion. On a rising
+  // output, with slew_sink the sink's current over the load, r = w2 d (1 + r /
+  // slew_sink) solves to r = w2 d / (1 - w2 d / slew_sink), with the pfet's
+  // current held to four times its quiescent value. On a falling output the
+  // pfet turns off exponentially, and the sink alone sets the rate.
+  function real second(input real s1, input real s2);
+    real demand;
+    begin
+      demand = w2 * (s1 - s2);
+      if (demand < 0.0) second = -slew_sink * $tanh(-demand / slew_sink);
+      else second = demand / (1.0 - demand / slew_sink > 0.25 ? 1.0 - demand / slew_sink : 0.25);
+    end
+  endfunction
+
+  // Delay the input by the fitted time, interpolated between samples
+  // The delay stands for the loop's poles above the second, which hold back
+  // the start of a step.
+  task delayed(input real level, output real late_level);
+    real samples, share_late;
+    integer whole, early, late;
+    begin
+      locate(level);
+      samples = (delay[place] + share * (delay[place + 1] - delay[place])) / STEP;
+      whole = $rtoi(samples);
+      share_late = samples - whole;
+      early = (newest - whole + HISTORY) % HISTORY;
+      late = (early - 1 + HISTORY) % HISTORY;
+      late_level = history[early] + share_late * (history[late] - history[early]);
+    end
+  endtask
+
+  // Advance one fixed step, the input held
+  // The two poles of the loop take a fourth-order Runge-Kutta step. The gate's
+  // pole can be far faster than the step, so it takes its exact exponential
+  // response to the mean of the output over the step.
+  task advance(input real source);
+    real a1, a2, b1, b2, c1, c2, d1, d2, half, previous, level;
+    begin
+      newest = (newest + 1) % HISTORY;
+      history[newest] = source;
+      delayed(source, level);
+
+      // Take the common-mode tables at the input level, when it has moved
+      if (level != held) begin
+        held = level;
+        target = level + offset(level);
+        locate(level);
+        open_gain = gain[place] + share * (gain[place + 1] - gain[place]);
+        w1 = TWO_PI * (pole1[place] + share * (pole1[place + 1] - pole1[place]));
+        w2 = TWO_PI * (pole2[place] + share * (pole2[place + 1] - pole2[place]));
+        gate_share = 1.0 - $exp(-TWO_PI * STEP * (pole3[place] + share * (pole3[place + 1] - pole3[place])));
+      end
+
+      half = 0.5 * STEP;
+      previous = x2;
+      a1 = first(x1, x2);
+      a2 = second(x1, x2);
+      b1 = first(x1 + half * a1, x2 + half * a2);
+      b2 = second(x1 + half * a1, x2 + half * a2);
+      c1 = first(x1 + half * b1, x2 + half * b2);
+      c2 = second(x1 + half * b1, x2 + half * b2);
+      d1 = first(x1 + STEP * c1, x2 + STEP * c2);
+      d2 = second(x1 + STEP * c1, x2 + STEP * c2);
+      x1 = x1 + STEP * (a1 + 2.0 * b1 + 2.0 * c1 + d1) / 6.0;
+      x2 = x2 + STEP * (a2 + 2.0 * b2 + 2.0 * c2 + d2) / 6.0;
+
+      // Clip both states at the swing limits
+      x1 = clip(x1, out_low, out_high);
+      x2 = clip(x2, out_low, out_high);
+
+      // Charge the sampling capacitor through the gate
+      x3 = x3 + gate_share * (0.5 * (previous + x2) - x3);
+    end
+  endtask
+
+  // Read the parameter file named by +params=FILE
+  // Each line is a name and a value, and a table's entries come in order.
+  task load;
+    reg [8*1024:1] path;
+    reg [8*32:1] name;
+    real value;
+    integer file, count, n_cm, n_gain, n_pole1, n_pole2, n_pole3, n_delay, n_poly;
+    begin
+      if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE given");
+      file = $fopen(path, "r");
+      if (file == 0) $fatal(1, "model: cannot open the parameter file %0s", path);
+      points = -1;
+      order = -1;
+      n_cm = 0; n_gain = 0; n_pole1 = 0; n_pole2 = 0; n_pole3 = 0; n_delay = 0; n_poly = 0;
+      out_low = 1.0 / 0.0; out_high = out_low; slew_stage1 = out_low; slew_sink = out_low;
+      poly_low = out_low; poly_high = out_low;
+      while (!$feof(file)) begin
+        count = $fscanf(file, "%s %f\n", name, value);
+        if (count != 2) $fatal(1, "model: unreadable line in %0s", path);
+        if (value != value || value - value != 0.0) $fatal(1, "model: %0s is not finite", name);
+        if (name == "out_low") out_low = value;
+        else if (name == "out_high") out_high = value;
+        else if (name == "slew_stage1") slew_stage1 = value;
+        else if (name == "slew_sink") slew_sink = value;
+        else if (name == "points") points = $rtoi(value);
+        else if (name == "order") order = $rtoi(value);
+        else if (name == "poly_low") poly_low = value;
+        else if (name == "poly_high") poly_high = value;
+        else if (n_cm >= MAX_POINTS || n_gain >= MAX_POINTS || n_pole1 >= MAX_POINTS
+                 || n_pole2 >= MAX_POINTS || n_pole3 >= MAX_POINTS || n_delay >= MAX_POINTS
+                 || n_poly > MAX_ORDER)
+          $fatal(1, "model: table longer than the model holds");
+        else if (name == "cm") begin cm[n_cm] = value; n_cm = n_cm + 1; end
+        else if (name == "gain") begin gain[n_gain] = value; n_gain = n_gain + 1; end
+        else if (name == "pole1") begin pole1[n_pole1] = value; n_pole1 = n_pole1 + 1; end
+        else if (name == "pole2") begin pole2[n_pole2] = value; n_pole2 = n_pole2 + 1; end
+        else if (name == "pole3") begin pole3[n_pole3] = value; n_pole3 = n_pole3 + 1; end
+        else if (name == "delay") begin
+          if (value < 0.0 || value > (HISTORY - 2) * STEP) $fatal(1, "model: delay %g s out of range", value);
+          delay[n_delay] = value; n_delay = n_delay + 1;
+        end
+        else if (name == "poly") begin poly[n_poly] = value; n_poly = n_poly + 1; end
+        else $fatal(1, "model: unknown parameter %0s", name);
+      end
+      $fclose(file);
+
+      // Check that every parameter came, and that the tables agree
+      if (out_low - out_low != 0.0 || out_high - out_high != 0.0 || out_high <= out_low)
+        $fatal(1, "model: swing limits missing");
+      if (slew_stage1 - slew_stage1 != 0.0 || slew_sink - slew_sink != 0.0 || slew_stage1 <= 0.0 || slew_sink <= 0.0)
+        $fatal(1, "model: slew rates missing");
+      if (points < 2 || n_cm != points || n_gain != points || n_pole1 != points
+          || n_pole2 != points || n_pole3 != points || n_delay != points)
+        $fatal(1, "model: the common-mode tables do not hold %0d points", points);
+      if (order < 0 || n_poly != order + 1 || poly_low - poly_low != 0.0
+          || poly_high - poly_high != 0.0 || poly_high <= poly_low)
+        $fatal(1, "model: polynomial incomplete");
+    end
+  endtask
+
+  // Start from the follower's own DC point
+  task start(input real level);
+    real a;
+    begin
+      locate(level);
+      a = gain[place] + share * (gain[place + 1] - gain[place]);
+      held = level - 1.0;
+      for (newest = 0; newest < HISTORY; newest = newest + 1) history[newest] = level;
+      newest = 0;
+      x1 = clip(a / (1.0 + a) * (level + offset(level)), out_low, out_high);
+      x2 = x1;
+      x3 = x1;
+    end
+  endtask
+
+  initial load;
+
+  always @(posedge clock) begin
+    if (!ready) begin
+      start(vin);
+      ready = 1'b1;
+    end else advance(vin);
+    out = x2;
+    cs = x3;
+  end
+
+endmodule
