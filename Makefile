@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := halrail_inpair halrail_fold
 
-.PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset sweep-margins crossings clean
+.PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset sweep-range sweep-margins crossings clean
 
 # Python with numpy and pytest for the measurements
 setup: $(VENV)/ready
@@ -66,6 +66,9 @@ sweep-margins: setup
 
 sweep-offset: setup
 	python scripts/sweeps.py offset -j $(JOBS)
+
+sweep-range: setup
+	python scripts/sweeps.py range -j $(JOBS)
 
 crossings: setup
 	python scripts/crossings.py -j $(JOBS)

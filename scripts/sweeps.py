@@ -11,12 +11,16 @@ from runs import ROOT, RunFailed, commit, read_values, simulate, write_config, w
 
 CONFIG = "build/sweeps/halrail_sweeps.toml"
 LIMITS = "signoff/halrail.limits.toml"
+CELLS = "signoff/halrail.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SAMPLES = 20
 EDGE = 0.15
 SWING = 0.4
 CASCODE_LIMIT = 20.0
 MARGIN_LIMIT = 50.0
+FORWARD_LIMIT = 400.0
+HOT = 70.0
+STEP = 0.05
 MARGIN_DEVICES = {
     "pair_pa": "xmpa", "pair_pb": "xmpb", "pair_na": "xmna", "pair_nb": "xmnb",
     "tail_p": "xmtp1", "tail_n": "xmtn1", "switch_sink": "xmsws1", "switch_gate": "xmswc",
@@ -24,7 +28,7 @@ MARGIN_DEVICES = {
     "cascode_pa": "xmca", "cascode_pb": "xmcb", "cascode_na": "xmba", "cascode_nb": "xmbb",
     "sink_a": "xmsa", "sink_b": "xmsb", "output": "xmo", "output_sink": "xms1",
 }
-WHERE = re.compile(r"(?P<corner>\S+?)(?:[ _]sample[ _](?P<sample>\d+))?")
+WHERE = re.compile(r"(?P<corner>\S+?)(?: (?P<name>\w+)=(?P<value>\S+))?(?:[ _]sample[ _](?P<sample>\d+))?")
 
 
 class Sweep(NamedTuple):
@@ -33,6 +37,7 @@ class Sweep(NamedTuple):
     once: dict
     samples: int
     points: Callable[[float], int]
+    schematic: bool
 
 
 # Sweep benches: figures printed at every point and once a run, with units
@@ -44,6 +49,7 @@ SWEEPS = {
         once={},
         samples=0,
         points=lambda supply: round(supply / 0.05) + 1,
+        schematic=True,
     ),
     "margins": Sweep(
         bench="margins",
@@ -51,6 +57,7 @@ SWEEPS = {
         once={},
         samples=0,
         points=lambda supply: 4,
+        schematic=True,
     ),
     "offset": Sweep(
         bench="offsetsweep",
@@ -58,6 +65,15 @@ SWEEPS = {
         once={"offset_step_mv": "mV"},
         samples=SAMPLES,
         points=lambda supply: round((supply - 2 * EDGE) / 0.025) + 1,
+        schematic=True,
+    ),
+    "range": Sweep(
+        bench="inputrange",
+        point={"cm_v": "V", "forward_p_mv": "mV", "forward_n_mv": "mV", "iin_na": "nA"},
+        once={},
+        samples=0,
+        points=lambda supply: round(supply / STEP) + 1,
+        schematic=False,
     ),
 }
 
@@ -75,18 +91,26 @@ def config_lines():
     return lines
 
 
-def supplies():
+def corner_values(key):
     with open(ROOT / LIMITS, "rb") as handle:
         corners = tomllib.load(handle)["corner"]
-    return {corner["name"]: float(corner["vdd"]) for corner in corners}
+    return {corner["name"]: float(corner[key]) for corner in corners}
 
 
-def run_sweep(name, jobs):
+def supplies():
+    return corner_values("vdd")
+
+
+def run_sweep(name, jobs, temp=None):
     # Run every corner in one command and group its values by run
     sweep = SWEEPS[name]
-    out = f"build/sweeps/{name}"
-    words = ["signoff", "sim", CONFIG, sweep.bench, "--corner", ",".join(CORNERS), "--schematic",
-             "-j", str(jobs), "--out", out]
+    out = f"build/sweeps/{name}" if temp is None else f"build/sweeps/{name}_{temp:.0f}c"
+    words = ["signoff", "sim", CONFIG, sweep.bench, "--corner", ",".join(CORNERS)]
+    if sweep.schematic:
+        words.append("--schematic")
+    if temp is not None:
+        words += ["--at", f"temp={temp:g}"]
+    words += ["-j", str(jobs), "--out", out]
     code, seconds = simulate(words, out)
     if code != 0:
         raise RunFailed(f"signoff sim exited with {code}, see {out}/spec")
@@ -95,6 +119,12 @@ def run_sweep(name, jobs):
         match = WHERE.fullmatch(entry["where"])
         if not match:
             raise RunFailed(f"{out}/spec/values.csv: cannot read the place {entry['where']!r}")
+        try:
+            found = None if match["name"] is None else (match["name"], float(match["value"]))
+        except ValueError:
+            found = (match["name"], match["value"])
+        if found != (None if temp is None else ("temp", temp)):
+            raise RunFailed(f"{out}/spec/values.csv: {entry['where']!r} is not at the temperature asked for")
         run = (match["corner"], int(match["sample"]) if match["sample"] else 0)
         series.setdefault(run, {}).setdefault(entry["row"], []).append(entry["value"])
 
@@ -187,6 +217,177 @@ def margins_results(runs):
               f"{', '.join(MARGIN_DEVICES[device] for device in short) or 'none'}", flush=True)
         results.append({"corner": corner, "supply": run["supply"], "rows": rows, "short": short})
     return results
+
+
+def run_range(jobs):
+    # Check that the drawn core exists, because the range sweep simulates its extraction
+    with open(ROOT / CELLS, "rb") as handle:
+        layouts = [cell["layout"] for cell in tomllib.load(handle).get("cell", [])]
+    missing = [layout for layout in layouts if not (ROOT / layout).is_file()]
+    if not layouts or missing:
+        raise RunFailed(f"no drawn core to extract ({', '.join(missing) or 'no layout in ' + CELLS}), "
+                        "run make layout first")
+
+    # Run once at each corner's own temperature and once at 70 C
+    own, own_words, own_seconds = run_sweep("range", jobs)
+    hot, hot_words, hot_seconds = run_sweep("range", jobs, temp=HOT)
+    temperatures = corner_values("temp")
+    runs = {}
+    for corner in CORNERS:
+        supply = own[(corner, 0)]["supply"]
+        pair = (own[(corner, 0)]["points"], hot[(corner, 0)]["points"])
+        for rows in pair:
+            for index, row in enumerate(rows):
+                if abs(row["cm_v"] - index * STEP) > 1e-6:
+                    raise RunFailed(f"range {corner}: point {index} is at {row['cm_v']:.6f} V, "
+                                    f"not at {index * STEP:.2f} V")
+        runs[corner] = {"supply": supply, "temp": temperatures[corner], "own": pair[0], "hot": pair[1]}
+
+    # Check that the logs lie where the page will point
+    for corner in CORNERS:
+        for folder in (f"{own_words[-1]}/spec/inputrange/{corner}",
+                       f"{hot_words[-1]}/spec/inputrange/{corner}_temp_{HOT:.1f}"):
+            if not (ROOT / folder / "run.log").is_file():
+                raise RunFailed(f"{folder}/run.log is missing")
+    return runs, [own_words, hot_words], [own_seconds, hot_seconds]
+
+
+def spans(levels):
+    # Join neighbouring sweep points into ranges of input level
+    groups = []
+    for level in levels:
+        if groups and level - groups[-1][1] < 1.5 * STEP:
+            groups[-1][1] = level
+        else:
+            groups.append([level, level])
+    return [f"at {low:.2f} V" if high - low < 1e-6 else f"from {low:.2f} V to {high:.2f} V"
+            for low, high in groups]
+
+
+def phrase(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def forward_line(rows, temperature):
+    # Say where both pairs stay under the bound and how far the rest goes over
+    def bias(row):
+        return max((row["forward_p_mv"], "P"), (row["forward_n_mv"], "N"))
+
+    under = [row["cm_v"] for row in rows if bias(row)[0] < FORWARD_LIMIT]
+    over = [row["cm_v"] for row in rows if bias(row)[0] >= FORWARD_LIMIT]
+    value, pair = max(bias(row) for row in rows)
+    peak = max(rows, key=lambda row: bias(row)[0])["cm_v"]
+    start = f"At {temperature:g} C the forward bias of both pairs"
+    if not over:
+        return (f"{start} stays under {FORWARD_LIMIT:.0f} mV from 0 V to VDD, with at most {value:.0f} mV "
+                f"({pair} pair at {peak:.2f} V).")
+    if not under:
+        return (f"At {temperature:g} C the larger forward bias of the two pairs is {FORWARD_LIMIT:.0f} mV or more "
+                f"from 0 V to VDD, up to {value:.0f} mV ({pair} pair at {peak:.2f} V).")
+    return (f"{start} stays under {FORWARD_LIMIT:.0f} mV {phrase(spans(under))}. It reaches {FORWARD_LIMIT:.0f} mV "
+            f"or more {phrase(spans(over))}, up to {value:.0f} mV ({pair} pair at {peak:.2f} V).")
+
+
+def current(value):
+    # Print currents under 0.5 pA as zero rather than as -0.000
+    text = f"{value:.3f}"
+    return "0.000" if text == "-0.000" else text
+
+
+def range_results(runs):
+    # Find the forward bias against its bound and the largest input current at 70 C
+    results = []
+    for corner in CORNERS:
+        run = runs[corner]
+        supply, hot = run["supply"], run["hot"]
+        inside = [row for row in hot if EDGE - 1e-6 <= row["cm_v"] <= supply - EDGE + 1e-6]
+        if not inside:
+            raise RunFailed(f"range {corner}: no point from {EDGE} V to VDD - {EDGE} V")
+        lines = [forward_line(run["own"], run["temp"])]
+        if run["temp"] != HOT:
+            lines.append(forward_line(hot, HOT))
+        result = {
+            "corner": corner, "supply": supply, "temp": run["temp"], "own": run["own"], "hot": hot,
+            "forward": " ".join(lines),
+            "whole": max(hot, key=lambda row: abs(row["iin_na"])),
+            "inside": max(inside, key=lambda row: abs(row["iin_na"])),
+        }
+        print(f"range {corner}: {len(hot)} points, largest forward bias "
+              f"{max(max(row['forward_p_mv'], row['forward_n_mv']) for row in run['own']):.0f} mV at "
+              f"{run['temp']:g} C, largest input current at {HOT:g} C {abs(result['whole']['iin_na']):.2f} nA, "
+              f"{abs(result['inside']['iin_na']):.2f} nA at {EDGE} V to VDD - {EDGE} V", flush=True)
+        results.append(result)
+    return results
+
+
+def range_page(results, jobs, words, seconds, made):
+    own_words, hot_words = words
+    own_seconds, hot_seconds = seconds
+    own_out, hot_out = own_words[-1], hot_words[-1]
+    lines = [
+        "# halrail input range from rail to rail",
+        "",
+        "The wells of both bulk-driven input pairs of halrail follow the input, so the bulk junction of "
+        "each pair is forward biased by its source-to-well voltage. For the P pair this is "
+        "v(tp) - v(inp) across the n-well of `xmpa` (and v(tp) - v(inn) for `xmpb`), and for the N pair "
+        "v(inp) - v(tn) across the isolated p-well of `xmna` (and v(inn) - v(tn) for `xmnb`). The "
+        f"specification bounds the forward bias at {FORWARD_LIMIT:.0f} mV over the input range, 0.15 V to "
+        "VDD - 0.15 V. A forward-biased well junction conducts, and its current is drawn from the "
+        "signal source. A negative forward bias in the tables is a reverse bias.",
+        "",
+        "Testbench `bench/inputrange.sp` closes the follower and sweeps the source from 0 V to VDD in "
+        "50 mV with a DC sweep. At every point it prints the larger forward bias of the two devices of "
+        "each pair and the input current into `inp`, taken as (v(src) - v(inp)) / 10 kohm across the "
+        "fixture's source resistor. A positive current flows into the buffer. The deck runs no transient "
+        "ahead of the sweep, because a DC sweep after a transient in the same run gives the kit's well "
+        "diodes a false reverse current of 0.1 uA to 1 uA.",
+        "",
+        "## Running the sweep",
+        "",
+        f"The sweep runs at the corners {', '.join(CORNERS)}, without mismatch samples, on the extracted "
+        "core. The input pair and the folded cascode are extracted by signoff from the layouts that "
+        "`make layout` draws in `build/layout`, and the bias, output and load blocks are simulated from "
+        "their schematics. The tables below were made by `make sweep-range` "
+        f"(`python3 scripts/sweeps.py range -j {jobs}`) at {made}. The script writes `{CONFIG}`, which "
+        "includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the "
+        "sweeps, and runs the testbench twice:",
+        "",
+        f"- at each corner's own temperature, `{' '.join(own_words)}`, in {own_seconds:.0f} s",
+        f"- at {HOT:g} C, `{' '.join(hot_words)}`, in {hot_seconds:.0f} s",
+        "",
+        f"Both runs used {jobs} cores. The figures are read from `{own_out}/spec/values.csv` and "
+        f"`{hot_out}/spec/values.csv`, and every point prints as one set of `name = value` lines in "
+        f"`{own_out}/spec/inputrange/CORNER/run.log` and "
+        f"`{hot_out}/spec/inputrange/CORNER_temp_{HOT:.1f}/run.log`. Change the script rather than this "
+        "page, because every run rewrites it.",
+        "",
+        "The forward bias in the tables is taken at the corner's own temperature, and the text under each "
+        f"table gives it at {HOT:g} C as well. The ff_hot corner is itself at {HOT:g} C, so its two current "
+        "columns come from two runs at the same temperature.",
+        "",
+    ]
+    for result in results:
+        lines += [
+            f"## {result['corner']}, VDD = {result['supply']:.2f} V, {result['temp']:g} C",
+            "",
+            f"| CM (V) | P forward bias (mV) | N forward bias (mV) | Input current at {result['temp']:g} C (nA) "
+            f"| Input current at {HOT:g} C (nA) |",
+            "|---|---|---|---|---|",
+        ]
+        for own, hot in zip(result["own"], result["hot"]):
+            lines.append(f"| {own['cm_v']:.2f} | {own['forward_p_mv']:.1f} | {own['forward_n_mv']:.1f} "
+                         f"| {current(own['iin_na'])} | {current(hot['iin_na'])} |")
+        whole, inside = result["whole"], result["inside"]
+        lines += [
+            "",
+            result["forward"],
+            "",
+            f"At {HOT:g} C the largest input current is {abs(whole['iin_na']):.2f} nA over 0 V to VDD "
+            f"(at {whole['cm_v']:.2f} V) and {abs(inside['iin_na']):.2f} nA over 0.15 V to VDD - 0.15 V "
+            f"(at {inside['cm_v']:.2f} V).",
+            "",
+        ]
+    return lines
 
 
 def margins_page(results, jobs, words, seconds, made):
@@ -365,14 +566,15 @@ def main():
     names = list(SWEEPS) if options.sweep == "all" else [options.sweep]
     pages = {"stage1": (stage1_results, stage1_page, "doc/sweep_stage1.md"),
              "margins": (margins_results, margins_page, "doc/margins.md"),
-             "offset": (offset_results, offset_page, "doc/sweep_offset.md")}
+             "offset": (offset_results, offset_page, "doc/sweep_offset.md"),
+             "range": (range_results, range_page, "doc/sweep_range.md")}
 
     try:
         made = commit()
         write_config(CONFIG, config_lines())
         for name in names:
             summarize, page, path = pages[name]
-            runs, words, seconds = run_sweep(name, options.jobs)
+            runs, words, seconds = run_range(options.jobs) if name == "range" else run_sweep(name, options.jobs)
             write_page(path, page(summarize(runs), options.jobs, words, seconds, made))
     except RunFailed as error:
         print(f"sweeps FAILED: {error}", flush=True)
