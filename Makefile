@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := halrail_inpair halrail_fold
 
-.PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset sweep-margins crossings clean
+.PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset sweep-margins crossings model-sweeps clean
 
 # Python with numpy and pytest for the measurements
 setup: $(VENV)/ready
@@ -69,6 +69,10 @@ sweep-offset: setup
 
 crossings: setup
 	python scripts/crossings.py -j $(JOBS)
+
+# Long sweeps on the model fitted at three corners; the page lands in doc/
+model-sweeps: setup
+	python scripts/model_sweeps.py -j $(JOBS)
 
 clean:
 	rm -rf build
