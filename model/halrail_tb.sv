@@ -12,6 +12,7 @@ module halrail_tb;
   real wave_time [0:MAX_POINTS-1];
   real wave_level [0:MAX_POINTS-1];
   integer wave_points;
+  integer cursor = 0;
   real offset, amplitude, frequency, stop;
   integer every, sine;
   reg [8*1024:1] pwl_path, out_path;
@@ -41,17 +42,18 @@ module halrail_tb;
     end
   endtask
 
-  function automatic real source(input real when);
-    integer k;
+  // Interpolate the input at a time
+  // The search starts from the last segment found, since time only moves on.
+  function real source(input real when);
     begin
       if (sine) source = offset + amplitude * $sin(6.283185307179586 * frequency * when);
       else if (when <= wave_time[0]) source = wave_level[0];
       else if (when >= wave_time[wave_points - 1]) source = wave_level[wave_points - 1];
       else begin
-        k = 0;
-        while (wave_time[k + 1] < when) k = k + 1;
-        source = wave_level[k] + (wave_level[k + 1] - wave_level[k])
-                 * (when - wave_time[k]) / (wave_time[k + 1] - wave_time[k]);
+        if (when < wave_time[cursor]) cursor = 0;
+        while (wave_time[cursor + 1] < when) cursor = cursor + 1;
+        source = wave_level[cursor] + (wave_level[cursor + 1] - wave_level[cursor])
+                 * (when - wave_time[cursor]) / (wave_time[cursor + 1] - wave_time[cursor]);
       end
     end
   endfunction

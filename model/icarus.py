@@ -10,9 +10,9 @@ SOURCES = ("model/halrail.sv", "model/halrail_tb.sv")
 
 def compile_model(root, directory, step_ns=1.0):
     # Build the testbench with its time step, and fail on any warning
-    image = Path(directory) / f"halrail_tb_{step_ns:g}ns.vvp"
+    image = Path(directory) / f"halrail_tb_{float(step_ns)!r}ns.vvp"
     sources = [str(Path(root) / source) for source in SOURCES]
-    command = ["iverilog", "-g2012", "-Wall", "-P", f"halrail_tb.STEP_NS={float(step_ns):.12g}", "-o", str(image), *sources]
+    command = ["iverilog", "-g2012", "-Wall", "-P", f"halrail_tb.STEP_NS={float(step_ns)!r}", "-o", str(image), *sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
         raise MeasureError(f"iverilog failed: {(result.stderr or result.stdout).strip()}")
