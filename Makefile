@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := halrail_inpair halrail_fold
 
-.PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset sweep-range sweep-margins crossings model-sweeps clean
+.PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset sweep-range sweep-margins crossings model-sweeps datasheet-plots clean
 
 # Python with numpy and pytest for the measurements
 setup: $(VENV)/ready
@@ -21,6 +21,11 @@ setup: $(VENV)/ready
 $(VENV)/ready:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	touch $@
+
+# matplotlib for the datasheet curves, outside CI
+$(VENV)/plotting: $(VENV)/ready
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
 	touch $@
 
 # The follower over its input range at the typical corner
@@ -76,6 +81,10 @@ crossings: setup
 # Long sweeps on the model fitted at three corners; the page lands in doc/
 model-sweeps: setup
 	python scripts/model_sweeps.py -j $(JOBS)
+
+# Datasheet curves from fresh runs and the model sweeps
+datasheet-plots: $(VENV)/plotting
+	python scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

@@ -32,8 +32,8 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R4
      - The sampling gate's RC was counted as one time constant. At 20 kohm and 5.7 pF, settling to 0.1 % through it takes 0.79 us.
      - Breaks ``model_settling``, costs ``settling`` margin
-     - The gate has 3.6 kohm at mid-supply at ss_cold (nfet 60 um and pfet 120 um at L = 0.35 um), and settling is judged at ``cs``. The model's third pole for the gate waits for the model.
-     - ``settling`` at every corner (0.58 us worst, at ss_cold). ``model_settling`` is pending.
+     - The gate has 3.6 kohm at mid-supply at ss_cold (nfet 60 um and pfet 120 um at L = 0.35 um), and settling is judged at ``cs``. The model's third pole is the gate's transfer from ``out`` to ``cs`` in the buffer at the same corner, fitted at seven input levels (7.8 MHz at mid-supply at ss_cold).
+     - ``settling`` at every corner (0.58 us worst, at ss_cold) and ``model_settling`` at every corner (4.3 % worst, at ss_cold).
    * - R5
      - Two 1:1 diverting mirrors, each feeding the other pair's tail, form a current loop with a gain of one when both divert at power-up.
      - Risk to function and start-up
@@ -109,3 +109,13 @@ The design departs from the plan in one place that touches several findings. Bot
      - The reason does not tell where the noise comes from
      - At tt ``.noise`` puts 84 % of the 1 kHz noise in the flicker noise of the N pair, 8 % in the bottom sinks and 5 % in the P pair. The row stays an estimate, and no phase margin is traded for it.
      - ``noise`` (stretch), listed in ``signoff/pending``
+   * - R20
+     - A model with two poles matched at the loop's crossover rings more than the transistors, because the loop's higher poles slow the start of a step without that ringing. Its slew limit on the first state made the output lag by the slew rate over the second pole, about 145 mV, and overshoot after a large rising step.
+     - Breaks ``model_settling`` (26 % at ss_cold)
+     - The two poles and a delay are fitted to the follower's response up to twice the unity-gain frequency, and the second pole follows the output pfet's current, so a falling output is held to the sink's slew rate (``doc/failures.md``).
+     - ``model_settling`` at every corner. Tests of the fit on known two-pole loops and of the model's step against the two-pole formula (``tests/test_model.py``).
+   * - R21
+     - A slip that halves the output stage's current (a second diode in the sink mirror) lowers the second pole and the phase margin, and a model fitted to that circuit still agrees with it.
+     - ``model_settling`` cannot catch it
+     - The planted fault ``half_sink`` is aimed at ``phase_margin``, which falls to 45.5 degrees at tt. Under it the model testbench fits the sink's slew rate at 1.33 V/us instead of 2.33 V/us and the second pole at 2.5 MHz to 3.6 MHz instead of 5.8 MHz to 8.3 MHz, and still agrees within 12.7 % (``signoff sim`` of ``openloop`` and ``model`` at tt on a copy of the tree of commit 442501f with the patch applied).
+     - ``[[fault]]`` ``half_sink`` in ``signoff/halrail.toml``

@@ -18,7 +18,7 @@ The input stage is a complementary pair of bulk-driven transistors. Their gates 
 
 ## Results
 
-Every figure below comes from one run of `make check` on the tree of commit 536cf63, which runs `signoff run signoff/halrail.toml` and `signoff run signoff/core.toml`. The input pair and the summing stage are simulated as drawn and extracted by Magic (capacitance only), and the bias generator, the output stage and the sampling load from their schematics with estimated wire loads. signoff's status text reads "on the schematic" for such a mix. The worst value of each corner is given.
+Every figure below comes from one run of `signoff run signoff/halrail.toml` and `signoff run signoff/core.toml` on a clean clone of commit 442501f, both of which ended in SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum, the crossing corners, the input range out to both rails, the fitted model and the main curves. The input pair and the summing stage are simulated as drawn and extracted by Magic (capacitance only), and the bias generator, the output stage and the sampling load from their schematics with estimated wire loads. signoff's status text reads "on the schematic" for such a mix. The worst value of each corner is given.
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.3 V, 70 C |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from one run of `make check` on the tree of commit 536c
 | Tracking error over the input range (mV) | at most 10 | 0.48 | 1.31 | 2.23 |
 | Largest bulk-source forward bias (mV) | at most 400 | 309 | 367 | 277 |
 | Power-up time to 1 mV (us) | at most 20 | 1.05 | 0.94 | 1.18 |
-| Real-number model, 0.1 % settling error (%) | at most 15 | not built | not built | not built |
+| Real-number model against the transistors, 0.1 % settling time error (%) | at most 15 | 3.3 | 4.3 | 1.6 |
 | Input-referred noise at 1 kHz, stretch (nV/rtHz) | at most 150 | 586 | 509 | 688 |
 | THD, 2 kHz, 1.0 Vpp, stretch (dBc) | at most -50 | -89.3 | | |
 | Input current at 70 C, reported (nA) | | 7.5 | 9.4 | 6.0 |
@@ -43,7 +43,7 @@ Every figure below comes from one run of `make check` on the tree of commit 536c
 
 The loop gain is measured by double injection at the break between `out` and `inn`, and the gain margin (16 dB or more) is printed beside the phase margin. The mismatch rows of the slow and fast corners are the project's own, because the locked row samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The input current at 70 C is taken with each corner's process and supply, and holds the extracted devices' junctions and the input wells' side walls and leakage.
 
-The drawn core's own configuration, `signoff/core.toml`, passes with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match for both cells and `ugb_core` met at every corner. The whole buffer also meets every binding row at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`). What is still open stands in `signoff/pending`: the real-number model and its row, the planted fault that must move a figure of the model, the datasheet and the noise stretch row.
+The drawn core's own configuration, `signoff/core.toml`, passes with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match for both cells and `ugb_core` met at every corner. The whole buffer also meets every binding row at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`). The real-number model (`model/halrail.sv`) is fitted at each corner from simulations of the buffer with the core extracted, and its 0.1 % settling time at `cs` agrees with the transistors' within 4.3 %. Its long sweeps are in `doc/model_sweeps.md`. What is still open stands in `signoff/pending`, and that is the noise stretch row alone.
 
 ## Layout
 
@@ -53,7 +53,7 @@ The input pair (left) and the summing stage (right) are drawn by `layout/halrail
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayout with its Python module, Python 3 with `venv`, GNU make and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows and parts stand in `signoff/pending`, the verdict of `signoff/halrail.toml` is SIGNOFF OPEN.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog (12 or later, for the model), Magic, Netgen, KLayout with its Python module, Python 3 with `venv`, GNU make and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows and parts stand in `signoff/pending`, the verdict of `signoff/halrail.toml` is SIGNOFF OPEN.
 
 Set up and run the follower over its input range at the typical corner:
 
@@ -67,7 +67,7 @@ Run the measurement tests, draw the core and run both sign-offs, then print what
 make check
 ```
 
-`make setup` alone creates `build/venv` with numpy and pytest, and `make layout` writes both layouts into `build/layout/`. `make sim BENCH=thd CORNER=ss_cold` runs one testbench at one corner. `make sweep-stage1`, `make sweep-offset` and `make sweep-margins` run the input-range sweeps, and `make crossings` runs the short testbenches at corners where process, supply and temperature pull apart. These are too long for CI and rewrite their pages in `doc/` (`JOBS=2` sets the cores). `make layout-png` redraws the layout pictures.
+`make setup` alone creates `build/venv` with numpy and pytest, and `make layout` writes both layouts into `build/layout/`. `make sim BENCH=thd CORNER=ss_cold` runs one testbench at one corner, and `make sim BENCH=model` fits the real-number model at that corner and steps it against the transistors. `make sweep-stage1`, `make sweep-offset`, `make sweep-range` and `make sweep-margins` run the input-range sweeps, `make crossings` runs the short testbenches at corners where process, supply and temperature pull apart, and `make model-sweeps` runs the long sweeps and spectra on the model fitted at the three corners. These are too long for CI and rewrite their pages in `doc/` (`JOBS=2` sets the cores). `make layout-png` redraws the layout pictures, and `make datasheet-plots` (after `make model-sweeps`) redraws the datasheet's curves, with matplotlib in `build/venv`.
 
 halrail holds no logic, since the tail switch is continuous and the sampling gate is held closed, so there is no logic testbench or flow.
 
@@ -77,12 +77,13 @@ halrail holds no logic, since the tail switch is continuous and the sampling gat
 |---|---|
 | `blocks/` | One hand-written SPICE subcircuit for each block, and the top level `halrail.spice` with the input wells' junctions |
 | `layout/` | One Magic script for each drawn block |
-| `bench/` | ngspice testbenches (`openloop`, `thd`, `settle`, `follow`, `startup`, `noise`, `wells`, and the sweeps `stage1`, `offsetsweep`, `margins`) and their shared fixture |
+| `bench/` | ngspice testbenches (`openloop`, `thd`, `settle`, `follow`, `startup`, `noise`, `wells`, and the sweeps `stage1`, `offsetsweep`, `inputrange`, `margins`) and their shared fixture |
+| `model/` | Real-number model `halrail.sv` and its testbench `halrail_tb.sv` (Icarus), the parameter fit (`fit.py`), and the `model` command testbench (`bench.py`) with its ngspice decks in `model/spice/` |
 | `measure/` | Loop gain by double injection, THD, settling time and gain spread, run after the testbenches |
-| `tests/` | pytest tests of `measure/`, their cases in `tests/cases/` (generated by `tests/cases/make_cases.py`, which a test runs again), planted faults in `tests/faults/` |
+| `tests/` | pytest tests of `measure/` and of the model's fit and numerics, their cases in `tests/cases/` (generated by `tests/cases/make_cases.py`, which a test runs again), planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations of the buffer (`halrail.toml`) and of the drawn core (`core.toml`), the locked limits and the pending list |
-| `scripts/` | Input-range sweeps (`sweeps.py`) and crossing corners (`crossings.py`) outside CI, with their shared run helpers (`runs.py`), and the layout pictures (`layout_png.py`) |
-| `doc/` | Design review table (`design_review.rst`), design failures (`failures.md`), the sweep pages (`sweep_stage1.md`, `sweep_offset.md`, `margins.md`), the crossing corners (`crossings.md`) and the layout pictures |
+| `scripts/` | Input-range sweeps (`sweeps.py`), crossing corners (`crossings.py`) and model sweeps (`model_sweeps.py`) outside CI, with their shared run helpers (`runs.py`), the layout pictures (`layout_png.py`) and the datasheet curves (`datasheet_plots.py`) |
+| `doc/` | Datasheet (`datasheet.md`) and its curves in `doc/plots/`, design review table (`design_review.rst`), design failures (`failures.md`), the sweep pages (`sweep_stage1.md`, `sweep_offset.md`, `sweep_range.md`, `margins.md`, `model_sweeps.md`), the crossing corners (`crossings.md`) and the layout pictures |
 
 ## Blocks
 

@@ -100,3 +100,9 @@ The first version of the input pair's script named a rounding procedure `snap`, 
 With the input pair and the summing stage extracted, the slow corner with low resistors and capacitors at 1.1 V and 70 C gave 54.6 degrees at 0.15 V input. The low MIM capacitance raises the unity-gain frequency to 2.66 MHz, toward the output pole, and the low poly resistance moves the nulling zero up. The schematic without wire loads read 56 degrees there and hid the miss (`signoff sim` of `openloop` on the crossing configuration that `make crossings` writes, with and without `--schematic`).
 
 Fix: the Miller capacitor is 2.2 pF instead of 2 pF. The same corner now gives 57.7 degrees (`doc/crossings.md`), and the lowest unity-gain frequency of any corner is 1.76 MHz (ff with high resistors and capacitors). The crossing corners now run on the extracted core.
+
+## Model settling 26 % off with two poles matched at crossover
+
+The first model took its two poles from the loop gain's unity-gain frequency and phase margin at each common-mode point, and limited the slew of its dominant pole's state in both directions. Its 0.1 % settling time at `cs` was 14 % to 16 % off the transistors at tt. The poles matched the loop gain to within 0.6 dB up to 5 MHz, but the model's small 20 mV step overshot by 1.9 % where the transistors overshot by 0.56 %, because the loop's poles above the second slow the start of a step without the ringing that a lower second pole gives. With the sink's limit on the output and a fitted delay for those poles, tt agreed within 6 %, but the rising step was 26 % fast at ss_cold and 18 % slow at ff_hot. After a large rising step the transistors approach without overshoot, while the model's output lagged its first state by the slew rate over the second pole (about 145 mV) and overshot by 0.7 %. Each figure comes from `python3 -m model.bench` rerun in the folder of `signoff sim signoff/halrail.toml model` at each corner, on the working tree that became commit 442501f.
+
+Fix: the two poles and the delay are fitted to the follower's response that the loop gain gives, up to twice the unity-gain frequency. The second pole follows the output pfet's current, which is the sink's current plus the load's, since the pfet runs in weak inversion. It rises on a rising output, and on a falling output the sink alone sets the rate. The largest error is now 4.3 % (`doc/datasheet.md`).
