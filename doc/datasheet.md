@@ -109,7 +109,7 @@ The long sweeps on the model (the follower over the full input range, THD agains
 
 ## Curves
 
-The curves are drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`), which runs `signoff sim signoff/halrail.toml openloop` and `model` at tt on the extracted core and reads the arrays that `make model-sweeps` writes. Each picture names the commit of its run.
+The curves are drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`), which runs `signoff sim signoff/halrail.toml openloop` and `model` at tt on the extracted core and reads the arrays that `make model-sweeps` writes. The pictures below come from `make datasheet-plots` at commit 0f6c48e, with the model sweeps of commit aee7443, and each picture names its commit.
 
 ![Loop gain and phase at three input levels](plots/loop_gain.png)
 
