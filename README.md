@@ -53,7 +53,7 @@ The input pair (left) and the summing stage (right) are drawn by `layout/halrail
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog (12 or later, for the model), Magic, Netgen, KLayout with its Python module, Python 3 with `venv`, GNU make and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows and parts stand in `signoff/pending`, the verdict of `signoff/halrail.toml` is SIGNOFF OPEN.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13 (for the model), Magic, Netgen, KLayout with its Python module, Python 3 with `venv`, GNU make and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows and parts stand in `signoff/pending`, the verdict of `signoff/halrail.toml` is SIGNOFF OPEN.
 
 Set up and run the follower over its input range at the typical corner:
 

@@ -13,7 +13,7 @@ halrail is a unity-gain buffer with a rail-to-rail input for the ADC of a wearab
 | `out` | output | from 0.2 mV to 4.3 mV above ground up to 1.6 mV to 6.4 mV below VDD | Buffer output, to the ADC's sampling gate |
 | `ibias` | input | 1 uA | Bias reference current, sourced into the pin from `vdd` |
 
-The output limits are the follower's output with its input at 0 V and at VDD, from the transfer sweeps of the `model` testbench at the three corners.
+The output limits are the follower's output with its input at 0 V and at VDD, from the DC sweeps of the `model` testbench at the three corners in run A (see Characteristics).
 
 ## Operating conditions
 
