@@ -33,7 +33,7 @@ while index < 7
   * voltage injection, with the gate's own transfer to cs
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
-  ac dec 20 1 1g
+  ac dec 20 1 10g
   let tv = -v(out) / v(brk)
   let tv_re = real(tv)
   let tv_im = imag(tv)
@@ -46,7 +46,7 @@ while index < 7
   * current injection
   alter @vinj[acmag] = 0
   alter @iinj[acmag] = 1
-  ac dec 20 1 1g
+  ac dec 20 1 10g
   let ti = i(vinj) / i(vsense)
   let ti_re = real(ti)
   let ti_im = imag(ti)
