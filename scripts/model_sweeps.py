@@ -20,7 +20,7 @@ from measure import wave
 from measure.cli import MeasureError
 from measure.settle import settle_times
 from measure.thd import thd_dbc
-from model import icarus
+from model import bench, icarus
 
 CONFIG = "signoff/halrail.toml"
 LIMITS = "signoff/halrail.limits.toml"
@@ -28,15 +28,14 @@ OUT = "build/model_sweeps"
 PAGE = "doc/model_sweeps.md"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
-# DC points and steps at the testbench's own step
-STEP_NS = 1.0
+# DC points and steps at the model testbench's own step and edge
+STEP_NS = bench.STEP_NS
 HOLD = 2e-6
 HOLD_EVERY = 100
 HOLD_DRIFT = 1e-6
-EDGE = 10e-9
+EDGE = bench.EDGE
 
-# 2 kHz runs: 15625/2048 ns puts one period at exactly 65536 steps, and the
-# value has 12 significant digits, so compile_model passes it to iverilog unrounded.
+# 2 kHz runs: 15625/2048 ns puts one period at exactly 65536 steps
 SINE_STEP_NS = 15625 / 2048
 FREQUENCY = 2000.0
 PERIOD_STEPS = 65536
@@ -58,12 +57,12 @@ SPECTRUM_VPP = 0.8
 # Steps about mid-supply, with windows of 10 us
 SETTLE_SIZES = [0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 0.9]
 RISE_AT, FALL_AT, SETTLE_END = 2e-6, 12e-6, 22e-6
-TOLERANCE = 1e-3
+TOLERANCE = bench.TOLERANCE
 
 # Transistor steps of the fit run, as model/bench.py settles them
 FIT_STEP = 0.5
-FIT_EDGES = [(2e-6, "rise"), (6e-6, "fall")]
-FIT_END = 9e-6
+FIT_EDGES = [(bench.RISE_AT, "rise"), (bench.FALL_AT, "fall")]
+FIT_END = bench.STEPS_END
 PRINTED = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$", re.MULTILINE)
 
 # Input levels picked out of the full sweep for the tables
@@ -71,7 +70,7 @@ PICKS = [("0 V", 0.0, 0.0), ("50 mV", 0.0, 0.05), ("0.10 V", 0.0, 0.1), ("0.15 V
          ("0.30 V", 0.0, 0.3), ("Mid-supply", 0.5, 0.0), ("VDD - 0.30 V", 1.0, -0.3),
          ("VDD - 0.15 V", 1.0, -0.15), ("VDD - 0.10 V", 1.0, -0.1), ("VDD - 50 mV", 1.0, -0.05),
          ("VDD", 1.0, 0.0)]
-RANGE_EDGE = 0.15
+RANGE_EDGE = bench.RANGE_EDGE
 
 
 def corners():
