@@ -1,11 +1,11 @@
 * halrail buffer
 
-.subckt halrail vdd vss inp inn out ibias
+.subckt halrail vdd vss inp inn out ibias en
 
-xbias vdd vss ibias pb pc nb nc halrail_bias
+xbias vdd vss ibias en enb pb pc nb nc halrail_bias
 xpair vdd vss inp inn pb nb dna dnb dpa dpb tp tn halrail_inpair
 xfold vdd vss dna dnb dpa dpb pb pc nc o1 halrail_fold
-xout vdd vss o1 out pb halrail_out
+xout vdd vss o1 out pb en enb halrail_out
 
 * input well junctions, sized from the drawn wells
 * The extracted input pair carries each well's area capacitance, so these

@@ -1,13 +1,15 @@
 * halrail output stage
 
-.subckt halrail_out vdd vss o1 out pb
+.subckt halrail_out vdd vss o1 out pb en enb
 
 * common-source pfet_01v8
 xmo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28 $ L = 0.18 um gives twice the intrinsic gain of 0.15 um for 70 mV more Vsg, wide for weak inversion at 20 uA
 
 * own sink bias, two PMOS units into a 2 uA diode
-xmbp1 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
-xmbp2 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+xmbp1 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbp2 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbp3 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbp4 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbd ob ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58 $ sink unit, weak inversion at 2 uA
 
 * sink, ten units for 20 uA
@@ -26,8 +28,8 @@ xms10 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd
 xcc cc o1 sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5 $ 2.2 pF
 xrz out cc vss sky130_fd_pr__res_high_po w=1 l=20 $ 7 kohm, about 2.5/gm of xmo, puts the zero in the left half-plane for phase lead
 
-* estimated wire loads
-cw1 ob vss 5f
-cw2 cc vss 10f
+* power-down pulls, narrow and long for a low off current while running
+xmoffob ob enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffo1 o1 en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends halrail_out

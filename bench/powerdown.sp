@@ -1,0 +1,73 @@
+* halrail power-down current and wake-up
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../blocks/halrail_bias.spice
+.include ../blocks/halrail_inpair.spice
+.include ../blocks/halrail_fold.spice
+.include ../blocks/halrail_out.spice
+.include ../blocks/halrail_load.spice
+.include ../blocks/halrail.spice
+
+* input level and enable, set for each run
+vin src 0 {vdd/2}
+vdrive drive 0 {vdd}
+
+.include sleep_fixture.sp
+vfb out inn 0
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+let levels = vector(3)
+let levels[0] = 0.15
+let levels[1] = supply / 2
+let levels[2] = supply - 0.15
+
+* run, sleep from 20 us, wake at 100 us, with 50 ns enable edges
+let fall = 20e-6
+let rise = 100e-6
+let stop = 140e-6
+let fall_end = fall + 50e-9
+let rise_end = rise + 50e-9
+let half = rise + 25e-9
+let settled = stop - 10e-6
+alter vdrive pwl = [ 0 $&supply $&fall $&supply $&fall_end 0 $&rise 0 $&rise_end $&supply ]
+let index = 0
+while index < 3
+  let level = levels[index]
+  alter vin dc = $&level
+  tran 0.05u $&stop 0 0.05u
+
+  * supply current of the buffer alone, 40 us to 60 us into power-down
+  let idd = 1
+  meas tran idd avg i(vdd) from=60u to=80u
+  if idd > 0.5
+    echo "error: power-down current not measured at $&level V"
+    quit 1
+  end
+  let pd_na = -idd * 1e9
+  echo "level = $&level"
+  echo "pd_na = $&pd_na"
+
+  * time from the enable's midpoint to the output within 1 mV of its final value
+  let final = -1e9
+  meas tran final avg v(out) from=$&settled to=$&stop
+  if final < -1e8
+    echo "error: no final value at $&level V"
+    quit 1
+  end
+  let outside = abs(v(out) - final) - 1e-3
+  let last_out = -1
+  meas tran last_out when outside=0 cross=last from=$&rise
+  if last_out < 0
+    echo "error: no settling point after the wake-up at $&level V"
+    quit 1
+  end
+  let wake_us = (last_out - half) * 1e6
+  echo "wake_us = $&wake_us"
+  let index = index + 1
+end
+
+.endc
+
+.end
