@@ -61,7 +61,7 @@ xmsws3 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd
 xmsws4 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsws5 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsws6 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsws7 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08 $ a quarter unit more than the feed, so no current is handed while the switch is off
+xmsws7 sw nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=2 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ three eighths of a unit more than the feed, so no current is handed while the switch is off, with margin for the mirrors
 xmswc hand cg sw vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ weak inversion, a low Vgs under cg
 xmcgf1 cg pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one PMOS unit
 xmcgf2 cg pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

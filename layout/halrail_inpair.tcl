@@ -99,7 +99,7 @@ device pd  pfet_01v8     w 10   l 0.15 nf 2  viagl 100 viagr 100
 device sw  pfet_01v8_lvt w 1.25 l 0.35 nf 6  viagl 100
 device nh  nfet_01v8     w 10   l 1    nf 2  viagt 100
 device nt  nfet_01v8_lvt w 1    l 2    nf 26 {*}$narrow viagb 100 viagt 100
-device s4  nfet_01v8_lvt w 0.5  l 2    nf 1  {*}$narrow viagb 100
+device s4  nfet_01v8_lvt w 0.75 l 2    nf 1  {*}$narrow viagb 100
 device dm  nfet_01v8_lvt w 1    l 1    nf 10 {*}$narrow viagb 100
 device swc nfet_01v8_lvt w 6    l 1    nf 2  {*}$narrow viagb 100 viagt 100
 device cgd nfet_01v8_lvt w 0.42 l 3    nf 1  {*}$narrow viagb 100
@@ -305,7 +305,7 @@ hwire m3 $T3 $XV [expr {$::x0(ndr)}] 0.4
 hwire m3 $T2 [expr {$::x0(na1) - 0.6}] [expr {[ring_x dm -1] - 1.3}] 0.4
 pin tn metal3 $xc $T2
 
-# N tail row, quarter unit
+# N tail row, and the dead-band sink
 puts "halrail_inpair: N tail"
 tie_down nt [series 0 26 2]
 dummy_bottom nt 0 2
@@ -318,7 +318,7 @@ via2 $XS [expr {$Ynt - 0.25}]
 via2 $::x0(nt) [expr {$Ynt + 0.25}]
 vwire m3 $::x0(nt) [expr {$Ynt + 0.25}] $T2
 via12 $XV [ring_y nt -1]
-# nb: gates of the row and of the quarter unit
+# nb: gates of the row and of the dead-band sink
 set yg [top_edge nt]
 via1 [finger nt 2] $yg
 via1 $::x0(s4) [top_edge s4]
@@ -326,7 +326,7 @@ hwire m2 $yg [finger nt 2] $::x0(s4) 0.3
 vwire m2 $::x0(s4) [top_edge s4] $yg
 pin nb metal2 [expr {[finger nt 2] - 2}] $yg
 tie_down s4 {1}
-rect m1 $::x0(s4) [expr {$Ynt - 1.4}] [expr {[ring_x nt -1] + 0.6}] [expr {$Ynt - 0.85}]
+rect m1 $::x0(s4) [expr {$Ynt - 1.4}] [expr {[ring_x nt -1] + 0.6}] [expr {$Ynt - 0.975}]
 
 # Handed-current mirror, common-gate switch, its diode
 puts "halrail_inpair: tail switch"
