@@ -56,14 +56,22 @@ while index < 3
     echo "error: no final value at $&level V"
     quit 1
   end
-  let outside = abs(v(out) - final) - 1e-3
-  let last_out = -1
-  meas tran last_out when outside=0 cross=last from=$&rise
-  if last_out < 0
-    echo "error: no settling point after the wake-up at $&level V"
-    quit 1
+  * An output that ends more than 50 mV from its input has not woken, so it
+  * counts as the whole run after the enable, which fails the wake row.
+  let miss = abs(final - level)
+  if miss > 0.05
+    echo "note: output settles at $&final V with the input at $&level V"
+    let wake_us = (stop - half) * 1e6
+  else
+    let outside = abs(v(out) - final) - 1e-3
+    let last_out = -1
+    meas tran last_out when outside=0 cross=last from=$&rise
+    if last_out < 0
+      echo "error: no settling point after the wake-up at $&level V"
+      quit 1
+    end
+    let wake_us = (last_out - half) * 1e6
   end
-  let wake_us = (last_out - half) * 1e6
   echo "wake_us = $&wake_us"
   let index = index + 1
 end
