@@ -11,7 +11,7 @@ BENCH ?= follow
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := halrail_inpair halrail_fold
+DRAWN := halrail_inpair halrail_fold halrail_bias
 
 .PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset sweep-range sweep-margins crossings model-sweeps datasheet-plots clean
 
@@ -54,12 +54,14 @@ test: setup
 signoff: setup layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	signoff run signoff/blocks.toml
 
-# Tests, both sign-offs, then what is still open
+# Tests, every sign-off, then what is still open
 check: test layout
 	status=0; \
 	signoff run $(CONFIG) || status=$$?; \
 	signoff run signoff/core.toml || status=$$?; \
+	signoff run signoff/blocks.toml || status=$$?; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Sweeps and crossing corners outside CI; their pages land in doc/
