@@ -11,7 +11,7 @@ BENCH ?= follow
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := halrail_inpair halrail_fold halrail_bias
+DRAWN := halrail_inpair halrail_fold halrail_bias halrail_out
 
 .PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset sweep-range sweep-margins crossings model-sweeps datasheet-plots clean
 

@@ -106,3 +106,47 @@ Fix: the Miller capacitor is 2.2 pF instead of 2 pF. The same corner now gives 5
 The first model took its two poles from the loop gain's unity-gain frequency and phase margin at each common-mode point, and limited the slew of its dominant pole's state in both directions. Its 0.1 % settling time at `cs` was 14 % to 16 % off the transistors at tt. The poles matched the loop gain to within 0.6 dB up to 5 MHz, but the model's small 20 mV step overshot by 1.9 % where the transistors overshot by 0.56 %, because the loop's poles above the second slow the start of a step without the ringing that a lower second pole gives. With the sink's limit on the output and a fitted delay for those poles, tt agreed within 6 %, but the rising step was 26 % fast at ss_cold and 18 % slow at ff_hot. After a large rising step the transistors approach without overshoot, while the model's output lagged its first state by the slew rate over the second pole (about 145 mV) and overshot by 0.7 %. Each figure comes from `python3 -m model.bench` rerun in the folder of `signoff sim signoff/halrail.toml model` at each corner, on the working tree that became commit 442501f.
 
 Fix: the two poles and the delay are fitted to the follower's response that the loop gain gives, up to twice the unity-gain frequency. The second pole follows the output pfet's current, which is the sink's current plus the load's, since the pfet runs in weak inversion. It rises on a rising output, and on a falling output the sink alone sets the rate. The largest error is now 4.3 % (`doc/datasheet.md`).
+
+## Wake-up current that never let go
+
+The first wake-up branch sensed `nb` with an nfet_01v8_lvt of a tenth of the `nb` diode's W/L against an always-on pfet_01v8 of W = 0.42 um and L = 8 um. The pull-up gave 160 nA at tt, so the sense device could not pull its node low at the diode's full 1 uA. `xmwake` kept pulling 0.5 uA out of `pb`, the supply current rose from 60 uA to 88.5 uA, and the output settled only at the end of each 60 us start-up run (`signoff sim signoff/halrail.toml startup --corner tt`, and an operating point of the buffer in a scratch deck).
+
+Fix: the pull-up is L = 10 um (130 nA at tt, 47 nA at ss_cold, 300 nA at ff_hot) and the sense device is W = 1 um, L = 0.5 um, twice the diode's W/L. It trips at a few percent of the diode's current, and the sense node sits at 4 mV to 23 mV once the bias has started.
+
+## Fatal model parameter of a 20 um pfet_01v8 at ss
+
+A pfet_01v8 of W = 0.42 um and L = 20 um stops ngspice at the ss corner with "Fatal: Pclm = -0.00102272 is not positive", while tt and ff run. A one-device deck at each corner, for every new geometry of the power-down switches and the wake-up branch, showed that only this one fails. The always-on pull-up of the wake-up branch is L = 10 um.
+
+## Handed current of 60 nA with the drawing's units
+
+Once the schematic's units were split into the fingers that the layout draws, the schematic and the extracted core agreed within 1 nA on the current that the tail switch hands to the N tail. Inside the input range that current was still 20 nA at tt, 60 nA at ss_cold and 6 nA at ff_hot, flat over the range. It is not the dead band being used up, but the subthreshold current of the `hand` diode, whose gate sits a little above `sw` while `xmswc` is in triode (DC sweeps of the follower in scratch decks, with the core extracted and on the schematic).
+
+Fix: the sink under `sw` is three eighths of a unit more than the feed instead of a quarter (`xmsws7`, W = 0.75 um). That pulls `sw` and `hand` lower, and the handed current over 0.15 V to VDD - 0.15 V is 3.7 nA or less at every corner, while 117 nA to 299 nA is still handed with the input at 0 V. Half a unit gave 1.3 nA or less but handed only 11 nA at 0 V at ss_cold, which leaves the switch nearly unused.
+
+## Metal spacing after the wider dead-band sink
+
+The wider `xmsws7` moved its gate pad 0.125 um down, onto the m1 strap that ties its source to the N tail's guard ring (met1.2 in Magic, 13 places). Moving the whole strap down by the same amount brought it within 0.14 um of the via on the ring. The strap now keeps its old bottom edge and ends 0.125 um lower at the top.
+
+## Bias generator drawn 200 times too small
+
+The first bias generator script set `units microns` inside its device procedure, to read sizes in microns. That changed how the kit's generators read their own sizes for every later device cell, and they drew devices a few nanometres across (110 DRC errors). The procedure now reads sizes in Magic's internal units and converts them from the device width, as the summing stage's script does, and microns are set only to print the cell's size at the end.
+
+## Metal spacing at the bias generator's m3 drops
+
+A vertical link that started on an m2 strap also placed a via1, whose m1 sat 0.115 um from a PMOS source column and 0.005 um from a gate pad (met1.2), and 0.3 um m3 wires between 0.37 um via2 pads left notches (met3.2). A link now starts with a via2 only, a via1 is drawn only where the path starts on m1, and the links are as wide as the via2 pads.
+
+## Output stage: resistor and capacitor generators
+
+The kit has no generator for res_high_po of any width, only fixed-width ones from 0.35 um to 5.73 um, and the MIM capacitor's parameter dialog stops W and L at 30 um, under the schematic's 32.5 um. The 1.41 um resistor generator is given W = 1 um and L = 20 um, which it draws as given and Magic extracts as res_high_po of that size, and the capacitor's draw procedure is called directly at 32.5 um. Both DRC decks pass.
+
+## Output stage: Magic DRC at the tap ring and the out wire
+
+The first drawing of the output stage had 41 errors in Magic's rules: tap contacts that crossed at the corners of the p-tap ring (licon.2), m1 on the tap strips that stopped 0.095 um short of the ring's columns (met1.2), a notch under the via pair at the foot of the `out` wire (met3.2) and an m3 pad of 0.16 um2 in the via stack to the resistor (met3.6). The ring's contacts are held back 0.5 um at the corners, m1 bridges join the strips to the ring, the `out` wire is longer and the m3 pad larger.
+
+## Output stage: the diode beside the sinks
+
+With both end dummies at vss, each group of five sinks ends on an `out` drain, so the diode between the groups can't share their diffusion. It has its own diffusion, with the same break on both sides (a gate pitch of 1.85 um across each break instead of 1.29 um).
+
+## Capacitance across the Miller capacitor
+
+Magic extracts 92.6 fF of wiring capacitance between `cc` and `o1`, in parallel with the 2.2 pF MIM device, about 4 % more Miller capacitance than the schematic. Most of it is the m4 strap over the m3 bottom plate. It is left as extracted, because the rows are judged on the extracted netlist and it is real wiring.
