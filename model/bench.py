@@ -13,7 +13,7 @@ from measure.loop import read_point
 from measure.settle import settle_times
 from model import fit, icarus
 
-DECKS = ("loop", "transfer", "steps")
+DECKS = ("loop", "transfer", "steps", "small")
 POINTS = 7
 ORDER = 6
 RANGE_EDGE = 0.15
@@ -23,6 +23,11 @@ TOLERANCE = 1e-3
 # 0.5 V steps about mid-supply, the same in both decks (seconds)
 RISE_AT, FALL_AT, STEPS_END = 2e-6, 6e-6, 9e-6
 EDGE = 10e-9
+
+# 20 mV steps at mid-supply on the same times, in model/spice/small.sp, each
+# within a tenth of its size
+SMALL_STEP = 0.02
+SIZE_SHARE = 0.1
 
 # full-swing steps for the slew rates
 SLEW_RISE, SLEW_FALL, SLEW_END = 11e-6, 14e-6, 17e-6
@@ -65,24 +70,49 @@ def fit_table(directory, supply):
     table = []
     for number, level in enumerate(levels, 1):
         frequency, loop = read_point(str(directory / f"loop{number}"))
-        try:
-            gain, pole1, pole2, delay = fit.loop_poles(frequency, loop)
-        except MeasureError as error:
-            raise MeasureError(f"point {number} at {level:.3g} V: {error}") from None
         gate = wave.read(str(directory / f"gate{number}.txt"), scale="frequency")
         ratio = gate.column("gate_re") + 1j * gate.column("gate_im")
         pole3 = fit.gate_pole(gate.scale, ratio)
+        try:
+            gain, pole1, pole2, delay = fit.loop_poles(frequency, loop, pole3)
+        except MeasureError as error:
+            raise MeasureError(f"point {number} at {level:.3g} V: {error}") from None
         table.append({"cm": level, "gain": gain, "pole1": pole1, "pole2": pole2, "pole3": pole3, "delay": delay})
     return table
 
 
-def model_steps(supply):
-    # The 0.5 V steps of model/spice/steps.sp, up to the full-swing part
-    low, high = supply / 2 - 0.25, supply / 2 + 0.25
+def model_steps(supply, size=0.5):
+    # The steps of model/spice/steps.sp up to the full-swing part, or of small.sp
+    low, high = supply / 2 - size / 2, supply / 2 + size / 2
     return [
         (0.0, low), (RISE_AT, low), (RISE_AT + EDGE, high),
         (FALL_AT, high), (FALL_AT + EDGE, low), (STEPS_END, low),
     ]
+
+
+def small_settle(time, values, source):
+    # Refuse a record whose steps are not 20 mV, then settle both edges
+    edges = [(RISE_AT, "rise"), (FALL_AT, "fall")]
+    ends = [FALL_AT, STEPS_END]
+    for (start, edge), end in zip(edges, ends):
+        size = abs(numpy.interp(end, time, values) - numpy.interp(start, time, values))
+        if abs(size - SMALL_STEP) > SIZE_SHARE * SMALL_STEP:
+            raise MeasureError(
+                f"{source}: the {edge} at {start * 1e6:g} us is {size * 1e3:.3g} mV, not {SMALL_STEP * 1e3:g} mV"
+            )
+    return settle_times(time, values, edges, TOLERANCE, STEPS_END)
+
+
+def agreement(edges, transistor, model, name, error):
+    # Name each edge's settling times and the model's error against the transistors
+    figures = []
+    for (_, edge), on_transistors, on_model in zip(edges, transistor, model):
+        figures += [
+            (f"transistor_{name}_{edge}_us", on_transistors * 1e6),
+            (f"model_{name}_{edge}_us", on_model * 1e6),
+            (error, abs(on_model - on_transistors) / on_transistors * 100),
+        ]
+    return figures
 
 
 def main():
@@ -128,14 +158,16 @@ def evaluate(root, directory, supply):
     record = icarus.run_model(image, directory, parameters, "model_steps", STEPS_END, pwl=model_steps(supply))
     model = settle_times(record.scale, record.column("cs"), edges, TOLERANCE, STEPS_END)
 
+    # Settle the 20 mV steps on both
+    small = wave.read(str(directory / "small.txt"))
+    small_transistor = small_settle(small.scale, small.column("v(cs)"), "transistors")
+    pwl = model_steps(supply, SMALL_STEP)
+    record = icarus.run_model(image, directory, parameters, "model_small", STEPS_END, pwl=pwl)
+    small_model = small_settle(record.scale, record.column("cs"), "model")
+
     # Print the agreement, then every fitted parameter
-    figures = []
-    for (_, edge), on_transistors, on_model in zip(edges, transistor, model):
-        figures += [
-            (f"transistor_settle_{edge}_us", on_transistors * 1e6),
-            (f"model_settle_{edge}_us", on_model * 1e6),
-            ("settle_error_pct", abs(on_model - on_transistors) / on_transistors * 100),
-        ]
+    figures = agreement(edges, transistor, model, "settle", "settle_error_pct")
+    figures += agreement(edges, small_transistor, small_model, "small", "small_step_error_pct")
     figures += [
         ("out_low_mv", scalars["out_low"] * 1e3),
         ("out_high_v", scalars["out_high"]),

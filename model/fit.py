@@ -40,17 +40,24 @@ def crossover(frequency, loop):
     return 10 ** (magnitude[0] / 20), unity[1], 180 + at(frequency, phase, unity[1])
 
 
-def closed_loop(gain, pole1, pole2, delay, frequency):
-    # Follower's response of a two-pole loop behind a pure delay
-    loop = gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+def closed_loop(gain, pole1, pole2, delay, frequency, zero=math.inf):
+    # Follower's response of a two-pole loop with one zero behind a pure delay
+    loop = gain * (1 + 1j * frequency / zero) / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
     return loop / (1 + loop) * numpy.exp(-2j * numpy.pi * frequency * delay)
 
 
-def loop_poles(frequency, loop, top=2.0, rounds=8):
+def loop_poles(frequency, loop, zero=math.inf, top=2.0, rounds=8):
     # Take the DC gain from the loop, then fit the follower's response up to
     # top times the unity-gain frequency with two poles and a delay. The delay
     # stands for the poles above the second, which slow the start of a step
     # but leave the loop better damped than two poles matched at crossover.
+    # The zero is the sampling gate's pole, given by the caller. Above it the
+    # gate's resistance hides the 5 pF from out, so the loop gain has a zero
+    # there. At ss, mid-supply, it comes near crossover, and a fit without it
+    # raised the second pole, pinned the delay at 0 and settled a 20 mV step
+    # up to 20 % early.
+    if not zero > 0:
+        raise MeasureError(f"the loop's zero at {zero:g} Hz is not a positive frequency")
     gain, unity_hz, phase_margin = crossover(frequency, loop)
     start1, start2 = two_pole(gain, unity_hz, phase_margin)
     band = (frequency >= unity_hz / 30) & (frequency <= top * unity_hz)
@@ -66,13 +73,54 @@ def loop_poles(frequency, loop, top=2.0, rounds=8):
         bandwidth = numpy.exp(centre[0] + span[0] * grid)[:, None, None, None]
         pole2 = numpy.exp(centre[1] + span[1] * grid)[None, :, None, None]
         delay = numpy.maximum(centre[2] + span[2] * grid, 0)[None, None, :, None]
-        model = closed_loop(gain, bandwidth / gain, pole2, delay, band_frequency[None, None, None, :])
+        model = closed_loop(gain, bandwidth / gain, pole2, delay, band_frequency[None, None, None, :], zero)
         error = numpy.sum(numpy.abs(model - target) ** 2, axis=-1)
         i, j, k = numpy.unravel_index(numpy.argmin(error), error.shape)
         centre = numpy.array([numpy.log(bandwidth[i, 0, 0, 0]), numpy.log(pole2[0, j, 0, 0]), delay[0, 0, k, 0]])
         span = span / 3
-    bandwidth, pole2, delay = numpy.exp(centre[0]), numpy.exp(centre[1]), centre[2]
-    return gain, bandwidth / gain, pole2, delay
+
+    # Polish the grid's best point by least squares
+    # The second pole and the delay trade off along a narrow valley, and the
+    # grid's last box can sit on the valley's side, well off its floor (at tt,
+    # near VDD, with five times the floor's error).
+    def residual(point):
+        model = closed_loop(gain, numpy.exp(point[0]) / gain, numpy.exp(point[1]), point[2] / unity_hz,
+                            band_frequency, zero)
+        return numpy.concatenate([(model - target).real, (model - target).imag])
+
+    start = numpy.array([centre[0], centre[1], centre[2] * unity_hz])
+    bandwidth, pole2, delay = least_squares(residual, start)
+    return gain, numpy.exp(bandwidth) / gain, numpy.exp(pole2), delay / unity_hz
+
+
+def least_squares(residual, start, iterations=60, step=1e-6):
+    # Levenberg-Marquardt from start, with the last parameter held at 0 or above
+    point = numpy.array(start, dtype=float)
+    values = residual(point)
+    cost, damping = values @ values, 1e-3
+    for _ in range(iterations):
+        jacobian = numpy.empty((values.size, point.size))
+        for column in range(point.size):
+            moved = point.copy()
+            moved[column] += step
+            jacobian[:, column] = (residual(moved) - values) / step
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ values
+
+        # Raise the damping until a step lowers the cost, and stop when none does
+        while damping < 1e10:
+            scale = numpy.diag(numpy.maximum(numpy.diag(normal), 1e-30))
+            change = numpy.linalg.solve(normal + damping * scale, -gradient)
+            trial = point + change
+            trial[-1] = max(trial[-1], 0.0)
+            trial_values = residual(trial)
+            if trial_values @ trial_values < cost:
+                point, values, cost = trial, trial_values, trial_values @ trial_values
+                damping /= 3
+                break
+            damping *= 3
+        else:
+            break
+    return point
 
 
 def gate_pole(frequency, ratio):

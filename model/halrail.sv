@@ -24,7 +24,8 @@ module halrail_model #(
   // common-mode tables, one entry for each input level
   // The DC gain is the loop gain's by double injection at 1 Hz. pole1, pole2
   // and delay fit the follower's response that the loop gain gives, and pole3
-  // is where the gate's phase from out to cs passes -45 deg.
+  // is where the gate's phase from out to cs passes -45 deg. The loop also
+  // has a zero at pole3, where the gate starts to hide the 5 pF from out.
   integer points;
   real cm [0:MAX_POINTS-1];
   real gain [0:MAX_POINTS-1];
@@ -74,7 +75,7 @@ module halrail_model #(
   endfunction
 
   // coefficients of the present step
-  real held, target, open_gain, w1, w2, gate_share;
+  real held, target, open_gain, w1, w2, lead, gate_share;
 
   // Rate of the dominant pole's state, w1 (A e - x1)
   // The first stage's current into the Miller capacitor runs out softly, as a
@@ -87,17 +88,18 @@ module halrail_model #(
     end
   endfunction
 
-  // Rate of the output's state
-  // The second pole follows the output pfet's current, which is the sink's
-  // current plus the load's, since the pfet runs in weak inversion. On a rising
+  // Rate of the output's state, from the first stage's state and rate
+  // The rate term puts the loop's zero at the gate's pole. The second pole
+  // follows the output pfet's current, which is the sink's current plus the
+  // load's, since the pfet runs in weak inversion. On a rising
   // output, with slew_sink the sink's current over the load, r = w2 d (1 + r /
   // slew_sink) solves to r = w2 d / (1 - w2 d / slew_sink), with the pfet's
   // current held to four times its quiescent value. On a falling output the
   // pfet turns off exponentially, and the sink alone sets the rate.
-  function real second(input real s1, input real s2);
+  function real second(input real s1, input real r1, input real s2);
     real demand;
     begin
-      demand = w2 * (s1 - s2);
+      demand = w2 * (s1 + lead * r1 - s2);
       if (demand < 0.0) second = -slew_sink * $tanh(-demand / slew_sink);
       else second = demand / (1.0 - demand / slew_sink > 0.25 ? 1.0 - demand / slew_sink : 0.25);
     end
@@ -125,7 +127,7 @@ module halrail_model #(
   // pole can be far faster than the step, so it takes its exact exponential
   // response to the mean of the output over the step.
   task advance(input real source);
-    real a1, a2, b1, b2, c1, c2, d1, d2, half, previous, level;
+    real a1, a2, b1, b2, c1, c2, d1, d2, half, previous, level, gate_hz;
     begin
       newest = (newest + 1) % HISTORY;
       history[newest] = source;
@@ -139,19 +141,21 @@ module halrail_model #(
         open_gain = gain[place] + share * (gain[place + 1] - gain[place]);
         w1 = TWO_PI * (pole1[place] + share * (pole1[place + 1] - pole1[place]));
         w2 = TWO_PI * (pole2[place] + share * (pole2[place + 1] - pole2[place]));
-        gate_share = 1.0 - $exp(-TWO_PI * STEP * (pole3[place] + share * (pole3[place + 1] - pole3[place])));
+        gate_hz = pole3[place] + share * (pole3[place + 1] - pole3[place]);
+        lead = 1.0 / (TWO_PI * gate_hz);
+        gate_share = 1.0 - $exp(-TWO_PI * STEP * gate_hz);
       end
 
       half = 0.5 * STEP;
       previous = x2;
       a1 = first(x1, x2);
-      a2 = second(x1, x2);
+      a2 = second(x1, a1, x2);
       b1 = first(x1 + half * a1, x2 + half * a2);
-      b2 = second(x1 + half * a1, x2 + half * a2);
+      b2 = second(x1 + half * a1, b1, x2 + half * a2);
       c1 = first(x1 + half * b1, x2 + half * b2);
-      c2 = second(x1 + half * b1, x2 + half * b2);
+      c2 = second(x1 + half * b1, c1, x2 + half * b2);
       d1 = first(x1 + STEP * c1, x2 + STEP * c2);
-      d2 = second(x1 + STEP * c1, x2 + STEP * c2);
+      d2 = second(x1 + STEP * c1, d1, x2 + STEP * c2);
       x1 = x1 + STEP * (a1 + 2.0 * b1 + 2.0 * c1 + d1) / 6.0;
       x2 = x2 + STEP * (a2 + 2.0 * b2 + 2.0 * c2 + d2) / 6.0;
 
@@ -200,7 +204,10 @@ module halrail_model #(
         else if (name == "gain") begin gain[n_gain] = value; n_gain = n_gain + 1; end
         else if (name == "pole1") begin pole1[n_pole1] = value; n_pole1 = n_pole1 + 1; end
         else if (name == "pole2") begin pole2[n_pole2] = value; n_pole2 = n_pole2 + 1; end
-        else if (name == "pole3") begin pole3[n_pole3] = value; n_pole3 = n_pole3 + 1; end
+        else if (name == "pole3") begin
+          if (value <= 0.0) $fatal(1, "model: pole3 %g Hz is not positive", value);
+          pole3[n_pole3] = value; n_pole3 = n_pole3 + 1;
+        end
         else if (name == "delay") begin
           if (value < 0.0 || value > (HISTORY - 2) * STEP) $fatal(1, "model: delay %g s out of range", value);
           delay[n_delay] = value; n_delay = n_delay + 1;

@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from measure.cli import MeasureError
-from model import fit, icarus
+from model import bench, fit, icarus
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = numpy.logspace(0, 9, 181)
@@ -21,19 +21,25 @@ def two_pole_loop(gain, pole1, pole2):
     return gain / ((1 + 1j * FREQUENCY / pole1) * (1 + 1j * FREQUENCY / pole2))
 
 
-def two_pole_step(gain, pole1, pole2, time):
-    # Follower's step response of a two-pole loop, from its closed-loop poles
-    w1, w2 = 2 * math.pi * pole1, 2 * math.pi * pole2
-    root = numpy.sqrt(complex((w1 + w2) ** 2 - 4 * w1 * w2 * (1 + gain)))
-    r1, r2 = (-(w1 + w2) + root) / 2, (-(w1 + w2) - root) / 2
+def second_order_step(gain, linear, constant, time):
+    # Unit step through gain / (1 + gain) with the poles of s^2 + linear s + constant
+    root = numpy.sqrt(complex(linear**2 - 4 * constant))
+    r1, r2 = (-linear + root) / 2, (-linear - root) / 2
     time = numpy.maximum(time, 0)
     shape = 1 + (r2 * numpy.exp(r1 * time) - r1 * numpy.exp(r2 * time)) / (r1 - r2)
     return gain / (1 + gain) * shape.real
 
 
-def parameters(path, gain=3000.0, pole1=700.0, pole2=5e6, delay=0.0, slew=1e15, sink=1e15, cm=(0.15, 1.05), order=0):
+def two_pole_step(gain, pole1, pole2, time):
+    # Follower's step response of a two-pole loop, from its closed-loop poles
+    w1, w2 = 2 * math.pi * pole1, 2 * math.pi * pole2
+    return second_order_step(gain, w1 + w2, w1 * w2 * (1 + gain), time)
+
+
+def parameters(path, gain=3000.0, pole1=700.0, pole2=5e6, delay=0.0, slew=1e15, sink=1e15, cm=(0.15, 1.05), order=0,
+               pole3=1e12):
     # Write a parameter file with flat tables and a zero polynomial
-    table = [{"cm": level, "gain": gain, "pole1": pole1, "pole2": pole2, "pole3": 1e12, "delay": delay} for level in cm]
+    table = [{"cm": level, "gain": gain, "pole1": pole1, "pole2": pole2, "pole3": pole3, "delay": delay} for level in cm]
     scalars = {"out_low": 0.0, "out_high": 1.2, "slew_stage1": slew, "slew_sink": sink}
     fit.write_parameters(path, scalars, table, [0.0] * (order + 1), 0.15, 1.05)
     return path
@@ -75,6 +81,51 @@ def test_two_pole_closed_form():
     unity = math.sqrt(square)
     margin = 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
     assert fit.two_pole(gain, unity, margin) == pytest.approx((pole1, pole2), rel=1e-9)
+
+
+def test_fit_takes_the_gate_zero():
+    gain, pole1, pole2, gate = 4000.0, 600.0, 4e6, 8e6
+    loop = two_pole_loop(gain, pole1, pole2) * (1 + 1j * FREQUENCY / gate)
+    found_gain, found1, found2, delay = fit.loop_poles(FREQUENCY, loop, gate)
+    print(f"with the zero: {found1:.4g} Hz, {found2:.4g} Hz, {delay * 1e9:.3g} ns")
+    assert (found_gain, found1, found2) == pytest.approx((gain, pole1, pole2), rel=5e-3)
+    assert delay < 0.2e-9
+
+    # Without the zero the second pole moves up and the delay sits on its bound
+    _, _, moved, pinned = fit.loop_poles(FREQUENCY, loop)
+    print(f"without the zero: {moved:.4g} Hz, {pinned * 1e9:.3g} ns")
+    assert moved > 1.3 * pole2
+    assert pinned == 0
+
+
+def test_fit_reaches_the_valley_floor():
+    # A delay inside the loop puts the best fit far along the valley between
+    # the second pole and the delay, where the grid alone stopped at 30 ns
+    loop = two_pole_loop(3000, 500, 7e6) * numpy.exp(-2j * math.pi * FREQUENCY * 16e-9)
+    gain, pole1, pole2, delay = fit.loop_poles(FREQUENCY, loop)
+    unity = fit.crossover(FREQUENCY, loop)[1]
+    band = (FREQUENCY >= unity / 30) & (FREQUENCY <= 2 * unity)
+    response = fit.closed_loop(gain, pole1, pole2, delay, FREQUENCY[band])
+    error = numpy.max(numpy.abs(response - loop[band] / (1 + loop[band])))
+    print(f"second pole {pole2 / 1e6:.4g} MHz, delay {delay * 1e9:.4g} ns, largest error {error:.3g}")
+    assert delay == pytest.approx(16e-9, rel=0.03)
+    assert error < 1e-3
+
+
+def test_least_squares_known_minimum():
+    # Rosenbrock's valley, then the same with the last parameter's minimum below its bound
+    def valley(point):
+        return numpy.array([10 * (point[1] - point[0] ** 2), 1 - point[0], point[2] - 0.5])
+
+    assert fit.least_squares(valley, [-1.2, 1.0, 2.0]) == pytest.approx([1.0, 1.0, 0.5], abs=1e-6)
+    bounded = fit.least_squares(lambda point: valley(point) + [0, 0, 1.0], [-1.2, 1.0, 2.0])
+    assert bounded == pytest.approx([1.0, 1.0, 0.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("zero", [0.0, -8e6, math.nan])
+def test_fit_refuses_a_bad_zero(zero):
+    with pytest.raises(MeasureError, match="zero"):
+        fit.loop_poles(FREQUENCY, two_pole_loop(1000, 1e3, 3e6), zero)
 
 
 def test_fit_refuses_positive_feedback():
@@ -127,6 +178,25 @@ def test_step_matches_two_pole_formula(image, tmp_path):
     error = numpy.max(numpy.abs(record.column("out") - expected))
     print(f"largest error against the two-pole formula: {error * 1e9:.3g} nV")
     assert error < 0.2e-3 * 0.2
+
+
+def test_gate_step_matches_second_order(image, tmp_path):
+    # With the loop's zero at the gate's pole, cs sees A / (D + A (1 + s/wg))
+    gain, pole1, pole2, gate = 3000.0, 700.0, 4e6, 8e6
+    params = parameters(tmp_path / "params.txt", gain, pole1, pole2, pole3=gate)
+    record = step(image, tmp_path, params)
+    w1, w2, wg = (2 * math.pi * pole for pole in (pole1, pole2, gate))
+    linear = w1 + w2 + gain * w1 * w2 / wg
+    constant = w1 * w2 * (1 + gain)
+    expected = 0.5 * gain / (1 + gain) + 0.2 * second_order_step(gain, linear, constant, record.scale - STEP_AT)
+    error = numpy.max(numpy.abs(record.column("cs") - expected))
+    print(f"largest error at cs against the second-order formula: {error * 1e6:.3g} uV")
+    assert error < 0.2e-3 * 0.2
+
+
+def test_non_positive_gate_pole_fails(image, tmp_path):
+    with pytest.raises(MeasureError, match="pole3"):
+        step(image, tmp_path, parameters(tmp_path / "params.txt", pole3=0.0))
 
 
 def test_step_with_slew_is_slower(image, tmp_path):
@@ -188,3 +258,38 @@ def test_bench_fails_without_its_corner(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+# Small-step agreement
+
+def small_record(size, tau, supply=1.2):
+    # Rise and fall of the bench's small step, each settling with one time constant
+    time = numpy.linspace(0, bench.STEPS_END, 90001)
+    low = supply / 2 - size / 2
+    rise = numpy.where(time >= bench.RISE_AT, 1 - numpy.exp(-(time - bench.RISE_AT) / tau), 0)
+    fall = numpy.where(time >= bench.FALL_AT, 1 - numpy.exp(-(time - bench.FALL_AT) / tau), 0)
+    return time, low + size * (rise - fall)
+
+
+def test_small_step_settles_and_compares():
+    print("settling a 20 mV step with a time constant of 60 ns")
+    time, values = small_record(bench.SMALL_STEP, 60e-9)
+    rise, fall = bench.small_settle(time, values, "record")
+    assert rise == pytest.approx(60e-9 * math.log(1000), rel=2e-3)
+    assert fall == pytest.approx(60e-9 * math.log(1000), rel=2e-3)
+    figures = dict(bench.agreement([(bench.RISE_AT, "rise")], [0.4e-6], [0.36e-6], "small", "small_step_error_pct"))
+    assert figures["transistor_small_rise_us"] == pytest.approx(0.4)
+    assert figures["model_small_rise_us"] == pytest.approx(0.36)
+    assert figures["small_step_error_pct"] == pytest.approx(10.0)
+
+
+def test_small_step_levels():
+    levels = [level for _, level in bench.model_steps(1.1, bench.SMALL_STEP)]
+    assert min(levels) == pytest.approx(0.54) and max(levels) == pytest.approx(0.56)
+
+
+@pytest.mark.parametrize("size", [0.0, 0.01, 0.5])
+def test_small_step_of_the_wrong_size_fails(size):
+    time, values = small_record(size, 60e-9)
+    with pytest.raises(MeasureError, match="not 20 mV"):
+        bench.small_settle(time, values, "record")

@@ -150,3 +150,9 @@ With both end dummies at vss, each group of five sinks ends on an `out` drain, s
 ## Capacitance across the Miller capacitor
 
 Magic extracts 92.6 fF of wiring capacitance between `cc` and `o1`, in parallel with the 2.2 pF MIM device, about 4 % more Miller capacitance than the schematic. Most of it is the m4 strap over the m3 bottom plate. It is left as extracted, because the rows are judged on the extracted netlist and it is real wiring.
+
+## Model 14 % to 20 % fast on a small step at ss_cold
+
+At ss_cold the model settled a 20 mV step at mid-supply to 0.1 % in 0.358 us and 0.375 us, where the transistors took 0.446 us and 0.451 us, while the 0.5 V step agreed. The gate's transfer from `out` to `cs` is a single pole to four digits, but the sampling gate also puts a zero into the loop gain at that pole: above it, the gate's resistance hides the 5 pF from `out`. At ss_cold that zero (7.8 MHz) sits near the crossover (2.2 MHz). The fit had no zero, so it took the phase lead as a higher second pole (6.85 MHz) and wanted a negative delay, which sat on its 0 ns bound, and the model's step was better damped than the transistors' (0.46 % of overshoot against 1.3 % to 1.4 %).
+
+Fix: the fit and the model carry a zero at the measured gate pole. The grid search of the fit is also followed by a bounded Levenberg-Marquardt polish, because the second pole and the delay trade off along a narrow valley and the grid could stop on its side, at five times the lowest error (tt, near VDD). The row `model_small_step` holds the 20 mV step to 15 %. The figures come from `python3 -m model.bench` rerun on the transistor records of `signoff sim signoff/halrail.toml model` at each corner, with the old and the new fit.
