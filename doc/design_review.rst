@@ -37,7 +37,7 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R5
      - Two 1:1 diverting mirrors, each feeding the other pair's tail, form a current loop with a gain of one when both divert at power-up.
      - Risk to function and start-up
-     - Only the P-side diversion is built, and its handed current is capped by a fixed 3 uA feed. The N pair's forward bias stays under 0.4 V over the whole input range without one (367 mV worst, ss_cold), so no loop exists.
+     - Only the P-side diversion is built, and its handed current is capped by a fixed 3 uA feed. The N pair's forward bias stays under 0.4 V over the whole input range without one (332 mV worst, ss_cold, at VDD - 0.15 V in ``doc/sweep_range.md``), so no loop exists.
      - ``startup`` powers up with the input at 0.15 V, mid-supply and VDD - 0.15 V. ``follow`` opens with a full-range step.
    * - R6
      - A DC servo from ``out`` to ``inn`` holds ``inn`` at AC ground, so ``out`` loses the ``inn`` well's capacitance, and phase margin reads 7 to 20 degrees high.
@@ -97,7 +97,7 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R17
      - At ff_hot the bottom sinks of the summing stage kept 33 mV to 36 mV over their saturation voltage, and set the weakest gain. The tail switch's common-gate device ``xmswc`` sat in triode at every input level.
      - Costs ``gain`` at ff, risks ``gain_spread``
-     - The ``nc`` diode is 3 um long instead of 2 um, which gives the sinks 69 mV or more over their saturation voltage. ``xmswc`` needs less while the switch is off. The sinks under it ask a quarter unit more than the feed, so the diode above it starves and ``xmswc`` drops into triode, which is what holds the handed current at zero. Where the switch hands current, ``xmswc`` is saturated (72 mV at ff_hot with the input at 0 V, 0.22 uA handed), and it leaves saturation only as the handed current falls under 0.02 uA, a quarter of a percent of the P tail.
+     - The ``nc`` diode is 3 um long instead of 2 um, which gives the sinks 69 mV or more over their saturation voltage. ``xmswc`` needs less while the switch is off. The sinks under it ask more than the feed (a quarter unit when this was found, three eighths since R22), so the diode above it starves and ``xmswc`` drops into triode, which is what holds the handed current at zero. ``xmswc`` is saturated where the switch hands a current that matters, and the margins page gives its margin beside the handed current.
      - ``margins`` testbench (vds - vdsat of each signal-path device at 0 V, 0.15 V, mid-supply and VDD - 0.15 V), ``make sweep-margins`` (``doc/margins.md``)
    * - R18
      - The sweep script parsed the logs and decks of signoff's runs, which are no interface of the tool.
@@ -117,5 +117,65 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R21
      - A slip that halves the output stage's current (a second diode in the sink mirror) lowers the second pole and the phase margin, and a model fitted to that circuit still agrees with it.
      - ``model_settling`` cannot catch it
-     - The planted fault ``half_sink`` is aimed at ``phase_margin``, which falls to 45.5 degrees at tt. Under it the model testbench fits the sink's slew rate at 1.33 V/us instead of 2.33 V/us and the second pole at 2.5 MHz to 3.6 MHz instead of 5.8 MHz to 8.3 MHz, and still agrees within 12.7 % (``signoff sim`` of ``openloop`` and ``model`` at tt on a copy of the tree of commit 442501f with the patch applied).
+     - The planted fault ``half_sink`` is aimed at ``phase_margin``. Since the output stage is drawn, the patch turns the end dummy of the sink row into the second diode and enters it in the schematic, so LVS still matches. Under it the phase margin falls to 45.5 degrees at tt, and the model testbench fits the sink's slew rate at 1.36 V/us instead of 2.27 V/us and the second pole at 2.4 MHz to 3.5 MHz instead of 5.6 MHz to 8.2 MHz, and still agrees within 14.8 % (``signoff sim`` of ``openloop`` and ``model`` at tt on a clone of commit b78744d with the patch applied, and on the clone without it).
      - ``[[fault]]`` ``half_sink`` in ``signoff/halrail.toml``
+
+Power-down and the drawn bias generator and output stage
+---------------------------------------------------------
+
+The power-down mode was reviewed with the plan's later additions before it was designed (M5 below), and the built buffer was read once more against its runs, which found R22 to R28. The wake-up current and the pull-off switches follow the plan's own budget (``pb`` holds about 17 pF of gate, which 1 uA alone slews 0.5 V in about 9 us).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M5
+     - A sleeping buffer on a shared ``out`` still hangs its 2.2 pF Miller capacitor (behind 7 kohm), its ``inn`` wells and its output drains on the active buffer, 1 pF to 2.7 pF, which moves the output pole down by 15 % to 30 %. The phase margin at the worst crossing corner (57.7 degrees) falls under 55.
+     - Breaks ``phase_margin`` of the active buffer
+     - No shared output. Each buffer has its own sampling gate, and the datasheet says so. In power-down ``out`` is high impedance, with both output devices held off, and draws only leakage.
+     - ``pd_out_leak`` (current into ``out`` held at 0.15 V and VDD - 0.15 V in power-down, at most 100 nA)
+   * - R22
+     - The layout drew the PMOS unit (W = 16 um) as two 8 um fingers and the NMOS unit (W = 2 um) as two 1 um fingers, where the schematic had one finger. LVS merges parallel fingers and can't see it. A drawn NMOS finger pair carries about 0.91 of the schematic unit's current, which used up the tail switch's quarter-unit dead band: a DC sweep of the follower at tt read 229 nA in the handed-current diode from 0.3 V to 1.05 V on the extracted core, against 5 nA on the schematic.
+     - "Under 1 % of the tail inside the swing" and R17 held only on the schematic
+     - Every unit in the schematics is now the drawn fingers (``xmtp1`` to ``xmtp16``, ``xmta1`` to ``xmta20`` and so on), and the bias generator and the output stage are drawn with the same fingers. Schematic and extracted core then agree within 1 nA on the handed current. The remaining 6 nA to 60 nA came from the ``hand`` diode's subthreshold current, so the dead-band sink is three eighths of a unit instead of a quarter (``doc/failures.md``).
+     - ``make sweep-stage1`` and ``make sweep-margins`` on the extracted core (``doc/sweep_stage1.md``, ``doc/margins.md``)
+   * - R23
+     - On a 20 mV step at mid-supply at ss_cold the model settled to 0.1 % in 0.358 us and 0.375 us, where the transistors took 0.446 us and 0.451 us. The fitted delay sat on its 0 ns bound.
+     - ``model_settling`` held while the model's small-signal step was 17 % to 20 % fast
+     - The sampling gate puts a zero into the loop gain at its own pole, near the crossover at ss_cold. The fit and the model carry that zero, and the fit's grid search is followed by a bounded Levenberg-Marquardt polish (``doc/failures.md``).
+     - ``model_small_step`` (20 mV step at mid-supply, at most 15 % at every corner). Tests of the zero and the polish in ``tests/test_model.py``.
+   * - R24
+     - Supply rejection had no testbench.
+     - Unknown figure for a patch whose supply carries the ADC's and the radio's currents
+     - Testbench ``psrr`` prints the rejection from ``vdd`` and from ``vss`` to ``cs`` at 100 Hz, 10 kHz and 1 MHz. Below about 10 kHz the rejection from ``vdd`` equals the first stage's gain (47.7 dB against a stage-1 gain of 47.95 dB at mid-supply at tt, ``doc/sweep_stage1.md``), because the output pfet's gate has to move with ``vdd`` to hold its current. No change of the output stage alone raises it, so none was made. A capacitor from ``o1`` to ``vdd`` would help at 1 MHz but lowers the output pole and costs phase margin.
+     - ``psrr_vdd_100hz`` to ``psrr_vss_1mhz``, printed with no limit
+   * - R25
+     - With ``ibias`` open the buffer fails silently.
+     - A wiring fault at the patch level goes unseen
+     - The behaviour is measured and given in the datasheet. The wake-up branch then holds ``pb`` partly on, the supply current falls to 5 uA to 21 uA and the output no longer follows its input.
+     - ``open_ibias_current`` and ``open_ibias_error``, printed with no limit (testbench ``openref``)
+   * - R26
+     - The forward-bias bound is a DC figure. During a 0.5 V falling step that ends at 0.15 V at ss_cold, the P pair's forward bias reaches about 478 mV for a few hundred nanoseconds.
+     - The datasheet gave only the DC bound
+     - The transient peak is measured with 2 ns steps and given beside the DC bound.
+     - ``forward_bias_step`` and ``forward_bias_full_step``, printed with no limit (testbench ``stepbias``)
+   * - R27
+     - The documents said more than the runs: the crossing page's claim that every binding row holds there, figures named with a commit they did not come from, the verdict while a stretch row stood in ``signoff/pending``, the N pair's forward bias in R5, the offset step at tt and the offset sigma, and a noise breakdown with no run.
+     - Figures a reader can't trace
+     - Each figure in the README, the datasheet and the failure notes names the run that made it, the crossing page says which testbenches ran there and what did not, and the noise breakdown is gone.
+     - Reading of the documents against the runs they name
+   * - R28
+     - The sweep scripts typed their pages' prose as Python strings and made up 45 % of the tree's lines.
+     - The pages drift from the scripts and can't be edited
+     - Each page keeps its own words. The scripts write only the tables between markers, each table headed by the run that made it.
+     - ``make sweep-stage1``, ``make sweep-margins``, ``make crossings``
+   * - R29
+     - A power-down pull-off switch driven by the wrong polarity of ``en`` holds its node at the rail while the buffer runs.
+     - Breaks the buffer after a wake-up
+     - The rows ``wake`` and ``wake_sine`` time the output back to its input, and an output that ends more than 50 mV away counts as not woken.
+     - ``[[fault]]`` ``pulldown_polarity`` in ``signoff/halrail.toml`` (aimed at ``wake``)

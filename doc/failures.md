@@ -51,7 +51,7 @@ A check that the output ends within 10 mV of the input failed 8 of 20 mismatch s
 
 The first tail switch (pfet_01v8_lvt, L = 2 um) carried under 2 nA even with the input at 0 V. Its Vsg is the P pair's forward bias, at most 0.47 V, which a long device can't use, and its drain diode sat at 0.3 V to 0.45 V under a P source that falls to 0.26 V at ff_hot near the lower rail.
 
-Fix: the switch is L = 0.35 um, and its drain is held at 0.2 V by a common-gate stage fed with 3 uA. What the switch takes from the feed is mirrored 1:1 into the N tail, and a sink a quarter unit larger than the feed keeps the handed current at zero while the switch is off. It now hands 0.17 uA to 0.38 uA of the 8 uA P tail at 0 V input and stays under 1 % inside the signal swing (`doc/sweep_stage1.md`).
+Fix: the switch is L = 0.35 um, and its drain is held at 0.2 V by a common-gate stage fed with 3 uA. What the switch takes from the feed is mirrored 1:1 into the N tail, and a sink a quarter unit larger than the feed (three eighths since the units were split into their drawn fingers, see below) keeps the handed current at zero while the switch is off. It now hands 0.17 uA to 0.38 uA of the 8 uA P tail at 0 V input and stays under 1 % inside the signal swing (`doc/sweep_stage1.md`).
 
 ## Distortion over mismatch within 1 dB of its limit
 
