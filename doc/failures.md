@@ -57,7 +57,7 @@ Fix: the switch is L = 0.35 um, and its drain is held at 0.2 V by a common-gate 
 
 With 6 uA tails, sample 19 of the slow, cold corner gave -56.0 dBc against -55 dBc. Its offset was -20 mV and bowed by 2.5 mV over the swing. The untrimmed offset had a sigma of about 10 mV, most of it from the current mismatch of the summing stage's sources and sinks referred through the weak bulk transconductance, and it moves with the summed transconductance over the swing, which gives a second harmonic. Doubling both input pairs' area gained only 0.2 dB.
 
-Fix: the tails were raised from 6 uA to 8 uA, so the same summing-stage currents refer to a third less offset, and the PMOS unit was made four times larger (W = 16 um, L = 4 um) and the bottom sinks twice as long. The worst sample now reads -62.0 dBc at ss_cold and the offset sigma is under 5 mV.
+Fix: the tails were raised from 6 uA to 8 uA, so the same summing-stage currents refer to a third less offset, and the PMOS unit was made four times larger (W = 16 um, L = 4 um) and the bottom sinks twice as long. The worst sample now reads -62.0 dBc at ss_cold, and the offset sigma over the 20 samples at tt is 5.07 mV (`signoff sim signoff/halrail.toml startup --corner tt` at commit 8e24202).
 
 ## Phase margin of 45 degrees after the tail change
 
