@@ -8,6 +8,9 @@
 .include ../blocks/halrail_load.spice
 .include ../blocks/halrail.spice
 
+* Run it through bench/probes.py, which writes each *probe line out over the
+* fingers of the netlist that it simulates. To ngspice alone they are comments.
+
 * input level, set for each operating point
 vin src 0 {vdd/2}
 
@@ -33,49 +36,35 @@ while index < 4
   let cm_v = level
   print cm_v
 
-  * vds - vdsat of each signal-path device in mV
-  let pair_pa_mv = (@m.xbuf.xpair.xmpa.msky130_fd_pr__pfet_01v8[vds] - @m.xbuf.xpair.xmpa.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-  print pair_pa_mv
-  let pair_pb_mv = (@m.xbuf.xpair.xmpb.msky130_fd_pr__pfet_01v8[vds] - @m.xbuf.xpair.xmpb.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-  print pair_pb_mv
-  let pair_na_mv = (@m.xbuf.xpair.xmna.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xpair.xmna.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  print pair_na_mv
-  let pair_nb_mv = (@m.xbuf.xpair.xmnb.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xpair.xmnb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  print pair_nb_mv
-  let tail_p_mv = (@m.xbuf.xpair.xmtp1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xpair.xmtp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-  print tail_p_mv
-  let tail_n_mv = (@m.xbuf.xpair.xmtn1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xpair.xmtn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  print tail_n_mv
-  let switch_sink_mv = (@m.xbuf.xpair.xmsws1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xpair.xmsws1.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  print switch_sink_mv
-  let hand_ua = @m.xbuf.xpair.xmswm.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+  * current that the tail switch hands to the N tail, in uA
+  *probe hand_ua current xbuf.xpair.xmswm*
   print hand_ua
-  let switch_gate_mv = (@m.xbuf.xpair.xmswc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xpair.xmswc.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  print switch_gate_mv
-  let switch_diode_mv = (@m.xbuf.xpair.xmswd.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xpair.xmswd.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  print switch_diode_mv
-  let switch_mirror_mv = (@m.xbuf.xpair.xmswm.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xpair.xmswm.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  print switch_mirror_mv
-  let source_a_mv = (@m.xbuf.xfold.xmta1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xfold.xmta1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-  print source_a_mv
-  let source_b_mv = (@m.xbuf.xfold.xmtb1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xfold.xmtb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-  print source_b_mv
-  let cascode_pa_mv = (@m.xbuf.xfold.xmca.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xfold.xmca.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-  print cascode_pa_mv
-  let cascode_pb_mv = (@m.xbuf.xfold.xmcb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xfold.xmcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-  print cascode_pb_mv
-  let cascode_na_mv = (@m.xbuf.xfold.xmba.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xfold.xmba.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  print cascode_na_mv
-  let cascode_nb_mv = (@m.xbuf.xfold.xmbb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xfold.xmbb.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  print cascode_nb_mv
-  let sink_a_mv = (@m.xbuf.xfold.xmsa.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xfold.xmsa.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  print sink_a_mv
-  let sink_b_mv = (@m.xbuf.xfold.xmsb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xfold.xmsb.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  print sink_b_mv
-  let output_mv = (@m.xbuf.xout.xmo.msky130_fd_pr__pfet_01v8[vds] - @m.xbuf.xout.xmo.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-  print output_mv
-  let output_sink_mv = (@m.xbuf.xout.xms1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xout.xms1.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  print output_sink_mv
+
+  * smallest vds - vdsat over the fingers of each signal-path device, in mV
+  *probe pair_pa_mv margin xbuf.xpair.xmpa
+  *probe pair_pb_mv margin xbuf.xpair.xmpb
+  *probe pair_na_mv margin xbuf.xpair.xmna
+  *probe pair_nb_mv margin xbuf.xpair.xmnb
+  *probe tail_p_mv margin xbuf.xpair.xmtp*
+  *probe tail_n_mv margin xbuf.xpair.xmtn*
+  *probe switch_sink_mv margin xbuf.xpair.xmsws*
+  *probe switch_gate_mv margin xbuf.xpair.xmswc
+  *probe switch_diode_mv margin xbuf.xpair.xmswd*
+  *probe switch_mirror_mv margin xbuf.xpair.xmswm*
+  *probe source_a_mv margin xbuf.xfold.xmta*
+  *probe source_b_mv margin xbuf.xfold.xmtb*
+  *probe cascode_pa_mv margin xbuf.xfold.xmca
+  *probe cascode_pb_mv margin xbuf.xfold.xmcb
+  *probe cascode_na_mv margin xbuf.xfold.xmba
+  *probe cascode_nb_mv margin xbuf.xfold.xmbb
+  *probe sink_a_mv margin xbuf.xfold.xmsa
+  *probe sink_b_mv margin xbuf.xfold.xmsb
+  *probe output_mv margin xbuf.xout.xmo
+  *probe output_sink_mv margin xbuf.xout.xms*
+  print pair_pa_mv pair_pb_mv pair_na_mv pair_nb_mv tail_p_mv tail_n_mv
+  print switch_sink_mv switch_gate_mv switch_diode_mv switch_mirror_mv
+  print source_a_mv source_b_mv cascode_pa_mv cascode_pb_mv cascode_na_mv cascode_nb_mv
+  print sink_a_mv sink_b_mv output_mv output_sink_mv
   let index = index + 1
 end
 .endc

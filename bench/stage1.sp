@@ -8,6 +8,9 @@
 .include ../blocks/halrail_load.spice
 .include ../blocks/halrail.spice
 
+* Run it through bench/probes.py, which writes each *probe line out over the
+* fingers of the netlist that it simulates. To ngspice alone they are comments.
+
 * input at the common-mode level
 vcm src 0 {vdd/2}
 
@@ -41,17 +44,14 @@ while index < count
   let stage2_db = real(stage2)
   let loop_db = real(loop)
 
-  * read pair, cascode and switch currents in uA
-  let n_pair = @m.xbuf.xpair.xmna.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xpair.xmnb.msky130_fd_pr__nfet_01v8[id]
-  let p_pair = @m.xbuf.xpair.xmpa.msky130_fd_pr__pfet_01v8[id] + @m.xbuf.xpair.xmpb.msky130_fd_pr__pfet_01v8[id]
-  let n_pair_ua = abs(n_pair) * 1e6
-  let p_pair_ua = abs(p_pair) * 1e6
-  let cascode_ua = abs(@m.xbuf.xfold.xmca.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-  let switch_ua = abs(@m.xbuf.xpair.xmswm.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+  * read pair, cascode and switch currents in uA over the fingers of each device
+  *probe n_pair_ua current xbuf.xpair.xmna xbuf.xpair.xmnb
+  *probe p_pair_ua current xbuf.xpair.xmpa xbuf.xpair.xmpb
+  *probe cascode_ua current xbuf.xfold.xmca
+  *probe switch_ua current xbuf.xpair.xmswm*
 
   * sum the bulk transconductance of the inp side in uS
-  let gmbs = @m.xbuf.xpair.xmna.msky130_fd_pr__nfet_01v8[gmbs] + @m.xbuf.xpair.xmpa.msky130_fd_pr__pfet_01v8[gmbs]
-  let gmbs_us = gmbs * 1e6
+  *probe gmbs_us gmbs xbuf.xpair.xmna xbuf.xpair.xmpa
 
   echo "cm_v = $&level"
   print stage1_db

@@ -1,6 +1,7 @@
 # halrail runs outside CI
 import csv
 import math
+import re
 import shutil
 import subprocess
 import time
@@ -9,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+MARKER = re.compile(r"<!-- table ([\w-]+) -->")
+END = "<!-- end -->"
 
 
 class RunFailed(Exception):
@@ -17,22 +20,17 @@ class RunFailed(Exception):
 
 def commit():
     # Name the commit, and say so when a tracked file outside doc/ differs from it
-    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise RunFailed(f"git rev-parse failed: {head.stderr.strip()}")
-    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
-                             cwd=ROOT, capture_output=True, text=True)
-    if changes.returncode != 0:
-        raise RunFailed(f"git status failed: {changes.stderr.strip()}")
-    text = f"commit {head.stdout.strip()}"
-    return text + " with uncommitted changes" if changes.stdout.strip() else text
+    words = [["rev-parse", "--short=12", "HEAD"], ["status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"]]
+    head, changed = (subprocess.run(["git", *command], cwd=ROOT, capture_output=True, text=True) for command in words)
+    if head.returncode or changed.returncode:
+        raise RunFailed(f"git failed: {(head.stderr + changed.stderr).strip()}")
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
 def write_config(path, lines):
     # Write a configuration and let signoff read it before any run
-    target = ROOT / path
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("\n".join(lines).rstrip() + "\n")
+    (ROOT / path).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / path).write_text("\n".join(lines).rstrip() + "\n")
     result = subprocess.run(["signoff", "validate", path], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise RunFailed(f"signoff validate {path} failed: {(result.stdout + result.stderr).strip()}")
@@ -54,46 +52,72 @@ def simulate(words, out):
 
 
 def read_values(out):
-    # Read spec/values.csv, one printed value a line
+    # Read spec/values.csv, one printed value a line, each a finite number
     path = ROOT / out / "spec" / "values.csv"
     if not path.is_file():
-        raise RunFailed(f"{path.relative_to(ROOT)} is missing")
+        raise RunFailed(f"{out}/spec/values.csv is missing")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames != VALUE_COLUMNS:
-            raise RunFailed(f"{path.relative_to(ROOT)} has the columns {reader.fieldnames}, not {VALUE_COLUMNS}")
-        entries = []
-        for entry in reader:
-            try:
-                value = float(entry["value"])
-            except (TypeError, ValueError):
-                value = math.nan
-            if not math.isfinite(value):
-                raise RunFailed(f"{path.relative_to(ROOT)} line {reader.line_num}: "
-                                f"{entry['row']} at {entry['where']} is not a number ({entry['value']!r})")
-            entries.append({"row": entry["row"], "where": entry["where"], "value": value, "unit": entry["unit"]})
-    return entries
+            raise RunFailed(f"{out}/spec/values.csv has the columns {reader.fieldnames}, not {VALUE_COLUMNS}")
+        entries = [(entry, number(entry["value"])) for entry in reader]
+    for entry, value in entries:
+        if not math.isfinite(value):
+            raise RunFailed(f"{out}/spec/values.csv: {entry['row']} at {entry['where']} is {entry['value']!r}")
+    return [{"row": entry["row"], "where": entry["where"], "value": value} for entry, value in entries]
 
 
 def read_table(out):
     # Read spec/table.md, one judged row a line
     path = ROOT / out / "spec" / "table.md"
     if not path.is_file():
-        raise RunFailed(f"{path.relative_to(ROOT)} is missing")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 2 or [cell.strip() for cell in lines[0].strip("|").split("|")] != TABLE_COLUMNS:
-        raise RunFailed(f"{path.relative_to(ROOT)} has no table with the columns {TABLE_COLUMNS}")
-    rows = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(TABLE_COLUMNS):
-            raise RunFailed(f"{path.relative_to(ROOT)}: cannot split {line!r}")
-        rows.append(dict(zip(TABLE_COLUMNS, cells)))
-    return rows
+        raise RunFailed(f"{out}/spec/table.md is missing")
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")]
+            for line in path.read_text().splitlines() if line.startswith("|")]
+    if not rows or rows[0] != TABLE_COLUMNS or any(len(row) != len(TABLE_COLUMNS) for row in rows):
+        raise RunFailed(f"{out}/spec/table.md is no table with the columns {TABLE_COLUMNS}")
+    return [dict(zip(TABLE_COLUMNS, row)) for row in rows[2:]]
 
 
-def write_page(path, lines):
-    target = ROOT / path
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("\n".join(lines).rstrip() + "\n")
+def number(text):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        return math.nan
+
+
+def made_by(runs, made, jobs):
+    # Name the commands, the commit, the cores and the time behind a table
+    seconds = sum(seconds for _, seconds in runs)
+    spent = f"{seconds / 60:.1f} min" if seconds >= 600 else f"{seconds:.0f} s"
+    commands = " and ".join(f"`{' '.join(words)}`" for words, _ in runs)
+    return f"Made by {commands} at {made} on {jobs} cores in {spent}."
+
+
+def table(header, rows, origin):
+    lines = [origin, "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+
+
+def fill_page(path, blocks):
+    # Replace what lies between each table's markers, and nothing else
+    lines = (ROOT / path).read_text().splitlines()
+    found = [match[1] for match in map(MARKER.fullmatch, lines) if match]
+    for name in sorted(set(found) | set(blocks)):
+        if found.count(name) != 1:
+            raise RunFailed(f"{path}: the marker <!-- table {name} --> stands {found.count(name)} times, not once")
+        if name not in blocks:
+            raise RunFailed(f"{path}: no table {name} is made for its marker")
+    page, inside = [], None
+    for line in lines:
+        match = MARKER.fullmatch(line)
+        if inside and (match or line != END):
+            if match:
+                raise RunFailed(f"{path}: table {inside} has no {END} before the next table")
+            continue
+        page += [line, "", *blocks[match[1]], ""] if match else [line]
+        inside = match[1] if match else None
+    if inside:
+        raise RunFailed(f"{path}: table {inside} has no {END}")
+    (ROOT / path).write_text("\n".join(page) + "\n")
     print(f"wrote {path}", flush=True)

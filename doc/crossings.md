@@ -1,6 +1,10 @@
 # halrail at the crossing corners
 
-The sign-off corners of halrail move process, supply and temperature together (ss at 1.1 V and 0 C, ff at 1.3 V and 70 C). At the crossing corners below they pull apart, and the resistors and capacitors are set against the transistors, so a stage that works only where its errors cancel shows up here. The short testbenches (`thd` at 0.8 Vpp, `openloop`, `settle`, `startup` and `follow`) run at every crossing corner on the netlists that sign-off simulates, with the input pair and the summing stage drawn and extracted, without mismatch, and every row of the locked limits that they feed is judged there. Corners ss_1v1_0c and ff_1v3_70c are the sign-off corners ss_cold and ff_hot, repeated to complete their group.
+The sign-off corners of halrail move process, supply and temperature together (ss at 1.1 V and 0 C, ff at 1.3 V and 70 C). At the crossing corners they pull apart, and the resistors and capacitors are set against the transistors, so a stage that works only where its errors cancel shows up here. Corners ss_1v1_0c and ff_1v3_70c are the sign-off corners ss_cold and ff_hot, repeated to complete their group.
+
+<!-- table crossings-corners -->
+
+Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER` at commit b78744d73c10 with uncommitted changes on 2 cores in 18.7 min.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -17,70 +21,127 @@ The sign-off corners of halrail move process, supply and temperature together (s
 | sf_1v2_27c | sf | 1.2 | 27 | typical |
 | fs_1v2_27c | fs | 1.2 | 27 | typical |
 
+<!-- end -->
+
+## What runs there
+
+Eight testbenches run at every crossing corner, on the netlists that sign-off simulates, with the drawn blocks extracted and the others from their schematics. `thd`, `openloop`, `settle`, `startup` and `follow` cover the signal path, and `powerdown`, `outleak` and `wakesine` cover power-down and wake-up. Every row of `signoff/halrail.limits.toml` and `signoff/halrail.toml` that these testbenches feed is judged at every crossing corner, except the rows that hold at the typical corner only (`supply_current`, `function_tt`, `thd_1vpp` and `pd_current_tt`). Those are measured and shown with their value, marked as judged at tt only, and the table of misses leaves them out. `thd_1vpp` runs `thd` a second time at 1.0 Vpp, and `input_current` runs `follow` at 70 C at every corner.
+
+The crossings leave out the following, so they say nothing about them:
+
+- Mismatch. No samples are drawn (`--samples 0`), so every mismatch row is left out, and the THD, gain and offset rows hold for the nominal devices only.
+- The real-number model. The `model` testbench does not run, so `model_settling` is judged at the sign-off corners alone.
+- Noise. The `noise` testbench does not run.
+- Supply rejection (`psrr`), the well junctions (`wells`), the open reference pin (`openref`), the forward bias during steps (`stepbias`) and the input-range sweeps.
+
 ## Running the crossings
 
-The tables below were made by `make crossings` (`python3 scripts/crossings.py -j 6`) at commit 508f336de428. The script writes `build/crossings/halrail_crossings.toml`, which includes `signoff/halrail.toml`, and through it the locked limits, and adds the corners above. It runs `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow --corner CORNER --samples 0 -j 6 --out build/crossings/CORNER` once for each corner and reads the verdicts from `spec/table.md` of each run. The whole run took 7.2 min on 6 cores. The crossings are not part of CI, and every run rewrites this page.
-
-The rows that the locked limits give at the typical corner only (`supply_current`, `function_tt` and `thd_1vpp`) are judged at every crossing corner here as well. `thd_1vpp` runs `thd` a second time at 1.0 Vpp, and `input_current` runs `follow` at 70 C at every corner. The mismatch rows are left out (`--samples 0`).
+Run `make crossings` (`JOBS=2` sets the cores). It takes tens of minutes on two cores. `scripts/crossings.py` writes `build/crossings/halrail_crossings.toml`, which includes `signoff/halrail.toml`, and through it the locked limits, and adds the corners above. It runs the testbenches once for each corner into `build/crossings/CORNER` and reads the verdicts from `spec/table.md` of each run. The tables are rewritten only when every corner ran and reported the same rows, and each begins with the run that made it. The crossings are not part of CI. Edit the words of this page by hand, but leave the tables to the script.
 
 ## Results
 
-Each cell gives the row's worst value at that corner and the verdict of `signoff sim` (met, missed, or measured for a row with no limit). A stretch row gates nothing.
+Each cell gives the row's worst value at that corner and the verdict of `signoff sim`, which is met, missed, or measured for a row with no limit. A stretch row gates nothing.
 
 ### Process, supply and temperature apart
 
+<!-- table crossings-apart -->
+
+Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER` at commit b78744d73c10 with uncommitted changes on 2 cores in 18.7 min.
+
 | Row | Unit | Limit | ss_1v1_0c | ss_1v1_70c | ss_1v3_0c | ss_1v3_70c | ff_1v1_0c | ff_1v1_70c | ff_1v3_0c | ff_1v3_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `thd` (vpp=0.8) | dBc | at most -55 | -85.865, met | -82.354, met | -92.073, met | -87.141, met | -89.931, met | -84.5, met | -84.257, met | -84.547, met |
-| `gain` | dB | at least 60 | 67.214, met | 70.68, met | 72.044, met | 71.579, met | 63.305, met | 63.44, met | 64.618, met | 63.547, met |
-| `gain_spread` | dB | at most 6 | 4.8882, met | 2.9373, met | 2.45, met | 2.9431, met | 2.7461, met | 1.7063, met | 2.1254, met | 2.0164, met |
-| `ugb` | MHz | at least 1.5 | 2.0816, met | 1.8614, met | 2.1846, met | 1.8875, met | 2.5813, met | 2.1972, met | 2.5938, met | 2.2056, met |
-| `phase_margin` | deg | at least 55 | 64.174, met | 65.187, met | 64.975, met | 65.747, met | 61.442, met | 62.1, met | 61.872, met | 62.605, met |
-| `settling` | us | at most 2 | 0.58337, met | 0.66283, met | 0.57815, met | 0.58628, met | 0.52504, met | 0.56668, met | 0.47451, met | 0.53854, met |
-| `supply_current` | uA | at most 90 | 56.134, met | 58.512, met | 58.969, met | 60.922, met | 59.25, met | 61.352, met | 62.096, met | 63.783, met |
-| `function_tt` | mV | at most 10 | 1.3112, met | 0.59878, met | 0.57375, met | 1.045, met | 1.0103, met | 1.1448, met | 0.97263, met | 2.2281, met |
-| `function` | mV | at most 10 | 1.3112, met | 0.59878, met | 0.57375, met | 1.045, met | 1.0103, met | 1.1448, met | 0.97263, met | 2.2281, met |
-| `forward_bias` | mV | at most 400 | 367.08, met | 293.28, met | 368.8, met | 296.18, met | 312.39, met | 273.88, met | 314.98, met | 277.19, met |
-| `startup` | us | at most 20 | 0.94283, met | 1.124, met | 1.057, met | 1.2615, met | 0.86182, met | 1.0515, met | 0.97336, met | 1.1846, met |
-| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -83.103, met | -67.467, met | -89.659, met | -80.689, met | -84.825, met | -70.718, met | -81.963, met | -81.308, met |
-| `input_current` (temp=70), stretch | nA | no limit | 9.3865, measured | 9.3865, measured | 10.049, measured | 10.049, measured | 5.623, measured | 5.623, measured | 5.9925, measured | 5.9925, measured |
+| `thd` (vpp=0.8) | dBc | at most -55 | -86.639, met | -81.966, met | -93.464, met | -87.545, met | -90.554, met | -84.737, met | -84.857, met | -84.754, met |
+| `gain` | dB | at least 60 | 67.713, met | 70.96, met | 72.567, met | 71.882, met | 63.53, met | 63.344, met | 64.855, met | 63.497, met |
+| `gain_spread` | dB | at most 6 | 4.7278, met | 2.9097, met | 2.3758, met | 2.9146, met | 2.6224, met | 1.7731, met | 1.9948, met | 2.0534, met |
+| `ugb` | MHz | at least 1.5 | 2.0947, met | 1.8633, met | 2.2169, met | 1.8957, met | 2.5021, met | 2.1057, met | 2.5316, met | 2.1263, met |
+| `phase_margin` | deg | at least 55 | 63.61, met | 64.985, met | 64.537, met | 65.633, met | 62.028, met | 63.019, met | 62.559, met | 63.568, met |
+| `settling` | us | at most 2 | 0.59049, met | 0.687, met | 0.57932, met | 0.59047, met | 0.53625, met | 0.58406, met | 0.43789, met | 0.54638, met |
+| `supply_current` | uA | at most 90 | 56.346, met | 59.077, met | 59.777, met | 62.044, met | 59.523, met | 61.909, met | 62.996, met | 64.936, met |
+| `function_tt` | mV | at most 10 | 1.2455, met | 0.60005, met | 0.5528, met | 1.0221, met | 0.99326, met | 1.1387, met | 0.97196, met | 2.2158, met |
+| `function` | mV | at most 10 | 1.2455, met | 0.60005, met | 0.5528, met | 1.0221, met | 0.99326, met | 1.1387, met | 0.97196, met | 2.2158, met |
+| `forward_bias` | mV | at most 400 | 367.55, met | 295.83, met | 369.67, met | 298.91, met | 313.47, met | 274.24, met | 316.24, met | 277.78, met |
+| `startup` | us | at most 20 | 0.90432, met | 1.0896, met | 1.024, met | 1.23, met | 0.85761, met | 1.0566, met | 0.9649, met | 1.1861, met |
+| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -83.835, met | -66.959, met | -90.909, met | -80.558, met | -84.899, met | -70.686, met | -82.567, met | -81.484, met |
+| `input_current` (temp=70), stretch | nA | no limit | 10.031, measured | 10.031, measured | 10.794, measured | 10.794, measured | 5.6798, measured | 5.6798, measured | 6.0908, measured | 6.0908, measured |
+| `pd_current` | nA | at most 200 | 0.26103, met | 0.97462, met | 0.28213, met | 1.0266, met | 0.44303, met | 27.505, met | 0.47418, met | 29.174, met |
+| `pd_current_tt` | nA | at most 5 | 0.26103, met | 0.97462, met | 0.28213, met | 1.0266, met | 0.44303, met | 27.505, missed | 0.47418, met | 29.174, missed |
+| `wake` | us | at most 10 | 1.375, met | 1.7222, met | 2.118, met | 2.027, met | 1.7114, met | 1.6901, met | 1.6115, met | 1.9936, met |
+| `wake_sine` | us | at most 10 | 1.5888, met | 1.7112, met | 1.2454, met | 1.9185, met | 1.4908, met | 1.6931, met | 1.6852, met | 1.9979, met |
+| `pd_out_leak` | nA | at most 100 | 0.053609, met | 0.23306, met | 0.069144, met | 0.25696, met | 0.061633, met | 2.568, met | 0.074506, met | 3.8857, met |
+
+<!-- end -->
 
 ### Passives against the transistors
 
+<!-- table crossings-passives -->
+
+Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER` at commit b78744d73c10 with uncommitted changes on 2 cores in 18.7 min.
+
 | Row | Unit | Limit | ss_rclow_1v1_70c | ff_rchigh_1v1_70c |
 |---|---|---|---|---|
-| `thd` (vpp=0.8) | dBc | at most -55 | -82.51, met | -84.413, met |
-| `gain` | dB | at least 60 | 70.68, met | 63.44, met |
-| `gain_spread` | dB | at most 6 | 2.9373, met | 1.7063, met |
-| `ugb` | MHz | at least 1.5 | 2.3147, met | 1.7634, met |
-| `phase_margin` | deg | at least 55 | 57.734, met | 68.935, met |
-| `settling` | us | at most 2 | 0.58215, met | 0.61955, met |
-| `supply_current` | uA | at most 90 | 58.512, met | 61.352, met |
-| `function_tt` | mV | at most 10 | 0.53003, met | 1.2143, met |
-| `function` | mV | at most 10 | 0.53003, met | 1.2143, met |
-| `forward_bias` | mV | at most 400 | 293.27, met | 273.83, met |
-| `startup` | us | at most 20 | 1.014, met | 1.1734, met |
-| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -67.486, met | -70.684, met |
-| `input_current` (temp=70), stretch | nA | no limit | 9.3865, measured | 5.623, measured |
+| `thd` (vpp=0.8) | dBc | at most -55 | -82.078, met | -84.647, met |
+| `gain` | dB | at least 60 | 70.96, met | 63.344, met |
+| `gain_spread` | dB | at most 6 | 2.9097, met | 1.7731, met |
+| `ugb` | MHz | at least 1.5 | 2.2944, met | 1.7071, met |
+| `phase_margin` | deg | at least 55 | 57.722, met | 69.519, met |
+| `settling` | us | at most 2 | 0.59645, met | 0.63843, met |
+| `supply_current` | uA | at most 90 | 59.077, met | 61.909, met |
+| `function_tt` | mV | at most 10 | 0.53433, met | 1.2079, met |
+| `function` | mV | at most 10 | 0.53433, met | 1.2079, met |
+| `forward_bias` | mV | at most 400 | 295.82, met | 274.19, met |
+| `startup` | us | at most 20 | 0.98217, met | 1.1751, met |
+| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -66.974, met | -70.651, met |
+| `input_current` (temp=70), stretch | nA | no limit | 10.031, measured | 5.6798, measured |
+| `pd_current` | nA | at most 200 | 0.97538, met | 27.489, met |
+| `pd_current_tt` | nA | at most 5 | 0.97538, met | 27.489, missed |
+| `wake` | us | at most 10 | 1.6361, met | 1.7873, met |
+| `wake_sine` | us | at most 10 | 1.6701, met | 1.8156, met |
+| `pd_out_leak` | nA | at most 100 | 0.23306, met | 2.568, met |
+
+<!-- end -->
 
 ### Mixed process
 
+<!-- table crossings-mixed -->
+
+Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER` at commit b78744d73c10 with uncommitted changes on 2 cores in 18.7 min.
+
 | Row | Unit | Limit | sf_1v2_27c | fs_1v2_27c |
 |---|---|---|---|---|
-| `thd` (vpp=0.8) | dBc | at most -55 | -92.231, met | -91.083, met |
-| `gain` | dB | at least 60 | 68.267, met | 68.709, met |
-| `gain_spread` | dB | at most 6 | 2.4903, met | 1.9471, met |
-| `ugb` | MHz | at least 1.5 | 2.2534, met | 2.2288, met |
-| `phase_margin` | deg | at least 55 | 61.702, met | 64.616, met |
-| `settling` | us | at most 2 | 0.57646, met | 0.52148, met |
-| `supply_current` | uA | at most 90 | 58.72, met | 61.289, met |
-| `function_tt` | mV | at most 10 | 0.56089, met | 0.63414, met |
-| `function` | mV | at most 10 | 0.56089, met | 0.63414, met |
-| `forward_bias` | mV | at most 400 | 320.02, met | 329.7, met |
-| `startup` | us | at most 20 | 1.0173, met | 1.0366, met |
-| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -89.815, met | -87.279, met |
-| `input_current` (temp=70), stretch | nA | no limit | 4.3287, measured | 13.073, measured |
+| `thd` (vpp=0.8) | dBc | at most -55 | -92.471, met | -92.55, met |
+| `gain` | dB | at least 60 | 68.314, met | 69.222, met |
+| `gain_spread` | dB | at most 6 | 2.4788, met | 1.8931, met |
+| `ugb` | MHz | at least 1.5 | 2.2101, met | 2.2238, met |
+| `phase_margin` | deg | at least 55 | 61.891, met | 64.705, met |
+| `settling` | us | at most 2 | 0.59108, met | 0.52792, met |
+| `supply_current` | uA | at most 90 | 59.37, met | 61.978, met |
+| `function_tt` | mV | at most 10 | 0.57655, met | 0.62637, met |
+| `function` | mV | at most 10 | 0.57655, met | 0.62637, met |
+| `forward_bias` | mV | at most 400 | 320.84, met | 332.22, met |
+| `startup` | us | at most 20 | 0.99529, met | 1.0126, met |
+| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -90.014, met | -88.034, met |
+| `input_current` (temp=70), stretch | nA | no limit | 4.4282, measured | 13.849, measured |
+| `pd_current` | nA | at most 200 | 0.38866, met | 9.5224, met |
+| `pd_current_tt` | nA | at most 5 | 0.38866, met | 9.5224, missed |
+| `wake` | us | at most 10 | 2.022, met | 1.6819, met |
+| `wake_sine` | us | at most 10 | 1.6308, met | 1.72, met |
+| `pd_out_leak` | nA | at most 100 | 0.17779, met | 0.10144, met |
+
+<!-- end -->
 
 ## Misses
 
-No row misses its limit at any crossing corner.
+The last table lists every value that misses its limit at a crossing corner, binding or stretch, with the row's limit.
+
+<!-- table crossings-misses -->
+
+Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER` at commit b78744d73c10 with uncommitted changes on 2 cores in 18.7 min.
+
+| Row | Corner | Worst | Unit | Limit | Stretch |
+|---|---|---|---|---|---|
+| `pd_current_tt` | ff_1v1_70c | 27.505 | nA | at most 5 | no |
+| `pd_current_tt` | ff_1v3_70c | 29.174 | nA | at most 5 | no |
+| `pd_current_tt` | ff_rchigh_1v1_70c | 27.489 | nA | at most 5 | no |
+| `pd_current_tt` | fs_1v2_27c | 9.5224 | nA | at most 5 | no |
+
+<!-- end -->

@@ -1,93 +1,127 @@
 # halrail saturation margins
 
-Testbench `bench/margins.sp` closes the follower, sets the input to 0 V, 0.15 V, mid-supply and VDD - 0.15 V, and prints vds - vdsat of every device in the signal path from the operating point, with vdsat as the kit's BSIM4 model gives it. Every device must keep 50 mV or more at the three input levels of the gain rows. The 0 V column shows the tail switch at work, below the input range.
+Testbench `bench/margins.sp` closes the follower, sets the input to 0 V, 0.15 V, mid-supply and VDD - 0.15 V, and reads vds - vdsat of every device in the signal path from the operating point, with vdsat as the kit's BSIM4 model gives it. Every device must keep 50 mV or more at the three input levels of the gain rows (0.15 V, mid-supply and VDD - 0.15 V). The 0 V column shows the tail switch at work below the input range.
 
-The tail switch's common-gate device `xmswc` is the one exception, by design. While the switch is off, the sinks under it ask a quarter unit more current than the feed above it, so the diode `xmswd` starves and `xmswc` drops into triode. That is what holds the handed current at zero. `xmswc` is saturated wherever the switch hands a current that matters, and the handed current is printed beside it.
+The tail switch is the exception, by design. While the switch is off, the sinks under the switch node (`xmsws1` to `xmsws7`) ask three eighths of a unit more current than the feed above the common-gate device `xmswc` (`xmswf1` to `xmswf6`) can give. The diode `xmswd1` to `xmswd4` then starves, `xmswc` drops into triode and the sinks are pressed towards the edge of saturation, and the mirror hands no current until the switch pair carries more than those three eighths of a unit. `xmswc` and the sinks are saturated wherever the switch hands a current that matters, so every table gives the handed current beside them.
+
+## How the margins are read
+
+The sweep simulates the netlists that sign-off simulates, with the drawn blocks extracted and the others from their schematics. Extraction renumbers the devices and turns every finger into a device of its own, so the deck names each probe by its schematic instances in a `*probe` line. The command testbench `bench/probes.py` finds the fingers of each instance in the netlist that the run simulates, by their nets and their size, with drain and source either way round, writes the probes out over those fingers and runs ngspice. A row of the tables gives the smallest margin over all the fingers of the instances that it names, and the handed current is the sum over the fingers of `xmswm1` to `xmswm4`. The testbench stops if an instance has no finger, or only fingers of another size. On the schematic netlists (`--schematic`) each instance is its own finger.
 
 ## Running the sweep
 
-The sweep runs at the corners tt, ss_cold, ff_hot, without mismatch samples, on the schematic netlists, because the device operating points need `--schematic`. The tables below were made by `make sweep-margins` (`python3 scripts/sweeps.py margins -j 6`) at commit 508f336de428. The script writes `build/sweeps/halrail_sweeps.toml`, which includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the sweep, and runs `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot --schematic -j 6 --out build/sweeps/margins`. The run took 2 s on 6 cores, and its figures are read from `build/sweeps/margins/spec/values.csv`. Change the script rather than this page, because every run rewrites it.
+Run `make sweep-margins` (`JOBS=2` sets the cores). `scripts/sweeps.py` writes `build/sweeps/halrail_sweeps.toml`, which includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the command testbench `margins`. It runs the sweep at tt, ss_cold and ff_hot, without mismatch samples, into `build/sweeps/margins`, and rewrites the tables below. Each table begins with the run that made it. The script stops and leaves this page as it was if a figure is missing or printed at the wrong count of points.
 
-## tt, VDD = 1.20 V
+Each corner's deck, its ngspice log and the fingers behind every probe (`fingers.txt`) are kept in `build/sweeps/margins/spec/margins/CORNER/`. Edit the words of this page by hand, but leave the tables to the script.
+
+## Summary
+
+The summary gives, for each corner, the smallest margin of any device at the three levels of the gain rows, every device under 50 mV there, and the largest current that the switch hands at those levels.
+
+<!-- table margins-summary -->
+
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 12 s.
+
+| Corner | VDD (V) | Smallest margin (mV) | Device | At (V) | Under 50 mV (mV) | Largest handed current (nA) |
+|---|---|---|---|---|---|---|
+| tt | 1.20 | -77.46 | `xmswc` | 1.05 | `xmsws1` to `xmsws7` (49.96), `xmswc` (-77.46) | 0.9 |
+| ss_cold | 1.10 | -43.52 | `xmswc` | 0.95 | `xmswc` (-43.52) | 0.2 |
+| ff_hot | 1.30 | -102.10 | `xmswc` | 1.15 | `xmsws1` to `xmsws7` (23.29), `xmswc` (-102.10) | 3.5 |
+
+<!-- end -->
+
+## tt
+
+<!-- table margins-tt -->
+
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 12 s.
 
 | Device | 0.00 V | 0.15 V | 0.60 V | 1.05 V |
 |---|---|---|---|---|
 | `xmpa` (mV) | 168 | 213 | 308 | 374 |
-| `xmpb` (mV) | 170 | 214 | 308 | 374 |
-| `xmna` (mV) | 438 | 413 | 336 | 244 |
-| `xmnb` (mV) | 435 | 413 | 336 | 244 |
-| `xmtp1` (mV) | 713 | 669 | 571 | 504 |
-| `xmtn1` (mV) | 451 | 476 | 555 | 650 |
-| `xmsws1` (mV) | 117 | 112 | 107 | 107 |
-| `xmswc` (mV) | 165 | 96 | 12 | 12 |
-| `xmswd` (mV) | 385 | 319 | 235 | 234 |
-| `xmswm` (mV) | 493 | 525 | 606 | 701 |
-| `xmta1` (mV) | 58 | 59 | 59 | 60 |
-| `xmtb1` (mV) | 61 | 59 | 59 | 60 |
-| `xmca` (mV) | 161 | 396 | 428 | 461 |
+| `xmpb` (mV) | 170 | 214 | 308 | 373 |
+| `xmna` (mV) | 438 | 414 | 337 | 244 |
+| `xmnb` (mV) | 436 | 413 | 336 | 244 |
+| `xmtp1` to `xmtp16` (mV) | 713 | 669 | 571 | 503 |
+| `xmtn1` to `xmtn16` (mV) | 449 | 474 | 553 | 648 |
+| `xmsws1` to `xmsws7` (mV) | 112 | 87 | 50 | 50 |
+| `xmswc` (mV) | 166 | -36 | -77 | -77 |
+| `xmswd1` to `xmswd4` (mV) | 385 | 177 | 120 | 120 |
+| `xmswm1` to `xmswm4` (mV) | 493 | 526 | 605 | 699 |
+| `xmta1` to `xmta20` (mV) | 57 | 58 | 59 | 60 |
+| `xmtb1` to `xmtb20` (mV) | 60 | 58 | 59 | 59 |
+| `xmca` (mV) | 163 | 396 | 428 | 461 |
 | `xmcb` (mV) | 446 | 445 | 445 | 445 |
-| `xmba` (mV) | 563 | 331 | 299 | 265 |
-| `xmbb` (mV) | 279 | 282 | 282 | 281 |
-| `xmsa` (mV) | 78 | 74 | 74 | 74 |
-| `xmsb` (mV) | 75 | 73 | 73 | 74 |
-| `xmo` (mV) | 1153 | 999 | 548 | 96 |
-| `xms1` (mV) | -57 | 92 | 542 | 992 |
-| Handed current (nA) | 398 | 64 | 6 | 6 |
+| `xmba` (mV) | 562 | 330 | 298 | 264 |
+| `xmbb` (mV) | 280 | 282 | 282 | 281 |
+| `xmsa` (mV) | 77 | 73 | 74 | 74 |
+| `xmsb` (mV) | 75 | 73 | 74 | 74 |
+| `xmo` (mV) | 1152 | 999 | 548 | 96 |
+| `xms1` to `xms10` (mV) | -57 | 92 | 542 | 992 |
+| Handed current (nA) | 297.1 | 0.9 | 0.2 | 0.2 |
 
-Under 50 mV at 0.15 V to VDD - 0.15 V: `xmswc` (12 mV).
+<!-- end -->
 
-## ss_cold, VDD = 1.10 V
+## ss_cold
+
+<!-- table margins-ss_cold -->
+
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 12 s.
 
 | Device | 0.00 V | 0.15 V | 0.55 V | 0.95 V |
 |---|---|---|---|---|
-| `xmpa` (mV) | 265 | 315 | 413 | 482 |
-| `xmpb` (mV) | 266 | 313 | 410 | 479 |
-| `xmna` (mV) | 471 | 445 | 373 | 289 |
-| `xmnb` (mV) | 470 | 446 | 375 | 290 |
-| `xmtp1` (mV) | 539 | 490 | 390 | 319 |
-| `xmtn1` (mV) | 348 | 373 | 446 | 533 |
-| `xmsws1` (mV) | 126 | 123 | 122 | 122 |
-| `xmswc` (mV) | 196 | 154 | 138 | 138 |
-| `xmswd` (mV) | 418 | 377 | 362 | 362 |
-| `xmswm` (mV) | 388 | 417 | 491 | 578 |
-| `xmta1` (mV) | 57 | 59 | 59 | 60 |
-| `xmtb1` (mV) | 58 | 57 | 58 | 58 |
-| `xmca` (mV) | 257 | 541 | 564 | 588 |
-| `xmcb` (mV) | 339 | 338 | 339 | 339 |
-| `xmba` (mV) | 403 | 120 | 97 | 73 |
-| `xmbb` (mV) | 321 | 322 | 322 | 321 |
-| `xmsa` (mV) | 81 | 77 | 77 | 77 |
-| `xmsb` (mV) | 80 | 79 | 80 | 80 |
+| `xmpa` (mV) | 266 | 316 | 414 | 483 |
+| `xmpb` (mV) | 267 | 315 | 411 | 480 |
+| `xmna` (mV) | 472 | 446 | 375 | 290 |
+| `xmnb` (mV) | 472 | 448 | 376 | 292 |
+| `xmtp1` to `xmtp16` (mV) | 539 | 490 | 391 | 320 |
+| `xmtn1` to `xmtn16` (mV) | 346 | 371 | 444 | 530 |
+| `xmsws1` to `xmsws7` (mV) | 119 | 107 | 89 | 89 |
+| `xmswc` (mV) | 189 | -13 | -44 | -44 |
+| `xmswd1` to `xmswd4` (mV) | 410 | 204 | 164 | 164 |
+| `xmswm1` to `xmswm4` (mV) | 390 | 419 | 491 | 578 |
+| `xmta1` to `xmta20` (mV) | 55 | 57 | 58 | 58 |
+| `xmtb1` to `xmtb20` (mV) | 56 | 56 | 56 | 57 |
+| `xmca` (mV) | 261 | 543 | 566 | 590 |
+| `xmcb` (mV) | 341 | 340 | 340 | 341 |
+| `xmba` (mV) | 402 | 121 | 98 | 73 |
+| `xmbb` (mV) | 322 | 323 | 323 | 322 |
+| `xmsa` (mV) | 80 | 76 | 77 | 77 |
+| `xmsb` (mV) | 79 | 78 | 79 | 79 |
 | `xmo` (mV) | 1058 | 904 | 503 | 102 |
-| `xms1` (mV) | -52 | 97 | 497 | 897 |
-| Handed current (nA) | 243 | 74 | 48 | 50 |
+| `xms1` to `xms10` (mV) | -52 | 97 | 497 | 897 |
+| Handed current (nA) | 120.6 | 0.2 | 0.1 | 0.1 |
 
-Every device keeps 50 mV or more at 0.15 V to VDD - 0.15 V.
+<!-- end -->
 
-## ff_hot, VDD = 1.30 V
+## ff_hot
+
+<!-- table margins-ff_hot -->
+
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 12 s.
 
 | Device | 0.00 V | 0.15 V | 0.65 V | 1.15 V |
 |---|---|---|---|---|
-| `xmpa` (mV) | 27 | 63 | 149 | 208 |
-| `xmpb` (mV) | 32 | 66 | 152 | 210 |
-| `xmna` (mV) | 392 | 364 | 281 | 182 |
-| `xmnb` (mV) | 382 | 361 | 279 | 180 |
-| `xmtp1` (mV) | 920 | 885 | 795 | 735 |
-| `xmtn1` (mV) | 562 | 586 | 670 | 772 |
-| `xmsws1` (mV) | 105 | 89 | 54 | 54 |
-| `xmswc` (mV) | 72 | -28 | -76 | -76 |
-| `xmswd` (mV) | 299 | 195 | 133 | 133 |
-| `xmswm` (mV) | 613 | 642 | 727 | 829 |
-| `xmta1` (mV) | 53 | 59 | 59 | 60 |
-| `xmtb1` (mV) | 63 | 62 | 62 | 62 |
-| `xmca` (mV) | 10 | 181 | 229 | 280 |
-| `xmcb` (mV) | 550 | 549 | 549 | 549 |
-| `xmba` (mV) | 767 | 595 | 546 | 496 |
-| `xmbb` (mV) | 226 | 228 | 228 | 227 |
-| `xmsa` (mV) | 72 | 69 | 69 | 69 |
-| `xmsb` (mV) | 68 | 66 | 67 | 67 |
+| `xmpa` (mV) | 27 | 62 | 148 | 207 |
+| `xmpb` (mV) | 31 | 65 | 151 | 209 |
+| `xmna` (mV) | 392 | 363 | 280 | 182 |
+| `xmnb` (mV) | 382 | 360 | 278 | 180 |
+| `xmtp1` to `xmtp16` (mV) | 919 | 884 | 794 | 734 |
+| `xmtn1` to `xmtn16` (mV) | 561 | 584 | 669 | 770 |
+| `xmsws1` to `xmsws7` (mV) | 101 | 52 | 23 | 23 |
+| `xmswc` (mV) | 63 | -74 | -102 | -102 |
+| `xmswd1` to `xmswd4` (mV) | 291 | 135 | 98 | 98 |
+| `xmswm1` to `xmswm4` (mV) | 613 | 641 | 725 | 827 |
+| `xmta1` to `xmta20` (mV) | 53 | 59 | 60 | 61 |
+| `xmtb1` to `xmtb20` (mV) | 63 | 62 | 62 | 63 |
+| `xmca` (mV) | 9 | 180 | 228 | 279 |
+| `xmcb` (mV) | 548 | 547 | 547 | 547 |
+| `xmba` (mV) | 765 | 593 | 545 | 494 |
+| `xmbb` (mV) | 225 | 227 | 226 | 226 |
+| `xmsa` (mV) | 73 | 70 | 70 | 70 |
+| `xmsb` (mV) | 69 | 67 | 68 | 68 |
 | `xmo` (mV) | 1242 | 1089 | 589 | 88 |
-| `xms1` (mV) | -63 | 85 | 585 | 1084 |
-| Handed current (nA) | 222 | 17 | 4 | 4 |
+| `xms1` to `xms10` (mV) | -63 | 85 | 584 | 1084 |
+| Handed current (nA) | 160.6 | 3.5 | 1.4 | 1.5 |
 
-Under 50 mV at 0.15 V to VDD - 0.15 V: `xmswc` (-76 mV).
+<!-- end -->

@@ -1,70 +1,94 @@
 # halrail first-stage gain over the input range
 
-Both input pairs of halrail are bulk driven. Their gates are tied to the rails, so both tails conduct over the whole input range and the signal moves only the wells. The first-stage gain is set by the summed bulk transconductance (gmbs) of one N device and one P device and by the resistance of the folded cascode at `o1`. Testbench `bench/stage1.sp` steps the input common mode from rail to rail in 50 mV, opens the loop with a 1 V AC source between `out` and `inn`, and reads the gains at 1 Hz together with the operating point of the pairs, the top cascode `xmca` and the tail switch.
+Both input pairs of halrail are bulk driven. Their gates are tied to the rails, so both tails conduct over the whole input range and the signal moves only the wells. The first-stage gain is set by the summed bulk transconductance (gmbs) of one N device and one P device and by the output resistance of the folded cascode at `o1`. This page shows how the gains, the pair currents and the current that the tail switch hands to the N pair move from rail to rail.
+
+## Testbench
+
+Testbench `bench/stage1.sp` steps the input common mode from rail to rail in 50 mV, opens the loop with a 1 V AC source between `out` and `inn`, and reads the gains at 1 Hz. At each step it also reads the operating point: the currents of both pairs, of the top cascode `xmca` and of the switch mirror `xmswm1` to `xmswm4`, and the bulk transconductance of `xmna` and `xmpa`.
+
+The sweep simulates the netlists that sign-off simulates, with the drawn blocks extracted and the others from their schematics. Extraction renumbers the devices and turns every finger into a device of its own, so the deck names each probe by its schematic instances in a `*probe` line. The command testbench `bench/probes.py` finds the fingers of each instance in the netlist that the run simulates, by their nets and their size, writes the probes out over those fingers and runs ngspice. A current is the sum over the fingers. The testbench stops if an instance has no finger, or only fingers of another size, or if a probe names part of a group of parallel devices. On the schematic netlists (`--schematic`) each instance is its own finger.
 
 ## Running the sweep
 
-The sweep runs at the corners tt, ss_cold, ff_hot, without mismatch samples, on the schematic netlists. The tables below were made by `make sweep-stage1` (`python3 scripts/sweeps.py stage1 -j 6`) at commit 508f336de428. The script writes `build/sweeps/halrail_sweeps.toml`, which includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the sweep, and runs `signoff sim build/sweeps/halrail_sweeps.toml stage1 --corner tt,ss_cold,ff_hot --schematic -j 6 --out build/sweeps/stage1`. The run took 5 s on 6 cores, and its figures are read from `build/sweeps/stage1/spec/values.csv`. Change the script rather than this page, because every run rewrites it.
+Run `make sweep-stage1` (`JOBS=2` sets the cores). `scripts/sweeps.py` writes `build/sweeps/halrail_sweeps.toml`, which includes `signoff/halrail.toml` and adds a stretch row with no limit for every figure of the command testbench `stage1`. It runs the sweep at tt, ss_cold and ff_hot, without mismatch samples, into `build/sweeps/stage1`, and rewrites the tables below. Each table begins with the run that made it. The script stops and leaves this page as it was if a figure is missing or printed at the wrong count of points.
 
-Every point prints as one set of `name = value` lines in `build/sweeps/stage1/spec/stage1/CORNER/run.log`. The device operating points need `--schematic`, because the instances are renumbered in the other netlists.
+Each corner's deck, its ngspice log and the fingers behind every probe (`fingers.txt`) are kept in `build/sweeps/stage1/spec/stage1/CORNER/`. Edit the words of this page by hand, but leave the tables to the script.
 
 ## Gain and transconductance
 
-Stage 1 is 20 log |v(o1)/v(inn)| and stage 2 is 20 log |v(out)/v(o1)|. The spread is the largest minus the smallest of the three values.
+Stage 1 is 20 log |v(o1)/v(inn)| and stage 2 is 20 log |v(out)/v(o1)|, both at 1 Hz, and the loop gain is their sum. The spread is the largest minus the smallest value of a row. The gain rows of the specification are taken at the same three input levels.
+
+<!-- table stage1-gain -->
+
+Made by `signoff sim build/sweeps/halrail_sweeps.toml stage1_fingers --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/stage1` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 30 s.
 
 | Corner | Figure | 0.15 V | Mid-supply | VDD - 0.15 V | Spread |
 |---|---|---|---|---|---|
-| tt | Stage-1 gain (dB) | 49.15 | 47.95 | 47.88 | 1.28 |
-| tt | Stage-2 gain (dB) | 21.43 | 23.08 | 20.96 | 2.12 |
-| tt | Loop gain (dB) | 70.59 | 71.03 | 68.84 | 2.19 |
-| tt | gmbs, xmna + xmpa (uS) | 41.9 | 37.6 | 38.6 | 4.3 |
-| ss_cold | Stage-1 gain (dB) | 49.39 | 47.08 | 45.01 | 4.38 |
-| ss_cold | Stage-2 gain (dB) | 23.22 | 24.86 | 22.76 | 2.10 |
-| ss_cold | Loop gain (dB) | 72.61 | 71.94 | 67.77 | 4.84 |
-| ss_cold | gmbs, xmna + xmpa (uS) | 46.7 | 41.5 | 42.0 | 5.2 |
-| ff_hot | Stage-1 gain (dB) | 44.69 | 45.11 | 45.75 | 1.06 |
-| ff_hot | Stage-2 gain (dB) | 18.81 | 20.37 | 18.34 | 2.03 |
-| ff_hot | Loop gain (dB) | 63.49 | 65.48 | 64.09 | 1.99 |
-| ff_hot | gmbs, xmna + xmpa (uS) | 35.8 | 32.7 | 34.0 | 3.1 |
+| tt | Stage-1 gain (dB) | 49.08 | 47.94 | 47.90 | 1.18 |
+| tt | Stage-2 gain (dB) | 21.43 | 23.08 | 20.97 | 2.12 |
+| tt | Loop gain (dB) | 70.51 | 71.02 | 68.86 | 2.16 |
+| tt | gmbs, xmna + xmpa (uS) | 41.9 | 37.8 | 38.9 | 4.1 |
+| ss_cold | Stage-1 gain (dB) | 49.23 | 46.97 | 44.96 | 4.27 |
+| ss_cold | Stage-2 gain (dB) | 23.22 | 24.85 | 22.75 | 2.10 |
+| ss_cold | Loop gain (dB) | 72.44 | 71.82 | 67.71 | 4.73 |
+| ss_cold | gmbs, xmna + xmpa (uS) | 46.1 | 41.0 | 41.6 | 5.1 |
+| ff_hot | Stage-1 gain (dB) | 44.70 | 45.18 | 45.84 | 1.14 |
+| ff_hot | Stage-2 gain (dB) | 18.80 | 20.38 | 18.35 | 2.03 |
+| ff_hot | Loop gain (dB) | 63.50 | 65.55 | 64.19 | 2.05 |
+| ff_hot | gmbs, xmna + xmpa (uS) | 36.3 | 33.3 | 34.7 | 3.0 |
 
-## Cascode current
+<!-- end -->
 
-The current in the top cascode `xmca` must stay within 20 % of its mid-supply value over the input range (0.15 V to VDD - 0.15 V). The table gives the largest deviation there and where it occurs, and the largest current that the tail switch `xmswm` adds to the N tail anywhere in the sweep, which is at the lower rail.
+## Cascode and switch currents
 
-| Corner | VDD (V) | Mid-supply (uA) | Largest deviation (%) | At (V) | Within limit | Switch current (nA) |
-|---|---|---|---|---|---|---|
-| tt | 1.20 | 5.47 | -0.9 | 1.05 | yes | 398.16 |
-| ss_cold | 1.10 | 5.25 | -1.0 | 0.95 | yes | 242.98 |
-| ff_hot | 1.30 | 5.69 | -0.8 | 1.15 | yes | 222.18 |
+The current in the top cascode `xmca` must stay within 20 % of its mid-supply value over the input range, 0.15 V to VDD - 0.15 V. The table gives the largest deviation in that range and where it occurs. It also gives the current that the tail switch hands to the N tail at 0 V, where the switch is meant to conduct, and the largest handed current inside the input range, where the switch must stay under 1 % of the 8 uA tail.
+
+<!-- table stage1-currents -->
+
+Made by `signoff sim build/sweeps/halrail_sweeps.toml stage1_fingers --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/stage1` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 30 s.
+
+| Corner | VDD (V) | Cascode at mid-supply (uA) | Largest deviation (%) | At (V) | Within limit | Switch at 0 V (nA) | Largest switch in range (nA) | At (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.20 | 5.48 | -1.2 | 1.05 | yes | 297.1 | 0.85 | 0.15 |
+| ss_cold | 1.10 | 5.23 | -1.2 | 0.95 | yes | 120.6 | 0.21 | 0.15 |
+| ff_hot | 1.30 | 5.73 | -1.0 | 1.15 | yes | 160.6 | 3.49 | 0.15 |
+
+<!-- end -->
 
 ## Sweep at the typical corner
 
-Pair currents are the sums of both devices of each pair.
+Pair currents are the sums over both devices of each pair.
+
+<!-- table stage1-tt -->
+
+Made by `signoff sim build/sweeps/halrail_sweeps.toml stage1_fingers --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/stage1` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 30 s.
 
 | CM (V) | Stage 1 (dB) | Stage 2 (dB) | Loop (dB) | N pair (uA) | P pair (uA) | Cascode (uA) | Switch (nA) | gmbs (uS) |
 |---|---|---|---|---|---|---|---|---|
-| 0.00 | 47.61 | -34.89 | 12.72 | 8.67 | 7.91 | 5.33 | 398.16 | 44.8 |
-| 0.05 | 49.70 | 4.40 | 54.10 | 8.52 | 8.07 | 5.41 | 234.31 | 43.8 |
-| 0.10 | 49.41 | 17.64 | 67.05 | 8.42 | 8.17 | 5.46 | 127.32 | 42.8 |
-| 0.15 | 49.15 | 21.43 | 70.59 | 8.37 | 8.23 | 5.48 | 63.84 | 41.9 |
-| 0.20 | 48.93 | 22.45 | 71.39 | 8.34 | 8.26 | 5.49 | 30.29 | 41.1 |
-| 0.25 | 48.75 | 22.83 | 71.58 | 8.34 | 8.28 | 5.50 | 15.09 | 40.4 |
-| 0.30 | 48.58 | 23.00 | 71.58 | 8.34 | 8.28 | 5.50 | 9.24 | 39.7 |
-| 0.35 | 48.44 | 23.08 | 71.52 | 8.35 | 8.28 | 5.49 | 7.15 | 39.2 |
-| 0.40 | 48.31 | 23.13 | 71.44 | 8.36 | 8.28 | 5.49 | 6.40 | 38.7 |
-| 0.45 | 48.20 | 23.14 | 71.34 | 8.37 | 8.27 | 5.48 | 6.14 | 38.4 |
-| 0.50 | 48.10 | 23.14 | 71.24 | 8.38 | 8.27 | 5.48 | 6.05 | 38.0 |
-| 0.55 | 48.02 | 23.11 | 71.13 | 8.39 | 8.27 | 5.47 | 6.03 | 37.8 |
-| 0.60 | 47.95 | 23.08 | 71.03 | 8.40 | 8.26 | 5.47 | 6.04 | 37.6 |
-| 0.65 | 47.89 | 23.03 | 70.92 | 8.41 | 8.26 | 5.46 | 6.05 | 37.5 |
-| 0.70 | 47.85 | 22.96 | 70.81 | 8.42 | 8.25 | 5.46 | 6.07 | 37.5 |
-| 0.75 | 47.82 | 22.88 | 70.70 | 8.43 | 8.25 | 5.45 | 6.10 | 37.5 |
-| 0.80 | 47.80 | 22.77 | 70.57 | 8.45 | 8.25 | 5.45 | 6.12 | 37.5 |
-| 0.85 | 47.80 | 22.63 | 70.43 | 8.46 | 8.25 | 5.44 | 6.14 | 37.6 |
-| 0.90 | 47.80 | 22.45 | 70.26 | 8.47 | 8.24 | 5.43 | 6.17 | 37.8 |
-| 0.95 | 47.82 | 22.20 | 70.02 | 8.48 | 8.24 | 5.43 | 6.19 | 38.0 |
-| 1.00 | 47.84 | 21.80 | 69.65 | 8.50 | 8.24 | 5.42 | 6.22 | 38.3 |
-| 1.05 | 47.88 | 20.96 | 68.84 | 8.51 | 8.23 | 5.42 | 6.25 | 38.6 |
-| 1.10 | 47.91 | 18.00 | 65.91 | 8.52 | 8.23 | 5.41 | 6.27 | 39.0 |
-| 1.15 | 47.92 | 5.08 | 53.00 | 8.53 | 8.23 | 5.40 | 6.30 | 39.4 |
-| 1.20 | 28.14 | -36.66 | -8.52 | 8.54 | 8.23 | 5.38 | 6.33 | 40.0 |
+| 0.00 | 47.54 | -34.77 | 12.78 | 8.59 | 7.93 | 5.40 | 297.12 | 44.7 |
+| 0.05 | 49.59 | 4.40 | 53.99 | 8.44 | 8.10 | 5.48 | 129.88 | 43.7 |
+| 0.10 | 49.30 | 17.63 | 66.94 | 8.35 | 8.20 | 5.52 | 25.68 | 42.8 |
+| 0.15 | 49.08 | 21.43 | 70.51 | 8.33 | 8.26 | 5.53 | 0.85 | 41.9 |
+| 0.20 | 48.89 | 22.46 | 71.35 | 8.35 | 8.29 | 5.52 | 0.31 | 41.2 |
+| 0.25 | 48.72 | 22.83 | 71.55 | 8.36 | 8.30 | 5.52 | 0.21 | 40.5 |
+| 0.30 | 48.56 | 23.00 | 71.56 | 8.37 | 8.31 | 5.51 | 0.18 | 39.9 |
+| 0.35 | 48.42 | 23.09 | 71.50 | 8.38 | 8.31 | 5.51 | 0.17 | 39.4 |
+| 0.40 | 48.29 | 23.13 | 71.42 | 8.40 | 8.31 | 5.50 | 0.17 | 38.9 |
+| 0.45 | 48.18 | 23.14 | 71.33 | 8.41 | 8.30 | 5.49 | 0.17 | 38.5 |
+| 0.50 | 48.09 | 23.14 | 71.23 | 8.42 | 8.30 | 5.49 | 0.17 | 38.2 |
+| 0.55 | 48.01 | 23.12 | 71.13 | 8.44 | 8.30 | 5.48 | 0.17 | 38.0 |
+| 0.60 | 47.94 | 23.08 | 71.02 | 8.45 | 8.29 | 5.48 | 0.17 | 37.8 |
+| 0.65 | 47.89 | 23.03 | 70.92 | 8.46 | 8.29 | 5.47 | 0.17 | 37.7 |
+| 0.70 | 47.85 | 22.97 | 70.82 | 8.48 | 8.28 | 5.46 | 0.17 | 37.7 |
+| 0.75 | 47.82 | 22.88 | 70.70 | 8.49 | 8.28 | 5.46 | 0.17 | 37.7 |
+| 0.80 | 47.81 | 22.77 | 70.58 | 8.51 | 8.28 | 5.45 | 0.17 | 37.7 |
+| 0.85 | 47.81 | 22.64 | 70.44 | 8.52 | 8.27 | 5.44 | 0.17 | 37.9 |
+| 0.90 | 47.81 | 22.46 | 70.27 | 8.54 | 8.27 | 5.43 | 0.17 | 38.0 |
+| 0.95 | 47.83 | 22.20 | 70.04 | 8.55 | 8.27 | 5.43 | 0.17 | 38.3 |
+| 1.00 | 47.86 | 21.81 | 69.67 | 8.57 | 8.27 | 5.42 | 0.17 | 38.6 |
+| 1.05 | 47.90 | 20.97 | 68.86 | 8.59 | 8.26 | 5.41 | 0.17 | 38.9 |
+| 1.10 | 47.94 | 18.00 | 65.94 | 8.60 | 8.26 | 5.40 | 0.17 | 39.3 |
+| 1.15 | 47.95 | 5.09 | 53.03 | 8.61 | 8.26 | 5.40 | 0.18 | 39.7 |
+| 1.20 | 28.64 | -36.44 | -7.80 | 8.62 | 8.26 | 5.38 | 0.18 | 40.3 |
+
+<!-- end -->
