@@ -17,7 +17,7 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R1
      - A gain budget of 70 dB at mid-supply and 62 dB at the ends is an 8 dB spread against 6 dB. A factor of two in transconductance and a cascode current that moves with the tail split add up to more than that.
      - Breaks ``gain_spread``
-     - No handover in the input range, so the summed bulk transconductance moves only with the pairs' bulk factors, which move in opposite directions. The N tail is constant over the range, so the cascode current is too. The output devices sit in weak inversion, and the bottom sinks keep 69 mV or more over their saturation voltage.
+     - No handover in the input range, so the summed bulk transconductance moves only with the pairs' bulk factors, which move in opposite directions. The N tail is constant over the range, so the cascode current is too. The output devices sit in weak inversion, and the bottom sinks keep 67 mV or more over their saturation voltage.
      - ``gain`` and ``gain_spread`` at every corner (spread 2.0 dB to 4.9 dB). First-stage gain against common mode, ``make sweep-stage1`` (``doc/sweep_stage1.md``).
    * - R2
      - At tt the P pair's forward-bias bound lies at about 0.25 V, inside the 0.2 V to 1.0 V swing. A handover there moves the offset by 4 mV to 5 mV sigma, and 2 mV is already -55 dBc.
@@ -47,7 +47,7 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R7
      - The bottom stack was budgeted at one current, while the plan's tail split swings it 4:1, which needs ``o1`` at 0.35 V or more at ss.
      - Costs headroom, risks ``gain`` at a common-mode end
-     - The sink current is constant over the range. Every device of the bottom stack keeps 69 mV or more over its saturation voltage at 0.15 V, mid-supply and VDD - 0.15 V at every corner (``doc/margins.md``).
+     - The sink current is constant over the range. Every device of the bottom stack keeps 67 mV or more over its saturation voltage at 0.15 V, mid-supply and VDD - 0.15 V at every corner (``doc/margins.md``).
      - ``gain`` at 0.15 V and VDD - 0.15 V at ss_cold (67.2 dB worst).
    * - R8
      - The forward bias needs the pairs' common-source nodes, and an unlabelled or missing probe keeps an old value. Without junction areas the input current reads zero.
@@ -97,7 +97,7 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R17
      - At ff_hot the bottom sinks of the summing stage kept 33 mV to 36 mV over their saturation voltage, and set the weakest gain. The tail switch's common-gate device ``xmswc`` sat in triode at every input level.
      - Costs ``gain`` at ff, risks ``gain_spread``
-     - The ``nc`` diode is 3 um long instead of 2 um, which gives the sinks 69 mV or more over their saturation voltage. ``xmswc`` needs less while the switch is off. The sinks under it ask more than the feed (a quarter unit when this was found, three eighths since R22), so the diode above it starves and ``xmswc`` drops into triode, which is what holds the handed current at zero. ``xmswc`` is saturated where the switch hands a current that matters, and the margins page gives its margin beside the handed current.
+     - The ``nc`` diode is 3 um long instead of 2 um, which gives the sinks 67 mV or more over their saturation voltage (``doc/margins.md``). ``xmswc`` needs less while the switch is off. The sinks under it ask more than the feed (a quarter unit when this was found, three eighths since R22), so the diode above it starves and ``xmswc`` drops into triode, which is what holds the handed current at zero. ``xmswc`` is saturated where the switch hands a current that matters, and the margins page gives its margin beside the handed current.
      - ``margins`` testbench (vds - vdsat of each signal-path device at 0 V, 0.15 V, mid-supply and VDD - 0.15 V), ``make sweep-margins`` (``doc/margins.md``)
    * - R18
      - The sweep script parsed the logs and decks of signoff's runs, which are no interface of the tool.

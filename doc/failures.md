@@ -83,7 +83,7 @@ Fix: the gate is six times wider (nfet 60 um, pfet 120 um), 3.6 kohm at that poi
 
 The bottom sinks of the summing stage kept only 33 mV to 36 mV over their saturation voltage at ff_hot. Lengthening the `nc` diode from 2 um to 4 um gave them about 100 mV, but it took the same amount from the bottom cascode `xmba`, which fell to 49 mV at ss_cold with the input at 0.95 V. The gain there dropped and the spread at ss_cold rose to 7.1 dB (`signoff sim signoff/halrail.toml margins --schematic` and `openloop`, at the three corners).
 
-Fix: the diode is 3 um long. The sinks keep 69 mV or more and `xmba` 73 mV or more at every corner, and the spread at ss_cold is 4.9 dB.
+Fix: the diode is 3 um long. The sinks then kept 69 mV or more and `xmba` 73 mV or more at every corner, and the spread at ss_cold was 4.9 dB. Since the units were split into their drawn fingers the sinks keep 67 mV or more (`doc/margins.md`).
 
 ## Handed current inside the swing with a wider cg diode
 

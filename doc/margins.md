@@ -20,7 +20,7 @@ The summary gives, for each corner, the smallest margin of any device at the thr
 
 <!-- table margins-summary -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 12 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/margins` at commit 63daf6554221 on 4 cores in 10 s.
 
 | Corner | VDD (V) | Smallest margin (mV) | Device | At (V) | Under 50 mV (mV) | Largest handed current (nA) |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_col
 
 <!-- table margins-tt -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 12 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/margins` at commit 63daf6554221 on 4 cores in 10 s.
 
 | Device | 0.00 V | 0.15 V | 0.60 V | 1.05 V |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_col
 
 <!-- table margins-ss_cold -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 12 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/margins` at commit 63daf6554221 on 4 cores in 10 s.
 
 | Device | 0.00 V | 0.15 V | 0.55 V | 0.95 V |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_col
 
 <!-- table margins-ff_hot -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 12 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/margins` at commit 63daf6554221 on 4 cores in 10 s.
 
 | Device | 0.00 V | 0.15 V | 0.65 V | 1.15 V |
 |---|---|---|---|---|

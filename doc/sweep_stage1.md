@@ -20,7 +20,7 @@ Stage 1 is 20 log |v(o1)/v(inn)| and stage 2 is 20 log |v(out)/v(o1)|, both at 1
 
 <!-- table stage1-gain -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml stage1_fingers --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/stage1` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 30 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml stage1 --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/stage1` at commit 63daf6554221 on 4 cores in 16 s.
 
 | Corner | Figure | 0.15 V | Mid-supply | VDD - 0.15 V | Spread |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The current in the top cascode `xmca` must stay within 20 % of its mid-supply va
 
 <!-- table stage1-currents -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml stage1_fingers --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/stage1` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 30 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml stage1 --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/stage1` at commit 63daf6554221 on 4 cores in 16 s.
 
 | Corner | VDD (V) | Cascode at mid-supply (uA) | Largest deviation (%) | At (V) | Within limit | Switch at 0 V (nA) | Largest switch in range (nA) | At (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Pair currents are the sums over both devices of each pair.
 
 <!-- table stage1-tt -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml stage1_fingers --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/stage1` at commit bd3da94eaff6 with uncommitted changes on 2 cores in 30 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml stage1 --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/stage1` at commit 63daf6554221 on 4 cores in 16 s.
 
 | CM (V) | Stage 1 (dB) | Stage 2 (dB) | Loop (dB) | N pair (uA) | P pair (uA) | Cascode (uA) | Switch (nA) | gmbs (uS) |
 |---|---|---|---|---|---|---|---|---|
