@@ -4,7 +4,7 @@ The sign-off corners of halrail move process, supply and temperature together (s
 
 <!-- table crossings-corners -->
 
-Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER` at commit b78744d73c10 with uncommitted changes on 2 cores in 18.7 min.
+Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 4 --out build/crossings/CORNER` at commit 63daf6554221 on 4 cores in 10.9 min.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ Each cell gives the row's worst value at that corner and the verdict of `signoff
 
 <!-- table crossings-apart -->
 
-Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER` at commit b78744d73c10 with uncommitted changes on 2 cores in 18.7 min.
+Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 4 --out build/crossings/CORNER` at commit 63daf6554221 on 4 cores in 10.9 min.
 
 | Row | Unit | Limit | ss_1v1_0c | ss_1v1_70c | ss_1v3_0c | ss_1v3_70c | ff_1v1_0c | ff_1v1_70c | ff_1v3_0c | ff_1v3_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -56,15 +56,15 @@ Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle 
 | `ugb` | MHz | at least 1.5 | 2.0947, met | 1.8633, met | 2.2169, met | 1.8957, met | 2.5021, met | 2.1057, met | 2.5316, met | 2.1263, met |
 | `phase_margin` | deg | at least 55 | 63.61, met | 64.985, met | 64.537, met | 65.633, met | 62.028, met | 63.019, met | 62.559, met | 63.568, met |
 | `settling` | us | at most 2 | 0.59049, met | 0.687, met | 0.57932, met | 0.59047, met | 0.53625, met | 0.58406, met | 0.43789, met | 0.54638, met |
-| `supply_current` | uA | at most 90 | 56.346, met | 59.077, met | 59.777, met | 62.044, met | 59.523, met | 61.909, met | 62.996, met | 64.936, met |
-| `function_tt` | mV | at most 10 | 1.2455, met | 0.60005, met | 0.5528, met | 1.0221, met | 0.99326, met | 1.1387, met | 0.97196, met | 2.2158, met |
+| `supply_current` | uA | at most 90 | 56.346, judged at tt only | 59.077, judged at tt only | 59.777, judged at tt only | 62.044, judged at tt only | 59.523, judged at tt only | 61.909, judged at tt only | 62.996, judged at tt only | 64.936, judged at tt only |
+| `function_tt` | mV | at most 10 | 1.2455, judged at tt only | 0.60005, judged at tt only | 0.5528, judged at tt only | 1.0221, judged at tt only | 0.99326, judged at tt only | 1.1387, judged at tt only | 0.97196, judged at tt only | 2.2158, judged at tt only |
 | `function` | mV | at most 10 | 1.2455, met | 0.60005, met | 0.5528, met | 1.0221, met | 0.99326, met | 1.1387, met | 0.97196, met | 2.2158, met |
 | `forward_bias` | mV | at most 400 | 367.55, met | 295.83, met | 369.67, met | 298.91, met | 313.47, met | 274.24, met | 316.24, met | 277.78, met |
 | `startup` | us | at most 20 | 0.90432, met | 1.0896, met | 1.024, met | 1.23, met | 0.85761, met | 1.0566, met | 0.9649, met | 1.1861, met |
-| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -83.835, met | -66.959, met | -90.909, met | -80.558, met | -84.899, met | -70.686, met | -82.567, met | -81.484, met |
+| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -83.835, judged at tt only | -66.959, judged at tt only | -90.909, judged at tt only | -80.558, judged at tt only | -84.899, judged at tt only | -70.686, judged at tt only | -82.567, judged at tt only | -81.484, judged at tt only |
 | `input_current` (temp=70), stretch | nA | no limit | 10.031, measured | 10.031, measured | 10.794, measured | 10.794, measured | 5.6798, measured | 5.6798, measured | 6.0908, measured | 6.0908, measured |
 | `pd_current` | nA | at most 200 | 0.26103, met | 0.97462, met | 0.28213, met | 1.0266, met | 0.44303, met | 27.505, met | 0.47418, met | 29.174, met |
-| `pd_current_tt` | nA | at most 5 | 0.26103, met | 0.97462, met | 0.28213, met | 1.0266, met | 0.44303, met | 27.505, missed | 0.47418, met | 29.174, missed |
+| `pd_current_tt` | nA | at most 5 | 0.26103, judged at tt only | 0.97462, judged at tt only | 0.28213, judged at tt only | 1.0266, judged at tt only | 0.44303, judged at tt only | 27.505, judged at tt only | 0.47418, judged at tt only | 29.174, judged at tt only |
 | `wake` | us | at most 10 | 1.375, met | 1.7222, met | 2.118, met | 2.027, met | 1.7114, met | 1.6901, met | 1.6115, met | 1.9936, met |
 | `wake_sine` | us | at most 10 | 1.5888, met | 1.7112, met | 1.2454, met | 1.9185, met | 1.4908, met | 1.6931, met | 1.6852, met | 1.9979, met |
 | `pd_out_leak` | nA | at most 100 | 0.053609, met | 0.23306, met | 0.069144, met | 0.25696, met | 0.061633, met | 2.568, met | 0.074506, met | 3.8857, met |
@@ -75,7 +75,7 @@ Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle 
 
 <!-- table crossings-passives -->
 
-Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER` at commit b78744d73c10 with uncommitted changes on 2 cores in 18.7 min.
+Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 4 --out build/crossings/CORNER` at commit 63daf6554221 on 4 cores in 10.9 min.
 
 | Row | Unit | Limit | ss_rclow_1v1_70c | ff_rchigh_1v1_70c |
 |---|---|---|---|---|
@@ -85,15 +85,15 @@ Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle 
 | `ugb` | MHz | at least 1.5 | 2.2944, met | 1.7071, met |
 | `phase_margin` | deg | at least 55 | 57.722, met | 69.519, met |
 | `settling` | us | at most 2 | 0.59645, met | 0.63843, met |
-| `supply_current` | uA | at most 90 | 59.077, met | 61.909, met |
-| `function_tt` | mV | at most 10 | 0.53433, met | 1.2079, met |
+| `supply_current` | uA | at most 90 | 59.077, judged at tt only | 61.909, judged at tt only |
+| `function_tt` | mV | at most 10 | 0.53433, judged at tt only | 1.2079, judged at tt only |
 | `function` | mV | at most 10 | 0.53433, met | 1.2079, met |
 | `forward_bias` | mV | at most 400 | 295.82, met | 274.19, met |
 | `startup` | us | at most 20 | 0.98217, met | 1.1751, met |
-| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -66.974, met | -70.651, met |
+| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -66.974, judged at tt only | -70.651, judged at tt only |
 | `input_current` (temp=70), stretch | nA | no limit | 10.031, measured | 5.6798, measured |
 | `pd_current` | nA | at most 200 | 0.97538, met | 27.489, met |
-| `pd_current_tt` | nA | at most 5 | 0.97538, met | 27.489, missed |
+| `pd_current_tt` | nA | at most 5 | 0.97538, judged at tt only | 27.489, judged at tt only |
 | `wake` | us | at most 10 | 1.6361, met | 1.7873, met |
 | `wake_sine` | us | at most 10 | 1.6701, met | 1.8156, met |
 | `pd_out_leak` | nA | at most 100 | 0.23306, met | 2.568, met |
@@ -104,7 +104,7 @@ Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle 
 
 <!-- table crossings-mixed -->
 
-Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER` at commit b78744d73c10 with uncommitted changes on 2 cores in 18.7 min.
+Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 4 --out build/crossings/CORNER` at commit 63daf6554221 on 4 cores in 10.9 min.
 
 | Row | Unit | Limit | sf_1v2_27c | fs_1v2_27c |
 |---|---|---|---|---|
@@ -114,15 +114,15 @@ Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle 
 | `ugb` | MHz | at least 1.5 | 2.2101, met | 2.2238, met |
 | `phase_margin` | deg | at least 55 | 61.891, met | 64.705, met |
 | `settling` | us | at most 2 | 0.59108, met | 0.52792, met |
-| `supply_current` | uA | at most 90 | 59.37, met | 61.978, met |
-| `function_tt` | mV | at most 10 | 0.57655, met | 0.62637, met |
+| `supply_current` | uA | at most 90 | 59.37, judged at tt only | 61.978, judged at tt only |
+| `function_tt` | mV | at most 10 | 0.57655, judged at tt only | 0.62637, judged at tt only |
 | `function` | mV | at most 10 | 0.57655, met | 0.62637, met |
 | `forward_bias` | mV | at most 400 | 320.84, met | 332.22, met |
 | `startup` | us | at most 20 | 0.99529, met | 1.0126, met |
-| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -90.014, met | -88.034, met |
+| `thd_1vpp` (vpp=1.0), stretch | dBc | at most -50 | -90.014, judged at tt only | -88.034, judged at tt only |
 | `input_current` (temp=70), stretch | nA | no limit | 4.4282, measured | 13.849, measured |
 | `pd_current` | nA | at most 200 | 0.38866, met | 9.5224, met |
-| `pd_current_tt` | nA | at most 5 | 0.38866, met | 9.5224, missed |
+| `pd_current_tt` | nA | at most 5 | 0.38866, judged at tt only | 9.5224, judged at tt only |
 | `wake` | us | at most 10 | 2.022, met | 1.6819, met |
 | `wake_sine` | us | at most 10 | 1.6308, met | 1.72, met |
 | `pd_out_leak` | nA | at most 100 | 0.17779, met | 0.10144, met |
@@ -135,13 +135,10 @@ The last table lists every value that misses its limit at a crossing corner, bin
 
 <!-- table crossings-misses -->
 
-Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER` at commit b78744d73c10 with uncommitted changes on 2 cores in 18.7 min.
+Made by `signoff sim build/crossings/halrail_crossings.toml thd openloop settle startup follow powerdown outleak wakesine --corner CORNER --samples 0 -j 4 --out build/crossings/CORNER` at commit 63daf6554221 on 4 cores in 10.9 min.
 
 | Row | Corner | Worst | Unit | Limit | Stretch |
 |---|---|---|---|---|---|
-| `pd_current_tt` | ff_1v1_70c | 27.505 | nA | at most 5 | no |
-| `pd_current_tt` | ff_1v3_70c | 29.174 | nA | at most 5 | no |
-| `pd_current_tt` | ff_rchigh_1v1_70c | 27.489 | nA | at most 5 | no |
-| `pd_current_tt` | fs_1v2_27c | 9.5224 | nA | at most 5 | no |
+| none |  |  |  |  |  |
 
 <!-- end -->
