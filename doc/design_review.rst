@@ -18,22 +18,22 @@ The design departs from the plan in one place that touches several findings. Bot
      - A gain budget of 70 dB at mid-supply and 62 dB at the ends is an 8 dB spread against 6 dB. A factor of two in transconductance and a cascode current that moves with the tail split add up to more than that.
      - Breaks ``gain_spread``
      - No handover in the input range, so the summed bulk transconductance moves only with the pairs' bulk factors, which move in opposite directions. The N tail is constant over the range, so the cascode current is too. The output devices sit in weak inversion, and the bottom sinks keep 67 mV or more over their saturation voltage.
-     - ``gain`` and ``gain_spread`` at every corner (spread 2.0 dB to 4.9 dB). First-stage gain against common mode, ``make sweep-stage1`` (``doc/sweep_stage1.md``).
+     - ``gain`` and ``gain_spread`` at every corner (spread 2.1 dB to 4.7 dB). First-stage gain against common mode, ``make sweep-stage1`` (``doc/sweep_stage1.md``).
    * - R2
      - At tt the P pair's forward-bias bound lies at about 0.25 V, inside the 0.2 V to 1.0 V swing. A handover there moves the offset by 4 mV to 5 mV sigma, and 2 mV is already -55 dBc.
      - Breaks ``thd_mismatch`` by more than 10 dB
      - No handover inside the input range at any corner. The tail switch's transistors see the P forward bias as their source-gate voltage and take under 1 % of the tail inside the swing.
-     - ``thd_mismatch`` at tt (-62.7 dBc worst of 20). Offset against common mode over 20 samples, ``make sweep-offset`` (``doc/sweep_offset.md``).
+     - ``thd_mismatch`` at tt (-61.6 dBc worst of 20). Offset against common mode over 20 samples, ``make sweep-offset`` (``doc/sweep_offset.md``).
    * - R3
      - A transconductance dip of two with 2 pF of Miller capacitance at the high capacitor corner gives 1.1 MHz to 1.4 MHz.
      - Breaks ``ugb``
      - Miller capacitor of 2.2 pF (MIM) for 8 uA tails, summed transconductance that stays within the pairs' bulk factors.
-     - ``ugb`` at the three common-mode points at every corner (2.08 MHz worst, at ss_cold), and ``ugb_core`` on the drawn core.
+     - ``ugb`` at the three common-mode points at every corner (2.09 MHz worst, at ss_cold), and ``ugb_core`` on the drawn core.
    * - R4
      - The sampling gate's RC was counted as one time constant. At 20 kohm and 5.7 pF, settling to 0.1 % through it takes 0.79 us.
      - Breaks ``model_settling``, costs ``settling`` margin
      - The gate has 3.6 kohm at mid-supply at ss_cold (nfet 60 um and pfet 120 um at L = 0.35 um), and settling is judged at ``cs``. The model's third pole is the gate's transfer from ``out`` to ``cs`` in the buffer at the same corner, fitted at seven input levels (7.8 MHz at mid-supply at ss_cold).
-     - ``settling`` at every corner (0.58 us worst, at ss_cold) and ``model_settling`` at every corner (4.3 % worst, at ss_cold).
+     - ``settling`` at every corner (0.59 us worst, at ss_cold) and ``model_settling`` at every corner (3.6 % worst, at ss_cold).
    * - R5
      - Two 1:1 diverting mirrors, each feeding the other pair's tail, form a current loop with a gain of one when both divert at power-up.
      - Risk to function and start-up
@@ -48,7 +48,7 @@ The design departs from the plan in one place that touches several findings. Bot
      - The bottom stack was budgeted at one current, while the plan's tail split swings it 4:1, which needs ``o1`` at 0.35 V or more at ss.
      - Costs headroom, risks ``gain`` at a common-mode end
      - The sink current is constant over the range. Every device of the bottom stack keeps 67 mV or more over its saturation voltage at 0.15 V, mid-supply and VDD - 0.15 V at every corner (``doc/margins.md``).
-     - ``gain`` at 0.15 V and VDD - 0.15 V at ss_cold (67.2 dB worst).
+     - ``gain`` at 0.15 V and VDD - 0.15 V at ss_cold (67.7 dB worst).
    * - R8
      - The forward bias needs the pairs' common-source nodes, and an unlabelled or missing probe keeps an old value. Without junction areas the input current reads zero.
      - ``forward_bias`` and ``input_current`` can't run reliably
@@ -63,7 +63,7 @@ The design departs from the plan in one place that touches several findings. Bot
      - Bulk drive divides the pairs' transconductance by about four, so 150 nV/rtHz at 1 kHz needs thousands of um2 of gate and would cost phase margin.
      - Stretch row likely out of reach
      - Noise is an estimate and is not traded against phase margin.
-     - ``noise`` (stretch), 509 to 688 nV/rtHz, listed in ``signoff/pending``.
+     - ``noise`` (stretch), 516 to 687 nV/rtHz, listed in ``signoff/pending``.
    * - R11
      - The CI time closes only if the THD run has a fixed length and step.
      - Risk to the 30-minute CI budget
@@ -73,7 +73,7 @@ The design departs from the plan in one place that touches several findings. Bot
      - At ss_cold the plan puts both handovers inside the 0.15 V to 0.95 V swing. Half the difference of the pairs' random offsets, about 3 mV sigma, gives -53.6 dBc, and the locked mismatch row samples only the typical corner.
      - Breaks ``thd_mismatch`` at ss_cold
      - No handover inside the swing at any corner (see R2). The mismatch runs are added at both extreme corners.
-     - ``thd_mismatch_ss_cold`` (-62.1 dBc worst of 20) and ``thd_mismatch_ff_hot`` (-63.9 dBc). Offset step over the swing at every corner, ``make sweep-offset``.
+     - ``thd_mismatch_ss_cold`` (-59.9 dBc worst of 20) and ``thd_mismatch_ff_hot`` (-63.6 dBc). Offset step over the swing at every corner, ``make sweep-offset``.
    * - R13
      - The start-up row times the output to its own final value, so a follower that powers up stuck at a rail reads near zero and passes.
      - ``startup`` shows start-up for a buffer that doesn't start
@@ -82,7 +82,7 @@ The design departs from the plan in one place that touches several findings. Bot
    * - R14
      - A full copy of the N tail in each top source, with the N tail swinging from 12 uA to 0, makes the cascode current vary almost 2:1 and moves the gain by about 5 dB.
      - Breaks ``gain_spread``
-     - The N tail is constant over the input range, so each top source carries a constant 10 uA, a floor plus half of it, and the cascode current stays within 1 % of its mid-supply value.
+     - The N tail is constant over the input range, so each top source carries a constant 10 uA, a floor plus half of it, and the cascode current stays within 1.2 % of its mid-supply value (``doc/sweep_stage1.md``).
      - Cascode current against common mode, ``make sweep-stage1``.
    * - R15
      - A single voltage injection at ``inn`` ignores the current that the ``inn`` well draws from ``out``. It read the phase margin 1.2 to 1.6 degrees high and the unity-gain frequency 1 % low, left a floor near -22 dB above 10 MHz, and gave a false second crossing near 200 MHz at ss_cold.
@@ -152,7 +152,7 @@ The power-down mode was reviewed with the plan's later additions before it was d
    * - R24
      - Supply rejection had no testbench.
      - Unknown figure for a patch whose supply carries the ADC's and the radio's currents
-     - Testbench ``psrr`` prints the rejection from ``vdd`` and from ``vss`` to ``cs`` at 100 Hz, 10 kHz and 1 MHz. Below about 10 kHz the rejection from ``vdd`` equals the first stage's gain (47.7 dB against a stage-1 gain of 47.95 dB at mid-supply at tt, ``doc/sweep_stage1.md``), because the output pfet's gate has to move with ``vdd`` to hold its current. No change of the output stage alone raises it, so none was made. A capacitor from ``o1`` to ``vdd`` would help at 1 MHz but lowers the output pole and costs phase margin.
+     - Testbench ``psrr`` prints the rejection from ``vdd`` and from ``vss`` to ``cs`` at 100 Hz, 10 kHz and 1 MHz. Below about 10 kHz the rejection from ``vdd`` equals the first stage's gain (47.7 dB against a stage-1 gain of 47.94 dB at mid-supply at tt, ``doc/sweep_stage1.md``), because the output pfet's gate has to move with ``vdd`` to hold its current. No change of the output stage alone raises it, so none was made. A capacitor from ``o1`` to ``vdd`` would help at 1 MHz but lowers the output pole and costs phase margin.
      - ``psrr_vdd_100hz`` to ``psrr_vss_1mhz``, printed with no limit
    * - R25
      - With ``ibias`` open the buffer fails silently.

@@ -1,12 +1,12 @@
 # halrail
 
-halrail is a rail-to-rail input, unity-gain buffer for the ADC of a wearable ECG patch on SKY130. It takes the electrode front end's output, follows it from 0.15 V to VDD - 0.15 V, and drives the ADC's 5 pF sampling capacitor through its closed sampling gate. It runs from one rail of 1.1 V to 1.3 V between 0 C and 70 C and holds its distortion below -55 dBc for 0.8 Vpp at 2 kHz.
+halrail is a rail-to-rail input, unity-gain buffer for the ADC of a wearable ECG patch on SKY130. It takes the electrode front end's output, follows it from 0.15 V to VDD - 0.15 V, and drives the ADC's 5 pF sampling capacitor through its closed sampling gate. It runs from one rail of 1.1 V to 1.3 V between 0 C and 70 C and holds its distortion below -55 dBc for 0.8 Vpp at 2 kHz. Between samples it sleeps at under a nanoampere at the typical corner (`en` low), and it wakes within 2 us.
 
-The input stage is a complementary pair of bulk-driven transistors. Their gates are held at the rails and the signal drives their wells, so the stage works with less than one threshold of headroom. Both pairs carry the whole input range, so no pair hands over inside the signal swing. A tail-current switch, gated by the P pair's own forward bias, hands part of the P tail to the N pair below the input range and stays under 1 % of the tail inside the signal swing. A folded-cascode stage sums the pairs' currents, and a pfet_01v8 common-source stage with Miller compensation gives the second gain stage.
+The input stage is a complementary pair of bulk-driven transistors. Their gates are held at the rails and the signal drives their wells, so the stage works with less than one threshold of headroom. Both pairs carry the whole input range, so no pair hands over inside the signal swing. A tail-current switch, gated by the P pair's own forward bias, hands part of the P tail to the N pair below the input range and hands nothing inside it. A folded-cascode stage sums the pairs' currents, and a pfet_01v8 common-source stage with Miller compensation gives the second gain stage. In power-down, switches inside the bias generator and the output stage pull every bias gate to its off rail, hold the reference pin at ground and leave `out` at high impedance.
 
 ```
-  ibias -->+--------------+  pb pc nb nc
-           | halrail_bias |----------+-----------------+-----------------+
+  ibias -->+--------------+  pb pc nb nc                         pb en enb
+  en ----->| halrail_bias |----------+-----------------+-----------------+
            +--------------+          |                 |                 |
            +----------------+  dna   |  +-------------+-+   o1   +-------+-----+  out   +--------------+
   inp ---->| halrail_inpair |  dnb   +->| halrail_fold  |------->| halrail_out |---+--->| halrail_load |---> cs
@@ -15,88 +15,106 @@ The input stage is a complementary pair of bulk-driven transistors. Their gates 
         |  +----------------+                                                    |
         +------------------------------ unity-gain feedback ---------------------+
 ```
-
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/halrail.toml` and `signoff run signoff/core.toml` on a clean clone of commit 442501f, both of which ended in SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum, the crossing corners, the input range out to both rails, the fitted model and the main curves. The input pair and the summing stage are simulated as drawn and extracted by Magic (capacitance only), and the bias generator, the output stage and the sampling load from their schematics with estimated wire loads. signoff's status text reads "on the schematic" for such a mix. The worst value of each corner is given.
+Every figure below comes from run C, the CI run (`.ci/run`) on a clean clone of commit c45ac25 with an empty HOME, in which `signoff run` of `signoff/halrail.toml`, `signoff/core.toml` and `signoff/blocks.toml` all ended in SIGNOFF PASS. It took 428 s on 8 cores. The input pair, the summing stage, the bias generator and the output stage are simulated as drawn and extracted by Magic (capacitance only), and the sampling load from its schematic. signoff's status text reads "on the schematic" for such a mix. The worst value of each corner is given. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum, the crossing corners, the input range out to both rails, the fitted model and the main curves.
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.3 V, 70 C |
 |---|---|---|---|---|
-| THD, 2 kHz, 0.8 Vpp (dBc) | at most -55 | -92.1 | -85.9 | -84.5 |
-| THD over 20 mismatch samples (dBc) | at most -55 | -62.7 | -62.1 | -63.9 |
-| Open-loop DC gain at 0.15 V, mid-supply, VDD - 0.15 V (dB) | at least 60 | 68.6 | 67.2 | 63.5 |
-| Spread of that gain (dB) | at most 6 | 2.2 | 4.9 | 2.0 |
-| Unity-gain bandwidth into 5 pF (MHz) | at least 1.5 | 2.24 | 2.08 | 2.21 |
-| Unity-gain bandwidth, drawn core configuration (MHz) | at least 1.5 | 2.24 | 2.08 | 2.21 |
-| Phase margin (deg) | at least 55 | 63.1 | 64.2 | 62.6 |
-| Settling of a 0.5 V step to 0.1 % (us) | at most 2 | 0.57 | 0.58 | 0.54 |
-| Supply current (uA) | at most 90 | 60.0 | | |
-| Tracking error over the input range (mV) | at most 10 | 0.48 | 1.31 | 2.23 |
-| Largest bulk-source forward bias (mV) | at most 400 | 309 | 367 | 277 |
-| Power-up time to 1 mV (us) | at most 20 | 1.05 | 0.94 | 1.18 |
-| Real-number model against the transistors, 0.1 % settling time error (%) | at most 15 | 3.3 | 4.3 | 1.6 |
-| Input-referred noise at 1 kHz, stretch (nV/rtHz) | at most 150 | 586 | 509 | 688 |
-| THD, 2 kHz, 1.0 Vpp, stretch (dBc) | at most -50 | -89.3 | | |
-| Input current at 70 C, reported (nA) | | 7.5 | 9.4 | 6.0 |
-| Untrimmed offset, mean and 3 sigma of 20 samples (mV) | | 0.7 +/- 15.2 | | |
-| Area of the input pair and of the summing stage (um2) | | 4221 and 3621 | | |
+| THD, 2 kHz, 0.8 Vpp (dBc) | at most -55 | -92.8 | -86.6 | -84.8 |
+| THD over 20 mismatch samples (dBc) | at most -55 | -61.6 | -59.9 | -63.6 |
+| Open-loop DC gain at 0.15 V, mid-supply, VDD - 0.15 V (dB) | at least 60 | 68.9 | 67.7 | 63.5 |
+| Spread of that gain (dB) | at most 6 | 2.2 | 4.7 | 2.1 |
+| Unity-gain bandwidth into 5 pF (MHz) | at least 1.5 | 2.21 | 2.09 | 2.13 |
+| Unity-gain bandwidth, drawn core configuration (MHz) | at least 1.5 | 2.32 | 2.17 | 2.24 |
+| Phase margin (deg) | at least 55 | 63.2 | 63.6 | 63.6 |
+| Settling of a 0.5 V step to 0.1 % (us) | at most 2 | 0.58 | 0.59 | 0.55 |
+| Supply current (uA) | at most 90 | 60.6 | | |
+| Tracking error over the input range (mV) | at most 10 | 0.48 | 1.25 | 2.22 |
+| Largest bulk-source forward bias (mV) | at most 400 | 310 | 368 | 278 |
+| Power-up time to 1 mV (us) | at most 20 | 1.03 | 0.90 | 1.19 |
+| Real-number model against the transistors, 0.1 % settling time error of a 0.5 V step (%) | at most 15 | 3.4 | 3.6 | 2.7 |
+| The same for a 20 mV step at mid-supply (%) | at most 15 | 5.6 | 6.2 | 6.9 |
+| Supply current in power-down (nA) | at most 200, and 5 at tt | 0.47 | 0.26 | 29.2 |
+| Wake-up to 1 mV from `en` rising (us) | at most 10 | 1.66 | 1.38 | 1.99 |
+| Back on a 2 kHz sine within 1 mV after a sleep (us) | at most 10 | 1.70 | 1.59 | 2.00 |
+| Current into `out` in power-down (nA) | at most 100 | 0.09 | 0.05 | 3.9 |
+| Bias generator alone, mirrored unit current error (%) | at most 15 | 3.6 | 10.9 | 3.9 |
+| Output stage alone, gain from `o1` to `out` (dB) | at least 18 | 23.1 | 24.9 | 20.2 |
+| Input-referred noise at 1 kHz, stretch (nV/rtHz) | at most 150 | 589 | 516 | 687 |
+| THD, 2 kHz, 1.0 Vpp, stretch (dBc) | at most -50 | -89.8 | | |
+| Input current at 70 C, reported (nA) | | 7.8 | 10.0 | 6.1 |
+| Untrimmed offset, mean and 3 sigma of 20 samples (mV) | | -1.2 +/- 13.9 | | |
+| Rejection of a ripple on `vdd` at 100 Hz, 10 kHz, 1 MHz, reported (dB) | | 47.7, 44.3, 8.7 | 46.4, 43.5, 8.6 | 45.7, 43.2, 8.3 |
+| Rejection of a ripple on `vss` at 100 Hz, 10 kHz, 1 MHz, reported (dB) | | 48.3, 48.2, 19.0 | 47.1, 46.7, 12.8 | 46.6, 46.5, 19.8 |
+| Forward bias during a 0.5 V step that ends at a range end, reported (mV) | | 380 | 478 | 300 |
+| Area of the input pair, summing stage, bias generator and output stage (um2) | | 4221, 3621, 752 and 2190 | | |
 
-The loop gain is measured by double injection at the break between `out` and `inn`, and the gain margin (16 dB or more) is printed beside the phase margin. The mismatch rows of the slow and fast corners are the project's own, because the locked row samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The input current at 70 C is taken with each corner's process and supply, and holds the extracted devices' junctions and the input wells' side walls and leakage.
+The rows of the 20 mV step, of power-down, and of the bias generator and the output stage alone are the project's own, beside the specification's. The loop gain is measured by double injection at the break between `out` and `inn`, and the gain margin (16.5 dB or more) is printed beside the phase margin. The mismatch rows of the slow and fast corners are the project's own, because the locked row samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The input current at 70 C is taken with each corner's process and supply, and holds the extracted devices' junctions and the input wells' side walls and leakage.
 
-The drawn core's own configuration, `signoff/core.toml`, passes with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match for both cells and `ugb_core` met at every corner. The whole buffer also meets every binding row at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`). The real-number model (`model/halrail.sv`) is fitted at each corner from simulations of the buffer with the core extracted, and its 0.1 % settling time at `cs` agrees with the transistors' within 4.3 %. Its long sweeps are in `doc/model_sweeps.md`. What is still open stands in `signoff/pending`, and that is the noise stretch row alone.
+The drawn core's own configuration, `signoff/core.toml`, and the drawn bias generator and output stage's configuration, `signoff/blocks.toml`, pass with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match for every cell. The short testbenches and the power-down testbenches also meet every binding row at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`, which says what ran there: no mismatch, no model and no noise). The real-number model (`model/halrail.sv`) is fitted at each corner from simulations of the buffer with its four blocks extracted, and its 0.1 % settling time at `cs` agrees with the transistors' within 3.6 % on a 0.5 V step and within 6.9 % on a 20 mV step. Its long sweeps are in `doc/model_sweeps.md`. What is still open stands in `signoff/pending`, and that is the noise stretch row alone, so every configuration reads SIGNOFF PASS.
 
 ## Layout
 
-The input pair (left) and the summing stage (right) are drawn by `layout/halrail_inpair.tcl` and `layout/halrail_fold.tcl` from the kit's device generators. Each P half (ABBA) sits in its own n-well tied to its input, and each N half in its own p-well island over one deep n-well. The tail units, the switch pair, the top sources, the cascodes and the bottom sinks are interdigitated or common-centroid, with dummies at the ends of every matched row.
+Every block of the buffer is drawn by one Magic script from the kit's device generators: the input pair (`layout/halrail_inpair.tcl`), the summing stage (`layout/halrail_fold.tcl`), the bias generator (`layout/halrail_bias.tcl`) and the output stage (`layout/halrail_out.tcl`). Each P half of the input pair (ABBA) sits in its own n-well tied to its input, and each N half in its own p-well island over one deep n-well. The mirrors are built from fingers of one size, interdigitated or common-centroid with dummies at the ends of every matched row, and the output stage's sink fingers stand on both sides of their diode. The load stands for the ADC's sampling network and stays a schematic.
 
 <img src="doc/halrail_inpair.png" width="45%"> <img src="doc/halrail_fold.png" width="45%">
 
+<img src="doc/halrail_bias.png" width="45%"> <img src="doc/halrail_out.png" width="45%">
+
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13 (for the model), Magic, Netgen, KLayout with its Python module, Python 3 with `venv`, GNU make and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows and parts stand in `signoff/pending`, the verdict of `signoff/halrail.toml` is SIGNOFF OPEN.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13 (for the model), Magic, Netgen, KLayout with its Python module, Python 3 with `venv`, GNU make and the sign-off command `signoff`, which judges every check. Only a run whose last line reads SIGNOFF PASS is signed off. A binding row or a part that stands in `signoff/pending` turns the verdict into SIGNOFF OPEN, while a stretch row there gates nothing.
 
-Set up and run the follower over its input range at the typical corner:
+Set up the Python environment (numpy and pytest in `build/venv`) and draw the four layouts into `build/layout/`:
+
+```
+make setup
+make layout
+```
+
+Run the follower over its input range at the typical corner:
 
 ```
 make follower
 ```
 
-Run the measurement tests, draw the core and run both sign-offs, then print what is still open:
+Run the tests, every sign-off, and print what is still open:
 
 ```
 make check
 ```
 
-`make setup` alone creates `build/venv` with numpy and pytest, and `make layout` writes both layouts into `build/layout/`. `make sim BENCH=thd CORNER=ss_cold` runs one testbench at one corner, and `make sim BENCH=model` fits the real-number model at that corner and steps it against the transistors. `make sweep-stage1`, `make sweep-offset`, `make sweep-range` and `make sweep-margins` run the input-range sweeps, `make crossings` runs the short testbenches at corners where process, supply and temperature pull apart, and `make model-sweeps` runs the long sweeps and spectra on the model fitted at the three corners. These are too long for CI and rewrite their pages in `doc/` (`JOBS=2` sets the cores). `make layout-png` redraws the layout pictures, and `make datasheet-plots` (after `make model-sweeps`) redraws the datasheet's curves, with matplotlib in `build/venv`.
+`make sim BENCH=thd CORNER=ss_cold` runs one testbench at one corner, and `make sim BENCH=model` fits the real-number model at that corner and steps it against the transistors. `make sweep-stage1`, `make sweep-offset`, `make sweep-range` and `make sweep-margins` run the input-range sweeps, `make crossings` runs the short testbenches at corners where process, supply and temperature pull apart, and `make model-sweeps` runs the long sweeps and spectra on the model fitted at the three corners. These are too long for CI and rewrite the tables of their pages in `doc/` (`JOBS=2` sets the cores). `make layout-png` redraws the layout pictures, and `make datasheet-plots` (after `make model-sweeps`) redraws the datasheet's curves, with matplotlib in `build/venv`.
 
-halrail holds no logic, since the tail switch is continuous and the sampling gate is held closed, so there is no logic testbench or flow.
+halrail holds no logic. The tail switch is continuous, the sampling gate is held closed, and `en` is a static level.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `blocks/` | One hand-written SPICE subcircuit for each block, and the top level `halrail.spice` with the input wells' junctions |
-| `layout/` | One Magic script for each drawn block |
-| `bench/` | ngspice testbenches (`openloop`, `thd`, `settle`, `follow`, `startup`, `noise`, `wells`, and the sweeps `stage1`, `offsetsweep`, `inputrange`, `margins`) and their shared fixture |
+| `layout/` | One Magic script for each drawn block, and their shared painting procedures (`paint.tcl`) |
+| `bench/` | ngspice testbenches (`openloop`, `thd`, `settle`, `follow`, `startup`, `noise`, `wells`, `psrr`, `stepbias`, `openref`), the power-down testbenches (`powerdown`, `outleak`, `wakesine`) with their fixture of separate supplies, the drawn blocks' own testbenches (`biascell`, `outcell`), the sweeps (`stage1`, `offsetsweep`, `inputrange`, `margins`), the shared fixture, and `probes.py`, which finds the extracted fingers of each device that a sweep probes |
 | `model/` | Real-number model `halrail.sv` and its testbench `halrail_tb.sv` (Icarus), the parameter fit (`fit.py`), and the `model` command testbench (`bench.py`) with its ngspice decks in `model/spice/` |
 | `measure/` | Loop gain by double injection, THD, settling time and gain spread, run after the testbenches |
-| `tests/` | pytest tests of `measure/` and of the model's fit and numerics, their cases in `tests/cases/` (generated by `tests/cases/make_cases.py`, which a test runs again), planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configurations of the buffer (`halrail.toml`) and of the drawn core (`core.toml`), the locked limits and the pending list |
-| `scripts/` | Input-range sweeps (`sweeps.py`), crossing corners (`crossings.py`) and model sweeps (`model_sweeps.py`) outside CI, with their shared run helpers (`runs.py`), the layout pictures (`layout_png.py`) and the datasheet curves (`datasheet_plots.py`) |
+| `tests/` | pytest tests of `measure/`, of the model's fit and numerics and of the finger probes, their cases in `tests/cases/` (generated by `tests/cases/make_cases.py`, which a test runs again), planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configurations of the buffer (`halrail.toml`), of the drawn core (`core.toml`) and of the drawn bias generator and output stage (`blocks.toml`), the locked limits and the pending list |
+| `scripts/` | Input-range sweeps (`sweeps.py`), crossing corners (`crossings.py`) and model sweeps (`model_sweeps.py`) outside CI, which fill the tables of their pages, with their shared run helpers (`runs.py`), the layout pictures (`layout_png.py`) and the datasheet curves (`datasheet_plots.py`) |
 | `doc/` | Datasheet (`datasheet.md`) and its curves in `doc/plots/`, design review table (`design_review.rst`), design failures (`failures.md`), the sweep pages (`sweep_stage1.md`, `sweep_offset.md`, `sweep_range.md`, `margins.md`, `model_sweeps.md`), the crossing corners (`crossings.md`) and the layout pictures |
 
 ## Blocks
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `halrail` | `vdd vss inp inn out ibias` | Top level with the input wells' junction side walls and leakage |
-| `halrail_bias` | `vdd vss ibias pb pc nb nc` | Mirrors the 1 uA reference into the gate voltages of the PMOS sources and cascodes and the NMOS sinks and cascodes |
+| `halrail` | `vdd vss inp inn out ibias en` | Top level with the input wells' junction side walls and leakage |
+| `halrail_bias` | `vdd vss ibias en enb pb pc nb nc` | Mirrors the 1 uA reference into the gate voltages of the PMOS sources and cascodes and the NMOS sinks and cascodes. Holds the enable inverter, the power-down pulls of `pb`, `pc`, `nb`, `nc` and `ibias`, and the wake-up current. Drawn. |
 | `halrail_inpair` | `vdd vss inp inn pb nb dna dnb dpa dpb tp tn` | P pair (pfet_01v8, W = 240 um, L = 0.15 um), N pair (nfet_01v8 in isolated p-wells, W = 40 um, L = 1 um), 8 uA tails and the tail switch. Drawn. |
 | `halrail_fold` | `vdd vss dna dnb dpa dpb pb pc nc o1` | 10 uA top sources, cascodes and the low-voltage cascode mirror that gives `o1`. Drawn. |
-| `halrail_out` | `vdd vss o1 out pb` | pfet_01v8 common-source stage (W = 300 um, L = 0.18 um) with a 20 uA sink, 2.2 pF MIM Miller capacitor and a 7 kohm poly nulling resistor |
+| `halrail_out` | `vdd vss o1 out pb en enb` | pfet_01v8 common-source stage (W = 300 um, L = 0.18 um) with a 20 uA sink, 2.2 pF MIM Miller capacitor, a 7 kohm poly nulling resistor and the power-down pulls of `ob` and `o1`. Drawn. |
 | `halrail_load` | `in cs vdd vss` | Closed sampling gate (nfet 60 um, pfet 120 um, L = 0.35 um, 3.6 kohm at mid-supply, ss_cold) and 5 pF of MIM capacitance |
 
-The N pair's drains fold into the top of the summing stage and the P pair's into the bottom. `o1` is in the branch fed by `dna` and `dpa`, so `out` follows `inp`. The extracted input pair carries the wells' area capacitance, so the top level adds only their side walls and leakage, from copies of the kit's `pd2nw` and `pw2dn` cards with the area capacitance removed (and, for `pw2dn`, its series resistance, see `doc/failures.md`).
+Every current mirror is built from repeated fingers of one size, the same in the schematic and in the drawing: a PMOS finger of W = 8 um, L = 4 um and an NMOS finger of W = 1 um, L = 2 um, two of which carry the 1 uA of the reference. The N pair's drains fold into the top of the summing stage and the P pair's into the bottom. `o1` is in the branch fed by `dna` and `dpa`, so `out` follows `inp`. The extracted input pair carries the wells' area capacitance, so the top level adds only their side walls and leakage, from copies of the kit's `pd2nw` and `pw2dn` cards with the area capacitance removed (and, for `pw2dn`, its series resistance, see `doc/failures.md`).
 
 ## References
 

@@ -1,6 +1,6 @@
 # halrail datasheet
 
-halrail is a unity-gain buffer with a rail-to-rail input for the ADC of a wearable ECG patch, on SKY130. It follows the electrode front end's output and drives the ADC's 5 pF sampling capacitor through the ADC's closed sampling gate. The input stage is a complementary pair of bulk-driven transistors, whose wells carry the signal while their gates are held at the rails, with a tail-current switch that hands part of the P tail to the N pair below the input range. A folded-cascode stage sums the pairs, and a pfet_01v8 common-source stage with Miller compensation drives the output. The buffer runs from one supply of 1.1 V to 1.3 V between 0 C and 70 C, takes 60 uA, and keeps its distortion below -55 dBc for 0.8 Vpp at 2 kHz.
+halrail is a unity-gain buffer with a rail-to-rail input for the ADC of a wearable ECG patch, on SKY130. It follows the electrode front end's output and drives the ADC's 5 pF sampling capacitor through the ADC's closed sampling gate. The input stage is a complementary pair of bulk-driven transistors, whose wells carry the signal while their gates are held at the rails, with a tail-current switch that hands part of the P tail to the N pair below the input range. A folded-cascode stage sums the pairs, and a pfet_01v8 common-source stage with Miller compensation drives the output. The buffer runs from one supply of 1.1 V to 1.3 V between 0 C and 70 C, takes 61 uA, and keeps its distortion below -55 dBc for 0.8 Vpp at 2 kHz. With `en` low it sleeps at under 1 nA at the typical corner, and it is back within 2 us of `en` rising.
 
 ## Pins
 
@@ -10,10 +10,11 @@ halrail is a unity-gain buffer with a rail-to-rail input for the ADC of a wearab
 | `vss` | supply | 0 V | Ground and substrate |
 | `inp` | input | 0 V to VDD, specified over 0.15 V to VDD - 0.15 V | Signal input. Drives the wells of the P and N input devices. |
 | `inn` | input | as `inp` | Feedback input. Connect it to `out` for unity gain. |
-| `out` | output | from 0.2 mV to 4.3 mV above ground up to 1.6 mV to 6.4 mV below VDD | Buffer output, to the ADC's sampling gate |
-| `ibias` | input | 1 uA | Bias reference current, sourced into the pin from `vdd` |
+| `out` | output | from 0.2 mV to 4.3 mV above ground up to 1.7 mV to 6.3 mV below VDD | Buffer output, to the ADC's sampling gate. High impedance in power-down. |
+| `ibias` | input | 1 uA | Bias reference current, sourced into the pin. Held at `vss` in power-down. |
+| `en` | input | CMOS level on `vdd` | High runs the buffer, low puts it into power-down. |
 
-The output limits are the follower's output with its input at 0 V and at VDD, from the DC sweeps of the `model` testbench at the three corners in run A (see Characteristics).
+The output limits are the follower's output with its input at 0 V and at VDD, from the DC sweeps of the `model` testbench at the three corners in run C (see Characteristics).
 
 ## Operating conditions
 
@@ -26,90 +27,116 @@ The output limits are the follower's output with its input at 0 V and at VDD, fr
 | Load: closed sampling gate and sampling capacitor | | 5 | | pF |
 | Input range, specified | 0.15 | | VDD - 0.15 | V |
 
-The load is the ADC's sampling gate (nfet_01v8_lvt 60 um and pfet_01v8_lvt 120 um at L = 0.35 um) and 5 pF of MIM capacitance, as in `blocks/halrail_load.spice`. Every figure below is taken with this load and the 10 kohm source. The testbenches feed `ibias` through 100 Mohm and 1 pF.
+The load is the ADC's sampling gate (nfet_01v8_lvt 60 um and pfet_01v8_lvt 120 um at L = 0.35 um) and 5 pF of MIM capacitance, as in `blocks/halrail_load.spice`. Every figure below is taken with this load and the 10 kohm source. The testbenches feed `ibias` through 100 Mohm and 1 pF, and `en` through 10 kohm from `vdd` (1 kohm and 50 ns edges in the power-down testbenches).
 
 ## Characteristics
 
-The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.3 V, 70 C, low resistors and capacitors). Min and Max are the smallest and largest values that the three corners printed, Typ is the worst value at tt, and the crossing column give the range over the twelve corners of `doc/crossings.md`, where process, supply, temperature and the passives pull apart. "Extracted" means that the input pair and the summing stage are simulated as drawn and extracted by Magic (capacitance only), with the bias generator, the output stage and the load from their schematics with estimated wire loads. Every figure is on the transistors unless it says model.
+The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.3 V, 70 C, low resistors and capacitors). Min and Max are the smallest and largest values that the three corners printed, Typ is the worst value at tt, and the crossing column gives the range over the twelve corners of `doc/crossings.md`, where process, supply, temperature and the passives pull apart. The input pair, the summing stage, the bias generator and the output stage are simulated as drawn and extracted by Magic (capacitance only), and the load from its schematic. Every figure is on the transistors unless it says model.
 
-Unless named otherwise, the figures come from run A, `signoff run signoff/halrail.toml -j 2` and `signoff run signoff/core.toml -j 2` on a clean clone of commit 442501f, both of which ended in SIGNOFF PASS. The crossing figures come from `make crossings` at commit 508f336.
+Unless named otherwise, the figures come from run C, the CI run (`.ci/run`) on a clean clone of commit c45ac25 with an empty HOME, in which `signoff run signoff/halrail.toml`, `signoff run signoff/core.toml` and `signoff run signoff/blocks.toml` all ended in SIGNOFF PASS. The crossing figures come from `make crossings` at commit 63daf65, which simulates the same circuit.
 
-| Figure | Condition | Min | Typ | Max | Crossings | Limit | Source |
-|---|---|---|---|---|---|---|---|
-| THD (dBc) | 2 kHz, 0.8 Vpp at mid-supply | -92.1 | -92.1 | -84.5 | -92.2 to -82.4 | at most -55 | extracted, run A |
-| THD over 20 mismatch samples, worst (dBc) | as above | -63.9 | -62.7 | -62.1 | not run | at most -55 | extracted, run A |
-| THD (dBc) | 2 kHz, 1.0 Vpp, tt | | -89.3 | | -89.8 to -67.5 | at most -50, stretch | extracted, run A |
-| Open-loop DC gain (dB) | input at 0.15 V, mid-supply, VDD - 0.15 V | 63.5 | 68.6 | 72.1 | 63.3 to 72.0 | at least 60 | extracted, run A |
-| Gain spread over those points (dB) | | 2.0 | 2.2 | 4.9 | 1.7 to 4.9 | at most 6 | extracted, run A |
-| Unity-gain bandwidth (MHz) | into the load, three input levels | 2.08 | 2.24 | 2.43 | 1.76 to 2.59 | at least 1.5 | extracted, run A |
-| Phase margin (deg) | three input levels | 62.6 | 63.1 | 72.8 | 57.7 to 68.9 | at least 55 | extracted, run A |
-| Gain margin (dB) | three input levels | 16.1 | 17.4 | 36.2 | not recorded | none | extracted, run A |
-| Settling to 0.1 % at `cs` (us) | 0.5 V step about mid-supply, rising and falling | 0.29 | 0.57 | 0.58 | 0.47 to 0.66 | at most 2 | extracted, run A |
-| Supply current (uA) | | 56.1 | 60.0 | 63.8 | 56.1 to 63.8 | at most 90 at tt | extracted, run A |
-| Tracking error (mV) | 0.15 V to VDD - 0.15 V | 0.48 | 0.48 | 2.23 | 0.53 to 2.23 | at most 10 | extracted, run A |
-| Bulk-source forward bias (mV) | 0.15 V to VDD - 0.15 V | 277 | 309 | 367 | 274 to 369 | at most 400 | extracted, run A |
-| Power-up to 1 mV (us) | VDD ramp, three input levels | 0.87 | 1.05 | 1.18 | 0.86 to 1.26 | at most 20 | extracted, run A |
-| Input current at 70 C (nA) | 0.15 V to VDD - 0.15 V, largest | 6.0 | 7.5 | 9.4 | 4.3 to 13.1 | reported | extracted, run A |
-| Untrimmed offset (mV) | mid-supply, 20 samples at tt | | 0.72 mean, 15.2 at 3 sigma | | not run | reported | extracted, run A |
-| Input-referred noise at 1 kHz (nV/rtHz) | estimate from `.noise` | 509 | 586 | 688 | not run | at most 150, stretch, missed | extracted, run A |
-| Model's 0.1 % settling time against the transistors (%) | 0.5 V step at `cs`, rising and falling | 0.74 | 3.3 | 4.3 | not run | at most 15 | model and extracted, run A |
+| Figure | Condition | Min | Typ | Max | Crossings | Limit |
+|---|---|---|---|---|---|---|
+| THD (dBc) | 2 kHz, 0.8 Vpp at mid-supply | -92.8 | -92.8 | -84.8 | -93.5 to -82.0 | at most -55 |
+| THD over 20 mismatch samples, worst (dBc) | as above | -63.6 | -61.6 | -59.9 | not run | at most -55 |
+| THD (dBc) | 2 kHz, 1.0 Vpp, tt | | -89.8 | | -90.9 to -67.0 | at most -50, stretch |
+| Open-loop DC gain (dB) | input at 0.15 V, mid-supply, VDD - 0.15 V | 63.5 | 68.9 | 72.4 | 63.3 to 72.6 | at least 60 |
+| Gain spread over those points (dB) | | 2.1 | 2.2 | 4.7 | 1.8 to 4.7 | at most 6 |
+| Unity-gain bandwidth (MHz) | into the load, three input levels | 2.09 | 2.21 | 2.39 | 1.71 to 2.53 | at least 1.5 |
+| Phase margin (deg) | three input levels | 63.2 | 63.2 | 72.3 | 57.7 to 69.5 | at least 55 |
+| Gain margin (dB) | three input levels | 16.5 | 17.5 | 36.5 | not recorded | none |
+| Settling to 0.1 % at `cs` (us) | 0.5 V step about mid-supply, rising and falling | 0.31 | 0.58 | 0.59 | 0.44 to 0.69 | at most 2 |
+| Supply current (uA) | running | | 60.6 | | 56.3 to 64.9 | at most 90 at tt |
+| Tracking error (mV) | 0.15 V to VDD - 0.15 V | 0.48 | 0.48 | 2.22 | 0.53 to 2.22 | at most 10 |
+| Bulk-source forward bias (mV) | 0.15 V to VDD - 0.15 V, DC | 278 | 310 | 368 | 274 to 370 | at most 400 |
+| Bulk-source forward bias during steps (mV) | 0.5 V steps that end at 0.15 V and VDD - 0.15 V | 300 | 380 | 478 | not run | reported |
+| Bulk-source forward bias during steps (mV) | full-range steps | 316 | 456 | 543 | not run | reported |
+| Power-up to 1 mV (us) | VDD ramp, three input levels | 0.85 | 1.03 | 1.19 | 0.86 to 1.23 | at most 20 |
+| Input current at 70 C (nA) | 0.15 V to VDD - 0.15 V, largest | 6.1 | 7.8 | 10.0 | 4.4 to 13.8 | reported |
+| Untrimmed offset (mV) | mid-supply, 20 samples at tt | | -1.2 mean, 13.9 at 3 sigma | | not run | reported |
+| Input-referred noise at 1 kHz (nV/rtHz) | estimate from `.noise` | 516 | 589 | 687 | not run | at most 150, stretch, missed |
+| Supply current in power-down (nA) | `en` low, three input levels | 0.21 | 0.47 | 29.2 | 0.26 to 29.2 | at most 200, and 5 at tt |
+| Wake-up to 1 mV (us) | `en` rising, three input levels | 1.30 | 1.66 | 1.99 | 1.38 to 2.12 | at most 10 |
+| Return to the awake waveform within 1 mV (us) | `en` low for 100 us in a 2 kHz, 0.8 Vpp sine | 1.59 | 1.70 | 2.00 | 1.25 to 2.00 | at most 10 |
+| Current into `out` in power-down (nA) | `out` held at 0.15 V and VDD - 0.15 V | 0.015 | 0.093 | 3.9 | 0.05 to 3.9 | at most 100 |
+| Model's 0.1 % settling time against the transistors (%) | 0.5 V step at `cs`, rising and falling | 0.69 | 3.4 | 3.6 | not run | at most 15 |
+| Model's 0.1 % settling time against the transistors (%) | 20 mV step at mid-supply | 3.7 | 5.6 | 6.9 | not run | at most 15 |
 
-The mismatch rows at ss_cold and ff_hot are the project's own, because the specification samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included. It is an estimate, because ngspice has no periodic noise analysis, and it misses the stretch limit by a factor of about four, because bulk drive divides the input transconductance by about four and 84 % of the noise at tt is flicker noise of the N pair.
+The mismatch rows at ss_cold and ff_hot are the project's own, because the specification samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included. It is an estimate, because ngspice has no periodic noise analysis, and it misses the stretch limit by a factor of about four, because bulk drive divides the input transconductance by about four.
 
-A falling step of more than about 0.2 V is slewed by the output stage's class-A sink (2.3 V/us to 2.9 V/us into the load), and the output transistor's gate has to come back from cut-off at its end. A 0.5 V falling step therefore undershoots by 129 mV to 161 mV at `cs` before it settles, within 0.58 us at every corner. A rising step does not overshoot by more than 0.1 mV. These figures come from the `steps.txt` records of the `model` testbench, in the runs of `make datasheet-plots` (tt) and `make model-sweeps` (ss_cold and ff_hot).
+A falling step of more than about 0.2 V is slewed by the output stage's class-A sink (2.2 V/us to 2.8 V/us into the load), and the output transistor's gate has to come back from cut-off at its end. A 0.5 V falling step therefore undershoots by 120 mV to 160 mV at `cs` before it settles, within 0.59 us at every corner. A rising step overshoots by 0.05 mV or less. These figures come from the `steps.txt` records of the `model` testbench in run C.
 
-The offset is reported as it comes, without trim, as the mean and 3 sigma of 20 fixed-seed mismatch samples at tt. It includes the drop across the 10 kohm source resistor (10 uV for every nA of input current). Over the input range, the offset of one sample moves by 0.42 mV on average and by 1.7 mV at most (`doc/sweep_offset.md`).
+The offset is reported as it comes, without trim, as the mean and 3 sigma of 20 fixed-seed mismatch samples at tt. It includes the drop across the 10 kohm source resistor (10 uV for every nA of input current). Over the 0.8 Vpp swing at tt, the offset of one sample moves by 0.44 mV on average and by 0.85 mV at most (1.05 mV at most at ss_cold), from `make sweep-offset` on the schematic netlists (`doc/sweep_offset.md`, which names its run).
+
+## Power-down
+
+With `en` low, switches inside the bias generator pull the PMOS source and cascode gates (`pb`, `pc`) to `vdd` and the NMOS sink and cascode gates (`nb`, `nc`) to `vss`, and a switch holds `ibias` at `vss`, which also turns the reference diode off. In the output stage the sink's gate is pulled to `vss` and the output transistor's gate `o1` to `vdd`, so `out` is left at high impedance. Every switch sits beside the signal path, never in it, and is narrow and long, because it hangs on a bias net while the buffer runs. An inverter in the bias generator makes `enb` from `en`.
+
+The supply current in power-down counts only what flows into the buffer's own `vdd` pin. In the `powerdown` testbench the 1 uA reference comes from a PMOS mirror on the patch's supply, with its own compliance, and while the buffer sleeps that current flows through the pin's switch into `vss`. Switch the patch's reference off with `en` so that it does not burn its 1 uA in the switch.
+
+`out` keeps its voltage while the buffer sleeps, held by the sampling capacitor, and draws only the leakage of the output devices and of the `inn` wells (3.9 nA at most, at ff_hot). A sleeping buffer still hangs its 2.2 pF Miller capacitor, its `inn` wells and its output drains on `out`, so two buffers must not share one ADC input: give each buffer its own sampling gate.
+
+When `en` rises, the 1 uA reference alone would need about 9 us to pull `pb` down to its value, because `pb` holds about 17 pF of gate (estimated from the gate area of its devices). A wake-up current therefore pulls `pb` down while `nb` is still low and stops by itself once the sink mirror has started, before `pb` reaches its value. A weak always-on branch senses `nb` for it, and its current is part of the running supply current. The output is back within 1 mV of its final value 1.3 us to 2.0 us after the enable's midpoint at every corner, and a buffer put to sleep in the middle of a 2 kHz sine follows the sine again within 2.0 us.
+
+## Supply rejection
+
+The `psrr` testbench puts a ripple on `vdd` and then on `vss` of the running follower at mid-supply and reads it at `cs`. The figures below are from run C, as rejection in dB.
+
+| Ripple on | Frequency | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `vdd` | 100 Hz | 47.7 | 46.4 | 45.7 |
+| `vdd` | 10 kHz | 44.3 | 43.5 | 43.2 |
+| `vdd` | 1 MHz | 8.7 | 8.6 | 8.3 |
+| `vss` | 100 Hz | 48.3 | 47.1 | 46.6 |
+| `vss` | 10 kHz | 48.2 | 46.7 | 46.5 |
+| `vss` | 1 MHz | 19.0 | 12.8 | 19.8 |
+
+At low frequency the rejection from `vdd` is the first stage's gain (47.9 dB at mid-supply at tt in `doc/sweep_stage1.md`), because the output transistor's gate has to move with `vdd` to hold its current, and that gate is the first stage's output. At 1 MHz the loop gain is small, so a ripple on `vdd` reaches `cs` nearly as it is. Keep the buffer's supply quiet above a few hundred kHz, for example with the patch's own regulator and decoupling.
+
+## Faults at the pins
+
+With `ibias` open the buffer does not stop, but it no longer works as a follower. The wake-up branch then holds `pb` partly on, the supply current falls to 5.4 uA to 21.5 uA, and the output misses its input by 46 mV to 458 mV (testbench `openref`, run C). A missing reference can therefore be seen as a low supply current.
+
+During a step the output lags the input, so for a few hundred nanoseconds the wells see the input while the sources still sit where the output was. A 0.5 V falling step that ends at 0.15 V drives the P pair's forward bias up to 478 mV at ss_cold, and a full-range step up to 543 mV, where the DC bound is 400 mV (testbench `stepbias`, 2 ns steps, run C). The well junctions then conduct briefly and draw a little charge from the source.
 
 ## Input range to both rails
 
-Both pairs conduct over the whole input range, and the signal moves only their wells. The forward bias of a pair is its source-to-well voltage, which the specification bounds at 400 mV over 0.15 V to VDD - 0.15 V. The table gives the typical corner from 0 V to VDD. The forward bias and the input current (positive into `inp`) come from `make sweep-range` at commit 30fda5f on the extracted core (`doc/sweep_range.md`), and the summed bulk transconductance of one N and one P input device and the current that the tail switch hands to the N tail from `make sweep-stage1` at commit 508f336 on the schematic netlists (`doc/sweep_stage1.md`).
+Both pairs conduct over the whole input range, and the signal moves only their wells. The forward bias of a pair is its source-to-well voltage, which the specification bounds at 400 mV over 0.15 V to VDD - 0.15 V. `doc/sweep_range.md` gives the forward bias and the input current from 0 V to VDD at every corner and at 70 C, and `doc/sweep_stage1.md` the summed bulk transconductance and the current that the tail switch hands to the N tail, both on the extracted core. Each page names the run that made its tables.
 
-| Input (V) | P forward bias (mV) | N forward bias (mV) | Summed gmbs (uS) | Switch current (nA) | Input current at 70 C (nA) |
-|---|---|---|---|---|---|
-| 0.00 | 379.1 | -541.8 | 44.8 | 398 | -4.84 |
-| 0.05 | 344.6 | -500.9 | 43.8 | 234 | -1.96 |
-| 0.10 | 309.2 | -459.3 | 42.8 | 127 | -0.79 |
-| 0.15 | 273.0 | -417.7 | 41.9 | 64 | -0.32 |
-| 0.30 | 160.2 | -292.8 | 39.7 | 9 | -0.02 |
-| 0.60 | -79.1 | -46.9 | 37.6 | 6 | 0.01 |
-| 0.90 | -331.6 | 192.2 | 37.8 | 6 | 0.38 |
-| 1.05 | -461.8 | 308.5 | 38.6 | 6 | 7.50 |
-| 1.10 | -505.7 | 346.7 | 39.0 | 6 | 20.3 |
-| 1.15 | -549.7 | 384.6 | 39.4 | 6 | 54.3 |
-| 1.20 | -592.6 | 422.2 | 40.0 | 6 | 141.4 |
+At tt the forward bias stays under 400 mV from 0 V to 1.15 V and reaches 424 mV with the input at VDD. Inside the specified range the bound holds at every corner and at the twelve crossing corners. Beyond it, toward a rail, the forward-biased junctions draw current from the source, and at 70 C the input current rises to 147 nA at VDD at tt, which is 1.5 mV of error through a 10 kohm source.
 
-At tt the forward bias stays under 400 mV from 0 V to 1.15 V, and reaches 422 mV with the input at VDD. At ss_cold it stays under 400 mV from 0.15 V to 1.0 V, and reaches 468 mV (P pair) at 0 V and 446 mV (N pair) at VDD. At ff_hot it stays under 400 mV from 0 V to VDD. Inside the specified range the bound holds at every corner and at the twelve crossing corners. Beyond it, toward a rail, the forward-biased junctions draw current from the source, and at 70 C the input current rises from 7.5 nA at VDD - 0.15 V to 141 nA at VDD at tt, and to 173 nA at VDD at ss_cold. Through a 10 kohm source that is 1.4 mV to 1.7 mV of error.
-
-The summed transconductance moves by 19 % between its smallest and largest value from rail to rail at tt, and no pair hands over inside the signal. The tail switch starts to hand current to the N pair below about 0.25 V, and it hands 0.4 uA, 5 % of the 8 uA P tail, with the input at 0 V. Over the 0.8 Vpp swing at tt (0.2 V to 1.0 V) it hands 6 nA to 30 nA, under 0.4 % of the tail.
+The tail switch starts to hand current to the N pair below about 0.15 V and hands 0.12 uA to 0.30 uA of the 8 uA P tail with the input at 0 V. Over 0.15 V to VDD - 0.15 V it hands 3.5 nA or less at every corner, under 0.05 % of the tail.
 
 ## Real-number model
 
-`model/halrail.sv` is a real-number SystemVerilog model of the follower for long sweeps and for system simulation. It holds the input-referred offset as a polynomial of the input level, the open-loop gain and two poles as tables over seven input levels, a delay that stands for the loop's higher poles, a soft slew limit on the first stage and a second pole that follows the output transistor's current, so that a falling output cannot outrun the sink. The output clips at the measured swing limits, and the sampling gate and capacitor form a third pole to `cs`. It runs in Icarus Verilog (`iverilog -g2012`) with a fixed step of 1 ns set by its testbench `model/halrail_tb.sv`, reads its parameters from a file given by `+params=FILE`, and stops on a missing or incomplete parameter file and on any non-finite output.
+`model/halrail.sv` is a real-number SystemVerilog model of the follower for long sweeps and for system simulation. It holds the input-referred offset as a polynomial of the input level, the open-loop gain and two poles as tables over seven input levels, a delay that stands for the loop's higher poles, the loop's zero at the sampling gate's pole (above it the gate's resistance hides the 5 pF from `out`), a soft slew limit on the first stage and a second pole that follows the output transistor's current, so that a falling output cannot outrun the sink. The output clips at the measured swing limits, and the sampling gate and capacitor form a third pole to `cs`. It runs in Icarus Verilog (`iverilog -g2012`) with a fixed step of 1 ns set by its testbench `model/halrail_tb.sv`, reads its parameters from a file given by `+params=FILE`, and stops on a missing or incomplete parameter file and on any non-finite output.
 
-The `model` testbench of `signoff/halrail.toml` fits the parameters at each corner from transistor simulations of the whole buffer with the core extracted: the loop gain by double injection and the gate's transfer at seven input levels, a DC sweep of the follower from 0 V to VDD, and full-swing steps for the slew rates. It then steps the model and the transistors by 0.5 V. The fitted parameters of run A are listed below, with the gain and poles at mid-supply.
+The `model` testbench of `signoff/halrail.toml` fits the parameters at each corner from transistor simulations of the whole buffer with its four blocks extracted: the loop gain by double injection and the gate's transfer at seven input levels, a DC sweep of the follower from 0 V to VDD, and full-swing steps for the slew rates. It then steps the model and the transistors by 0.5 V about mid-supply and by 20 mV at mid-supply. The fitted parameters of run C are listed below, with the gain and poles at mid-supply.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DC gain at mid-supply (dB) | 70.8 | 71.4 | 65.6 |
-| First pole at mid-supply (Hz) | 752 | 586 | 1423 |
-| Second pole at mid-supply (MHz) | 6.94 | 6.91 | 6.75 |
-| Gate pole at mid-supply (MHz) | 91 | 7.8 | 281 |
-| Delay at mid-supply (ns) | 7.2 | 0.0 | 11.0 |
-| First-stage slew rate (V/us) | 6.36 | 5.45 | 7.17 |
-| Sink slew rate (V/us) | 2.33 | 2.34 | 2.89 |
-| Output with the input at 0 V (mV) | 0.98 | 0.24 | 4.30 |
-| Output with the input at VDD (V) | 1.1979 | 1.0936 | 1.2984 |
-| Offset at mid-supply, constant term (uV) | 242 | -707 | 2011 |
-| 0.1 % settling at `cs`, rising, transistors and model (us) | 0.336 and 0.326 | 0.384 and 0.367 | 0.293 and 0.295 |
-| 0.1 % settling at `cs`, falling, transistors and model (us) | 0.571 and 0.590 | 0.584 and 0.559 | 0.538 and 0.530 |
+| DC gain at mid-supply (dB) | 71.0 | 71.8 | 65.6 |
+| First pole at mid-supply (Hz) | 742 | 656 | 1363 |
+| Second pole at mid-supply (MHz) | 6.68 | 3.86 | 6.53 |
+| Gate pole and loop zero at mid-supply (MHz) | 91 | 7.8 | 281 |
+| Delay at mid-supply (ns) | 9.0 | 7.9 | 10.8 |
+| First-stage slew rate (V/us) | 6.29 | 5.47 | 6.92 |
+| Sink slew rate (V/us) | 2.27 | 2.20 | 2.83 |
+| Output with the input at 0 V (mV) | 0.97 | 0.23 | 4.31 |
+| Output with the input at VDD (V) | 1.1979 | 1.0937 | 1.2983 |
+| Offset at mid-supply, constant term (uV) | 236 | -669 | 1979 |
+| 0.1 % settling at `cs`, 0.5 V rising, transistors and model (us) | 0.338 and 0.329 | 0.372 and 0.358 | 0.314 and 0.312 |
+| 0.1 % settling at `cs`, 0.5 V falling, transistors and model (us) | 0.583 and 0.603 | 0.591 and 0.607 | 0.546 and 0.532 |
+| 0.1 % settling, 20 mV rising, transistors and model (us) | 0.323 and 0.341 | 0.445 and 0.428 | 0.324 and 0.346 |
+| 0.1 % settling, 20 mV falling, transistors and model (us) | 0.325 and 0.340 | 0.450 and 0.422 | 0.325 and 0.345 |
 
 To run the model yourself, fit it at a corner with `make sim BENCH=model CORNER=tt`, which leaves `halrail_params.txt` in the run folder, and compile `model/halrail.sv` and `model/halrail_tb.sv` with Icarus. The testbench takes a PWL file (`+pwl=FILE`) or a sine (`+sine +offset= +amplitude= +frequency=`), a stop time (`+stop=`) and an output file (`+out=`).
 
-The long sweeps on the model (the follower over the full input range, THD against amplitude, a coherent spectrum of 2^16 points and settling against step size) are in `doc/model_sweeps.md`. There the model reads -91.6 dBc, -85.5 dBc and -84.7 dBc of THD at 0.8 Vpp at tt, ss_cold and ff_hot, where the transistors of run A read -92.1 dBc, -85.9 dBc and -84.5 dBc, and it meets -55 dBc up to 1.1 Vpp at every corner. Inside 0.15 V to VDD - 0.15 V its DC tracking error is within 10 uV of the transistors'. Toward the rails the model holds its tables at their end values, so it does not show the transistors' loss of gain there.
+The long sweeps on the model (the follower over the full input range, THD against amplitude, a coherent spectrum of 2^16 points and settling against step size) are in `doc/model_sweeps.md`, with the model fitted at the three corners. That page names its runs and compares the model's THD at 0.8 Vpp with the transistors'. Toward the rails the model holds its tables at their end values, so it does not show the transistors' loss of gain there.
 
 ## Curves
 
-The curves are drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`), which runs `signoff sim signoff/halrail.toml openloop` and `model` at tt on the extracted core and reads the arrays that `make model-sweeps` writes. The pictures below come from `make datasheet-plots` at commit 0f6c48e, with the model sweeps of commit aee7443, and each picture names its commit.
+The curves are drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`), which runs `signoff sim signoff/halrail.toml openloop` and `model` at tt with the four blocks extracted and reads the arrays that `make model-sweeps` writes. Each picture names the commit of the run that drew it (5f0ba0b), and the model sweeps behind the THD curve are those of `doc/model_sweeps.md`.
 
 ![Loop gain and phase at three input levels](plots/loop_gain.png)
 
@@ -121,11 +148,15 @@ The curves are drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`), w
 
 ## Layout
 
-The input pair and the summing stage are drawn in Magic from the kit's device generators by `layout/halrail_inpair.tcl` and `layout/halrail_fold.tcl`. Both are DRC clean in the kit's KLayout deck and in Magic's rules and match their schematics in LVS (`signoff/core.toml`, run A). The bias generator, the output stage and the load are not drawn.
+Every block of the buffer is drawn in Magic from the kit's device generators, one script for each: `layout/halrail_inpair.tcl`, `layout/halrail_fold.tcl`, `layout/halrail_bias.tcl` and `layout/halrail_out.tcl`. Each mirror is built from fingers of one size, the same in the schematic and in the drawing, interdigitated or common-centroid with dummies at both ends. The input pair and the summing stage are DRC clean in the kit's KLayout deck and in Magic's rules and match their schematics in LVS (`signoff/core.toml`), and so are the bias generator and the output stage (`signoff/blocks.toml`), in run C. The load stands for the ADC's sampling network and is not drawn.
 
 | Cell | Bounding box area (um2) |
 |---|---|
 | `halrail_inpair` | 4221 |
 | `halrail_fold` | 3621 |
+| `halrail_bias` | 752 |
+| `halrail_out` | 2190 |
 
 <img src="halrail_inpair.png" width="45%"> <img src="halrail_fold.png" width="45%">
+
+<img src="halrail_bias.png" width="45%"> <img src="halrail_out.png" width="45%">
