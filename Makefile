@@ -39,8 +39,9 @@ sim: setup
 # Drawn core, one Magic script for each block
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && $(MAGIC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	test -s $@
 

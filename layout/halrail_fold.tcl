@@ -199,6 +199,10 @@ foreach y [list $yNtap $yPtap] {
     }
 }
 
+# End the folding nodes' ports on m2 at the right edge, where the demodulating chopper is placed
+set rightEdge [expr {$ringOut + 0.18}]
+set edgeReach [expr {$rightEdge - 0.25}]
+
 # Wire the top sources on three tracks a row
 puts "halrail_fold: wiring the top sources"
 set dnaX -2.145
@@ -225,6 +229,11 @@ foreach {y side order} $rows {
     rect m1 $ringX [expr {$y - 0.5}] $last [expr {$y + 0.5}]
 }
 
+# Bring dna and dnb out to the right edge on the lowest row's straps
+foreach y [list [expr {$row4 + 0.8}] [expr {$row4 - 0.8}]] {
+    rect m2 $dnbX [expr {$y - 0.2}] $rightEdge [expr {$y + 0.2}]
+}
+
 # Join the gates of each facing pair of rows on one pb bar
 set pbX -19.305
 foreach y [list $row1 $row3] {
@@ -235,44 +244,41 @@ foreach y [list $row1 $row3] {
 }
 trunk $pbX [expr {$yTop + 0.385}] [expr {$bar - 0.2}] {}
 
-# Run dna and dnb down to the cascodes
-set pmosTrack [expr {$pcascode + 2.0}]
+# Join the rows' dna and dnb straps
 set centers [list $row1 $row2 $row3 $row4]
-trunk $dnaX [expr {$row1 + 1.2}] [expr {$pmosTrack - 0.2}] \
-    [concat [lmap y $centers {expr {$y + 0.8}}] $pmosTrack]
+trunk $dnaX [expr {$row1 + 1.2}] [expr {$row4 + 0.6}] [lmap y $centers {expr {$y + 0.8}}]
 foreach x [list -$dnbX $dnbX] {
-    trunk $x [expr {$row1 - 0.4}] [expr {$pmosTrack - 0.2}] \
-        [concat [lmap y $centers {expr {$y - 0.8}}] $pmosTrack]
+    trunk $x [expr {$row1 - 0.4}] [expr {$row4 - 1.0}] [lmap y $centers {expr {$y - 0.8}}]
 }
 
-# Wire the cascode sources, and run the drains straight down on m1 to keep o1 and mb short
+# Run the cascode drains straight down on m1 to keep o1 and mb short
 puts "halrail_fold: wiring the cascodes"
-set dpbX 11.7
-set nmosTrack [expr {$ncascode - 1.5}]
 set pmosBottom [expr {$pcascode - 6.0}]
 set pmosTop [expr {$pcascode + 6.0}]
 set nmosTop [expr {$ncascode + 3.0}]
 set nmosBottom [expr {$ncascode - 3.0}]
 set drains(A) {}
 set drains(B) {}
-set outputSources {}
+set cascodeSources(A) {}
+set cascodeSources(B) {}
 foreach {x half} $islands {
     set islandContacts [contacts $x 2 4]
-    set islandSources [pick $islandContacts {0 2 4}]
-    if {$half eq "A"} {
-        lappend outputSources {*}$islandSources
-    } else {
-        set side [expr {$x < 0 ? -1 : 1}]
-        strap $pmosTrack 0.4 $islandSources [expr {$side * $dnbX}]
-        strap $nmosTrack 0.4 $islandSources [expr {$side * $dpbX}]
-    }
+    lappend cascodeSources($half) {*}[pick $islandContacts {0 2 4}]
     foreach drain [pick $islandContacts {1 3}] {
         rect m1 [expr {$drain - 0.115}] $nmosTop [expr {$drain + 0.115}] $pmosBottom
         lappend drains($half) $drain
     }
 }
-strap $pmosTrack 0.4 $outputSources
-strap $nmosTrack 0.4 $outputSources
+
+# Strap the cascode sources of each half out to the right edge as fa, fb, ga and gb
+set faTrack [expr {$pcascode + 2.0}]
+set fbTrack [expr {$pcascode - 2.0}]
+set gbTrack [expr {$ncascode + 1.5}]
+set gaTrack [expr {$ncascode - 1.5}]
+strap $faTrack 0.4 $cascodeSources(A) $edgeReach
+strap $fbTrack 0.4 $cascodeSources(B) $edgeReach
+strap $gbTrack 0.4 $cascodeSources(B) $edgeReach
+strap $gaTrack 0.4 $cascodeSources(A) $edgeReach
 
 # Join the o1 drains on m1 and the mb drains on m2
 set o1 [lsort -real $drains(A)]
@@ -302,8 +308,12 @@ set sinkTop [expr {$sinks + 4.5}]
 set first [lindex $sinkContacts 0]
 set last [lindex $sinkContacts end]
 strap [expr {$sinks - 2.5}] 0.8 [pick $sinkContacts {0 1 3 5 7 9 10}]
-strap [expr {$sinks + 2.0}] 0.4 [pick $sinkContacts {4 6}]
-strap [expr {$sinks + 0.5}] 0.4 [pick $sinkContacts {2 8}]
+
+# Strap dpa and dpb out to the right edge
+strap [expr {$sinks + 2.0}] 0.4 [pick $sinkContacts {4 6}] $edgeReach
+strap [expr {$sinks + 0.5}] 0.4 [pick $sinkContacts {2 8}] $edgeReach
+
+# Join the sink gates and tie the dummies to vss
 rect m1 [expr {[lindex $sinkContacts 1] + 0.165}] [expr {$sinkTop + $nfetPad - 0.115}] \
     [expr {[lindex $sinkContacts 9] - 0.165}] [expr {$sinkTop + $nfetPad + 0.115}]
 tiegate $first $sinkTop [expr {$nfetPad + 0.115}]
@@ -311,11 +321,7 @@ tiegate $last $sinkTop [expr {$nfetPad + 0.115}]
 rect m1 -$ringX [expr {$sinks - 0.5}] $first [expr {$sinks + 0.5}]
 rect m1 $ringX [expr {$sinks - 0.5}] $last [expr {$sinks + 0.5}]
 
-# Run dpa, dpb and mb down to the sinks
-trunk 0 [expr {$nmosTrack + 0.2}] [expr {$sinks + 1.8}] [list $nmosTrack [expr {$sinks + 2.0}]]
-foreach x [list -$dpbX $dpbX] {
-    trunk $x [expr {$nmosTrack + 0.2}] [expr {$sinks + 0.3}] [list $nmosTrack [expr {$sinks + 0.5}]]
-}
+# Run mb down to the sink gates
 set mbX -6.435
 set mbGate [expr {$sinkTop + $nfetPad}]
 rect m1 [expr {$mbX - 0.82}] [expr {$mbGate - 0.4}] [expr {$mbX - 0.38}] [expr {$mbGate + 0.115}]
@@ -326,10 +332,15 @@ trunk $mbX [expr {$mbGate - 0.35}] [expr {$yPtap + 0.2}] [list $yPtap]
 puts "halrail_fold: labelling the ports"
 pin vdd metal1 0 $yTop
 pin vss metal1 0 $yBottom
-pin dna metal3 $dnaX $row2
-pin dnb metal3 $dnbX $row2
-pin dpa metal3 0 [expr {$ncascode - 3.6}]
-pin dpb metal3 $dpbX [expr {$ncascode - 3.6}]
+set edgePin [expr {$rightEdge - 0.3}]
+pin dna metal2 $edgePin [expr {$row4 + 0.8}]
+pin dnb metal2 $edgePin [expr {$row4 - 0.8}]
+pin fa metal2 $edgePin $faTrack
+pin fb metal2 $edgePin $fbTrack
+pin gb metal2 $edgePin $gbTrack
+pin ga metal2 $edgePin $gaTrack
+pin dpa metal2 $edgePin [expr {$sinks + 2.0}]
+pin dpb metal2 $edgePin [expr {$sinks + 0.5}]
 pin pb metal3 $pbX $yTop
 pin pc metal1 0 [expr {$pmosTop + $pfetPad}]
 pin nc metal1 0 [expr {$nmosBottom - $nfetPad}]
