@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := halrail_inpair halrail_fold halrail_bias halrail_out
 
-.PHONY: setup follower sim test signoff check layout layout-png sweep-stage1 sweep-offset sweep-range sweep-margins crossings model-sweeps datasheet-plots clean
+.PHONY: setup follower sim test signoff check logic layout layout-png sweep-stage1 sweep-offset sweep-range sweep-margins crossings model-sweeps datasheet-plots clean
 
 # Python with numpy and pytest for the measurements
 setup: $(VENV)/ready
@@ -29,12 +29,25 @@ $(VENV)/plotting: $(VENV)/ready
 	touch $@
 
 # The follower over its input range at the typical corner
-follower: setup
+follower: setup logic
 	signoff sim $(CONFIG) follow --corner tt
 
 # One testbench at one corner, e.g. make sim BENCH=thd CORNER=ss_cold
-sim: setup
+sim: setup logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Control logic RTL for d_cosim in ngspice, compiled by Verilator
+# Icarus runs only once in an ngspice process, so it serves the logic's own
+# testbenches and Verilator the buffer's.
+logic: build/logic/halrail_ctrl.so
+
+build/logic/halrail_ctrl.so: logic/halrail_ctrl.sv
+	rm -rf build/logic/cosim $@
+	mkdir -p build/logic/cosim
+	cp $< build/logic/cosim/halrail_ctrl.v
+	cd build/logic/cosim && ngspice vlnggen -Wall halrail_ctrl.v > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
+	test -s build/logic/cosim/halrail_ctrl.so || { tail -n 20 build/logic/cosim/vlnggen.log; exit 1; }
+	mv build/logic/cosim/halrail_ctrl.so $@
 
 # Drawn core, one Magic script for each block
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -52,13 +65,13 @@ layout-png: layout
 test: setup
 	python -m pytest -q -p no:cacheprovider tests
 
-signoff: setup layout
+signoff: setup logic layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 	signoff run signoff/blocks.toml
 
 # Tests, every sign-off, then what is still open
-check: test layout
+check: test logic layout
 	status=0; \
 	signoff run $(CONFIG) || status=$$?; \
 	signoff run signoff/core.toml || status=$$?; \

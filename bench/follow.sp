@@ -6,6 +6,10 @@
 .include ../blocks/halrail_fold.spice
 .include ../blocks/halrail_out.spice
 .include ../blocks/halrail_load.spice
+.include ../blocks/halrail_chopin.spice
+.include ../blocks/halrail_chopmid.spice
+.include ../blocks/halrail_phase.spice
+.include ../blocks/halrail_ctrl.spice
 .include ../blocks/halrail.spice
 
 * full-range step down at 5 us, then a slow ramp up and back
@@ -23,8 +27,8 @@ tran 0.2u 420u 0 0.2u
 
 * tracking error and forward bias over the ramps
 let error = abs(v(out) - v(src))
-let forward_p = max(v(xbuf.tp) - v(inp), v(xbuf.tp) - v(inn))
-let forward_n = max(v(inp) - v(xbuf.tn), v(inn) - v(xbuf.tn))
+let forward_p = max(v(xbuf.tp) - v(xbuf.ia), v(xbuf.tp) - v(xbuf.ib))
+let forward_n = max(v(xbuf.ia) - v(xbuf.tn), v(xbuf.ib) - v(xbuf.tn))
 let forward = max(forward_p, forward_n)
 let error_max = -1
 let forward_max = -1

@@ -6,6 +6,10 @@
 .include ../blocks/halrail_fold.spice
 .include ../blocks/halrail_out.spice
 .include ../blocks/halrail_load.spice
+.include ../blocks/halrail_chopin.spice
+.include ../blocks/halrail_chopmid.spice
+.include ../blocks/halrail_phase.spice
+.include ../blocks/halrail_ctrl.spice
 .include ../blocks/halrail.spice
 
 vin src 0 {vdd/2}
@@ -30,8 +34,8 @@ dc vin 0 $&top 0.05
 
 * take forward bias in mV and input current in nA
 let level = v(src)
-let forward_p = max(v(xbuf.tp) - v(inp), v(xbuf.tp) - v(inn)) * 1000
-let forward_n = max(v(inp) - v(xbuf.tn), v(inn) - v(xbuf.tn)) * 1000
+let forward_p = max(v(xbuf.tp) - v(xbuf.ia), v(xbuf.tp) - v(xbuf.ib)) * 1000
+let forward_n = max(v(xbuf.ia) - v(xbuf.tn), v(xbuf.ib) - v(xbuf.tn)) * 1000
 let current = (v(src) - v(inp)) / 10e3 * 1e9
 
 * check that the sweep ends at the supply

@@ -6,17 +6,24 @@
 .include ../blocks/halrail_fold.spice
 .include ../blocks/halrail_out.spice
 .include ../blocks/halrail_load.spice
+.include ../blocks/halrail_chopin.spice
+.include ../blocks/halrail_chopmid.spice
+.include ../blocks/halrail_phase.spice
+.include ../blocks/halrail_ctrl.spice
 .include ../blocks/halrail.spice
 
 * supply and enable, ibias left unconnected
 vdd vdd 0 {vdd}
 vss vss 0 0
 ren vdd en 10k
+rchop chop 0 1k
+rclk clk 0 1k
+cph ph 0 50f
 
 * follower with a 0.5 V step up at 20 us
 vin src 0 pwl(0 {vdd/2-0.25} 20u {vdd/2-0.25} 20.01u {vdd/2+0.25} 40u {vdd/2+0.25})
 rsrc src inp 10k
-xbuf vdd vss inp inn out ibias en halrail
+xbuf vdd vss inp inn out ibias en chop clk ph halrail
 xload out cs vdd vss halrail_load
 vfb out inn 0
 

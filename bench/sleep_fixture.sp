@@ -14,8 +14,13 @@ xmsets2 ibias set patch patch sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 a
 rref patch ibias 100meg
 cref patch ibias 1p
 
+* unchopped, clock held low, ph into the controller's input
+vchop chop 0 0
+vclk clk 0 0
+cph ph 0 50f
+
 * buffer and its load
 rsrc src inp 10k
 ren drive en 1k
-xbuf vdd vss inp inn out ibias en halrail
+xbuf vdd vss inp inn out ibias en chop clk ph halrail
 xload out cs patch vss halrail_load

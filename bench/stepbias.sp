@@ -6,6 +6,10 @@
 .include ../blocks/halrail_fold.spice
 .include ../blocks/halrail_out.spice
 .include ../blocks/halrail_load.spice
+.include ../blocks/halrail_chopin.spice
+.include ../blocks/halrail_chopmid.spice
+.include ../blocks/halrail_phase.spice
+.include ../blocks/halrail_ctrl.spice
 .include ../blocks/halrail.spice
 
 * 0.5 V steps that end at each end of the range, then full-range steps, 10 ns edges
@@ -22,8 +26,8 @@ set num_threads=1
 tran 2n 20u 0 2n
 
 * largest forward bias of either pair: 0.5 V steps, full-range steps, and at rest after a step
-let forward_p = max(v(xbuf.tp) - v(inp), v(xbuf.tp) - v(inn))
-let forward_n = max(v(inp) - v(xbuf.tn), v(inn) - v(xbuf.tn))
+let forward_p = max(v(xbuf.tp) - v(xbuf.ia), v(xbuf.tp) - v(xbuf.ib))
+let forward_n = max(v(xbuf.ia) - v(xbuf.tn), v(xbuf.ib) - v(xbuf.tn))
 let forward = max(forward_p, forward_n)
 let step = -1
 let full = -1

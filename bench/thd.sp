@@ -6,6 +6,10 @@
 .include ../blocks/halrail_fold.spice
 .include ../blocks/halrail_out.spice
 .include ../blocks/halrail_load.spice
+.include ../blocks/halrail_chopin.spice
+.include ../blocks/halrail_chopmid.spice
+.include ../blocks/halrail_phase.spice
+.include ../blocks/halrail_ctrl.spice
 .include ../blocks/halrail.spice
 
 * sine of vpp at mid-supply, one period to settle and four to measure

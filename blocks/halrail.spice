@@ -1,19 +1,25 @@
 * halrail buffer
 
-.subckt halrail vdd vss inp inn out ibias en
+.subckt halrail vdd vss inp inn out ibias en chop clk ph
 
 xbias vdd vss ibias en enb pb pc nb nc halrail_bias
-xpair vdd vss inp inn pb nb dna dnb dpa dpb tp tn halrail_inpair
-xfold vdd vss dna dnb dpa dpb pb pc nc o1 halrail_fold
+xpair vdd vss ia ib pb nb dna dnb dpa dpb tp tn halrail_inpair
+xfold vdd vss dna dnb dpa dpb fa fb ga gb pb pc nc o1 halrail_fold
 xout vdd vss o1 out pb en enb halrail_out
+
+* choppers and their phases
+xctrl vdd vss clk en chop request halrail_ctrl
+xphase vdd vss chop request ph pha phb pha_n phb_n qa qb qa_n qb_n halrail_phase
+xchopin vdd vss inp inn ia ib pha phb pha_n phb_n halrail_chopin
+xchopmid vdd vss dna dnb dpa dpb fa fb ga gb qa qb qa_n qb_n halrail_chopmid
 
 * input well junctions, sized from the drawn wells
 * The extracted input pair carries each well's area capacitance, so these
 * junctions add only the side walls and the leakage.
-xwpa vss inp halrail_nwell area=181.2 perim=78.4 $ two P halves' n-wells to substrate
-xwpb vss inn halrail_nwell area=181.2 perim=78.4
-xwna inp vdd halrail_pwell area=102.8 perim=65.4 $ two N halves' p-wells to deep n-well
-xwnb inn vdd halrail_pwell area=102.8 perim=65.4
+xwpa vss ia halrail_nwell area=181.2 perim=78.4 $ two P halves' n-wells to substrate
+xwpb vss ib halrail_nwell area=181.2 perim=78.4
+xwna ia vdd halrail_pwell area=102.8 perim=65.4 $ two N halves' p-wells to deep n-well
+xwnb ib vdd halrail_pwell area=102.8 perim=65.4
 
 .ends halrail
 

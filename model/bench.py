@@ -45,10 +45,14 @@ def environment(name):
 def simulate(root, directory, header, netlist, name):
     # Wrap one deck with the corner's models and the cells, and run it alone
     deck = directory / f"{name}.sp"
+    logic = directory / "halrail_ctrl.spice"
+    logic.write_text((root / "blocks" / "halrail_ctrl.spice").read_text(encoding="ascii").replace("$ROOT", str(root)),
+                     encoding="ascii")
     deck.write_text(
         f"* halrail model fit, {name}\n"
         f".include {header}\n"
         f".include {netlist}\n"
+        f".include {logic}\n"
         f".include {root / 'blocks' / 'halrail.spice'}\n"
         f".include {root / 'bench' / 'fixture.sp'}\n"
         f".include {root / 'model' / 'spice' / f'{name}.sp'}\n"

@@ -156,3 +156,15 @@ Magic extracts 92.6 fF of wiring capacitance between `cc` and `o1`, in parallel 
 At ss_cold the model settled a 20 mV step at mid-supply to 0.1 % in 0.358 us and 0.375 us, where the transistors took 0.446 us and 0.451 us, while the 0.5 V step agreed. The gate's transfer from `out` to `cs` is a single pole to four digits, but the sampling gate also puts a zero into the loop gain at that pole: above it, the gate's resistance hides the 5 pF from `out`. At ss_cold that zero (7.8 MHz) sits near the crossover (2.2 MHz). The fit had no zero, so it took the phase lead as a higher second pole (6.85 MHz) and wanted a negative delay, which sat on its 0 ns bound, and the model's step was better damped than the transistors' (0.46 % of overshoot against 1.3 % to 1.4 %).
 
 Fix: the fit and the model carry a zero at the measured gate pole. The grid search of the fit is also followed by a bounded Levenberg-Marquardt polish, because the second pole and the delay trade off along a narrow valley and the grid could stop on its side, at five times the lowest error (tt, near VDD). The row `model_small_step` holds the 20 mV step to 15 %. The figures come from `python3 -m model.bench` rerun on the transistor records of `signoff sim signoff/halrail.toml model` at each corner, with the old and the new fit.
+
+## Control logic stuck after the first analysis
+
+The control logic ran in ngspice as its RTL through `d_cosim` with Icarus. Icarus runs only once in an ngspice process: a second analysis in the same deck found the logic with no ports ("mismatched XSPICE/co-simulator input counts: 3/0"), and a second transient hung in the `tran`-then-`tran`, `op`-then-`tran` and `tran`-`reset`-`tran` decks. Many testbenches loop over analyses (`startup`, `powerdown`, `outleak`, `modechange`). A missing `.vvp` file also only printed "Unable to open input file" and let ngspice exit 0.
+
+Fix: `make logic` compiles the same RTL with Verilator through ngspice's `vlnggen` script into `build/logic/halrail_ctrl.so`, which `d_cosim` loads and which runs again in every analysis. Icarus still runs the logic's own testbenches and its reset test (`python3 -m logic.bench`), where it starts every flip-flop unknown. The rule deletes the old library first, so a failed build can't leave a stale one.
+
+## Mode-change figure of exactly zero
+
+The first `modechange` testbench printed `settle_mv = 0` at every corner. Its sample vectors were made with `vector(80)`, which holds 0 to 79 rather than zeros, and were filled with `let toggled[n] = ...`, which assigns nothing when the index is a vector. Both runs compared the same counting vector.
+
+Fix: the vectors are made as `vector(80) * 0` and filled with `let toggled[$&n] = ...`. A hand-run copy of the fixed deck at tt printed each pair of samples, and 10 us after each change the error matched its reference within the 1 uV to which `meas` gives the samples, so the nominal figure is still 0.
