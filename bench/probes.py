@@ -139,10 +139,27 @@ def expand(indent, name, kind, paths, top, cells, schematics):
     return [indent + line for line in lines], [path for path, _, _, _ in fingers]
 
 
+def inline(path, cells):
+    # Copy an included file's lines in its place, with its own includes and the project's root
+    # Cell files that the netlist replaces are left out.
+    text = path.read_text().replace("$ROOT", str(ROOT))
+    included_cells = read_spice(text)[1]
+    if included_cells and set(included_cells) <= set(cells):
+        return []
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            lines += inline((path.parent / words[1]).resolve(), cells)
+        else:
+            lines.append(line)
+    return lines
+
+
 def assemble(deck, header, netlist, schematics):
     # Put the corner's models and cells in place of the deck's own, and expand its probes
     lines = deck.read_text().splitlines()
-    top, cells = read_spice(netlist.read_text())
+    cells = read_spice(netlist.read_text())[1]
     out = [lines[0], f".include {header}", f".include {netlist}"]
     probes = []
     for line in lines[1:]:
@@ -150,15 +167,13 @@ def assemble(deck, header, netlist, schematics):
         if words and words[0].lower() == ".lib":
             continue
         if words and words[0].lower() == ".include":
-            path = (deck.parent / words[1]).resolve()
-            included_top, included_cells = read_spice(path.read_text())
-            if included_cells and set(included_cells) <= set(cells):
-                continue
-            top += included_top
-            cells = {**included_cells, **cells}
-            line = f".include {path}"
+            for included in inline((deck.parent / words[1]).resolve(), cells):
+                if included.split()[:1] != [".end"]:
+                    out.append(included)
+            continue
         out.append(line)
-    top += read_spice("\n".join(out))[0]
+    top, included_cells = read_spice("\n".join(out))
+    cells = {**included_cells, **cells}
     for number, line in enumerate(out):
         match = PROBE.match(line)
         if match:

@@ -102,7 +102,7 @@ def labels(deck):
     schematics = {}
     for path in sorted((ROOT / "blocks").glob("*.spice")):
         schematics.update(probes.read_spice(path.read_text())[1])
-    top, found = probes.read_spice((ROOT / "bench/fixture.sp").read_text())[0], {}
+    top, found = probes.read_spice((ROOT / "bench/buffer.sp").read_text())[0], {}
     for match in filter(None, map(probes.PROBE.match, (ROOT / deck).read_text().splitlines())):
         names = []
         for path in match["paths"].split():

@@ -1,7 +1,7 @@
 # Tests of the finger probes of the sweep testbenches
 import pytest
 
-from bench.probes import ProbeError, assemble, devices, expand, map_fingers, read_spice
+from bench.probes import ROOT, ProbeError, assemble, devices, expand, map_fingers, read_spice
 
 SCHEMATIC = """* pair and tail
 .subckt pair vdd vss inp inn tail da db
@@ -108,10 +108,33 @@ def test_deck_takes_the_netlist(tmp_path):
                     "*probe pb_mv margin xdut.xmb\nprint pb_mv\n.endc\n.end\n")
     text, probes = assemble(deck, tmp_path / "header.spice", tmp_path / "cells.spice", read_spice(SCHEMATIC)[1])
     lines = text.splitlines()
-    assert lines[:4] == ["* margins", f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}",
-                         f".include {tmp_path / 'fixture.sp'}"]
+    assert lines[:3] == ["* margins", f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}"]
+    assert lines[3:3 + len(TOP.splitlines())] == TOP.splitlines()
     assert "let pb_mv[1] = @m.xdut.x3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x3.msky130_fd_pr__nfet_01v8[vdsat]" in lines
     assert probes == ["pb_mv: xdut.xmb -> xdut.x2 xdut.x3"]
+
+
+def test_nested_include_and_root(tmp_path):
+    print("assembling a deck whose fixture includes the buffer and names the project's root")
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "buffer.sp").write_text(TOP + "* logic at $ROOT/build\n")
+    (tmp_path / "bench" / "fixture.sp").write_text("* fixture\n.include buffer.sp\nvclk clk 0 0\n")
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    deck = tmp_path / "bench" / "deck.sp"
+    deck.write_text("* margins\n.include fixture.sp\n.control\nop\n*probe pb_mv margin xdut.xmb\nprint pb_mv\n.endc\n.end\n")
+    text, probes = assemble(deck, tmp_path / "header.spice", tmp_path / "cells.spice", read_spice(SCHEMATIC)[1])
+    assert f"* logic at {ROOT}/build" in text.splitlines()
+    assert "vclk clk 0 0" in text.splitlines()
+    assert probes == ["pb_mv: xdut.xmb -> xdut.x2 xdut.x3"]
+
+
+def test_missing_include_fails(tmp_path):
+    print("assembling a deck whose fixture is missing")
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* margins\n.include no_such_fixture.sp\n.end\n")
+    with pytest.raises(OSError):
+        assemble(deck, tmp_path / "header.spice", tmp_path / "cells.spice", read_spice(SCHEMATIC)[1])
 
 
 def test_unknown_device_fails():
