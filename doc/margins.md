@@ -20,11 +20,11 @@ The summary gives, for each corner, the smallest margin of any device at the thr
 
 <!-- table margins-summary -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/margins` at commit 63daf6554221 on 4 cores in 10 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit 870db365bfc8 on 2 cores in 17 s.
 
 | Corner | VDD (V) | Smallest margin (mV) | Device | At (V) | Under 50 mV (mV) | Largest handed current (nA) |
 |---|---|---|---|---|---|---|
-| tt | 1.20 | -77.46 | `xmswc` | 1.05 | `xmsws1` to `xmsws7` (49.96), `xmswc` (-77.46) | 0.9 |
+| tt | 1.20 | -77.46 | `xmswc` | 1.05 | `xmsws1` to `xmsws7` (49.96), `xmswc` (-77.46) | 0.8 |
 | ss_cold | 1.10 | -43.52 | `xmswc` | 0.95 | `xmswc` (-43.52) | 0.2 |
 | ff_hot | 1.30 | -102.10 | `xmswc` | 1.15 | `xmsws1` to `xmsws7` (23.29), `xmswc` (-102.10) | 3.5 |
 
@@ -34,31 +34,31 @@ Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_col
 
 <!-- table margins-tt -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/margins` at commit 63daf6554221 on 4 cores in 10 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit 870db365bfc8 on 2 cores in 17 s.
 
 | Device | 0.00 V | 0.15 V | 0.60 V | 1.05 V |
 |---|---|---|---|---|
-| `xmpa` (mV) | 168 | 213 | 308 | 374 |
-| `xmpb` (mV) | 170 | 214 | 308 | 373 |
-| `xmna` (mV) | 438 | 414 | 337 | 244 |
-| `xmnb` (mV) | 436 | 413 | 336 | 244 |
-| `xmtp1` to `xmtp16` (mV) | 713 | 669 | 571 | 503 |
+| `xmpa` (mV) | 169 | 215 | 310 | 375 |
+| `xmpb` (mV) | 172 | 215 | 310 | 375 |
+| `xmna` (mV) | 440 | 415 | 338 | 246 |
+| `xmnb` (mV) | 437 | 415 | 338 | 246 |
+| `xmtp1` to `xmtp16` (mV) | 713 | 669 | 571 | 504 |
 | `xmtn1` to `xmtn16` (mV) | 449 | 474 | 553 | 648 |
 | `xmsws1` to `xmsws7` (mV) | 112 | 87 | 50 | 50 |
 | `xmswc` (mV) | 166 | -36 | -77 | -77 |
-| `xmswd1` to `xmswd4` (mV) | 385 | 177 | 120 | 120 |
+| `xmswd1` to `xmswd4` (mV) | 385 | 176 | 120 | 120 |
 | `xmswm1` to `xmswm4` (mV) | 493 | 526 | 605 | 699 |
-| `xmta1` to `xmta20` (mV) | 57 | 58 | 59 | 60 |
-| `xmtb1` to `xmtb20` (mV) | 60 | 58 | 59 | 59 |
+| `xmta1` to `xmta20` (mV) | 56 | 57 | 58 | 58 |
+| `xmtb1` to `xmtb20` (mV) | 58 | 57 | 58 | 58 |
 | `xmca` (mV) | 163 | 396 | 428 | 461 |
 | `xmcb` (mV) | 446 | 445 | 445 | 445 |
 | `xmba` (mV) | 562 | 330 | 298 | 264 |
 | `xmbb` (mV) | 280 | 282 | 282 | 281 |
-| `xmsa` (mV) | 77 | 73 | 74 | 74 |
-| `xmsb` (mV) | 75 | 73 | 74 | 74 |
+| `xmsa` (mV) | 76 | 72 | 72 | 73 |
+| `xmsb` (mV) | 74 | 72 | 72 | 73 |
 | `xmo` (mV) | 1152 | 999 | 548 | 96 |
 | `xms1` to `xms10` (mV) | -57 | 92 | 542 | 992 |
-| Handed current (nA) | 297.1 | 0.9 | 0.2 | 0.2 |
+| Handed current (nA) | 296.0 | 0.8 | 0.2 | 0.2 |
 
 <!-- end -->
 
@@ -66,31 +66,31 @@ Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_col
 
 <!-- table margins-ss_cold -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/margins` at commit 63daf6554221 on 4 cores in 10 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit 870db365bfc8 on 2 cores in 17 s.
 
 | Device | 0.00 V | 0.15 V | 0.55 V | 0.95 V |
 |---|---|---|---|---|
-| `xmpa` (mV) | 266 | 316 | 414 | 483 |
-| `xmpb` (mV) | 267 | 315 | 411 | 480 |
-| `xmna` (mV) | 472 | 446 | 375 | 290 |
-| `xmnb` (mV) | 472 | 448 | 376 | 292 |
+| `xmpa` (mV) | 268 | 319 | 416 | 485 |
+| `xmpb` (mV) | 269 | 317 | 413 | 482 |
+| `xmna` (mV) | 474 | 448 | 376 | 292 |
+| `xmnb` (mV) | 473 | 449 | 378 | 294 |
 | `xmtp1` to `xmtp16` (mV) | 539 | 490 | 391 | 320 |
 | `xmtn1` to `xmtn16` (mV) | 346 | 371 | 444 | 530 |
 | `xmsws1` to `xmsws7` (mV) | 119 | 107 | 89 | 89 |
 | `xmswc` (mV) | 189 | -13 | -44 | -44 |
 | `xmswd1` to `xmswd4` (mV) | 410 | 204 | 164 | 164 |
-| `xmswm1` to `xmswm4` (mV) | 390 | 419 | 491 | 578 |
-| `xmta1` to `xmta20` (mV) | 55 | 57 | 58 | 58 |
-| `xmtb1` to `xmtb20` (mV) | 56 | 56 | 56 | 57 |
+| `xmswm1` to `xmswm4` (mV) | 390 | 419 | 492 | 578 |
+| `xmta1` to `xmta20` (mV) | 54 | 55 | 56 | 57 |
+| `xmtb1` to `xmtb20` (mV) | 54 | 54 | 54 | 55 |
 | `xmca` (mV) | 261 | 543 | 566 | 590 |
 | `xmcb` (mV) | 341 | 340 | 340 | 341 |
-| `xmba` (mV) | 402 | 121 | 98 | 73 |
-| `xmbb` (mV) | 322 | 323 | 323 | 322 |
-| `xmsa` (mV) | 80 | 76 | 77 | 77 |
-| `xmsb` (mV) | 79 | 78 | 79 | 79 |
+| `xmba` (mV) | 401 | 121 | 98 | 73 |
+| `xmbb` (mV) | 322 | 323 | 322 | 322 |
+| `xmsa` (mV) | 77 | 74 | 74 | 75 |
+| `xmsb` (mV) | 77 | 76 | 77 | 77 |
 | `xmo` (mV) | 1058 | 904 | 503 | 102 |
 | `xms1` to `xms10` (mV) | -52 | 97 | 497 | 897 |
-| Handed current (nA) | 120.6 | 0.2 | 0.1 | 0.1 |
+| Handed current (nA) | 120.0 | 0.2 | 0.1 | 0.1 |
 
 <!-- end -->
 
@@ -98,30 +98,30 @@ Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_col
 
 <!-- table margins-ff_hot -->
 
-Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 4 --out build/sweeps/margins` at commit 63daf6554221 on 4 cores in 10 s.
+Made by `signoff sim build/sweeps/halrail_sweeps.toml margins --corner tt,ss_cold,ff_hot -j 2 --out build/sweeps/margins` at commit 870db365bfc8 on 2 cores in 17 s.
 
 | Device | 0.00 V | 0.15 V | 0.65 V | 1.15 V |
 |---|---|---|---|---|
-| `xmpa` (mV) | 27 | 62 | 148 | 207 |
-| `xmpb` (mV) | 31 | 65 | 151 | 209 |
-| `xmna` (mV) | 392 | 363 | 280 | 182 |
-| `xmnb` (mV) | 382 | 360 | 278 | 180 |
-| `xmtp1` to `xmtp16` (mV) | 919 | 884 | 794 | 734 |
+| `xmpa` (mV) | 28 | 63 | 149 | 208 |
+| `xmpb` (mV) | 32 | 66 | 152 | 210 |
+| `xmna` (mV) | 393 | 364 | 281 | 183 |
+| `xmnb` (mV) | 383 | 361 | 279 | 181 |
+| `xmtp1` to `xmtp16` (mV) | 919 | 884 | 795 | 734 |
 | `xmtn1` to `xmtn16` (mV) | 561 | 584 | 669 | 770 |
 | `xmsws1` to `xmsws7` (mV) | 101 | 52 | 23 | 23 |
 | `xmswc` (mV) | 63 | -74 | -102 | -102 |
 | `xmswd1` to `xmswd4` (mV) | 291 | 135 | 98 | 98 |
 | `xmswm1` to `xmswm4` (mV) | 613 | 641 | 725 | 827 |
-| `xmta1` to `xmta20` (mV) | 53 | 59 | 60 | 61 |
-| `xmtb1` to `xmtb20` (mV) | 63 | 62 | 62 | 63 |
-| `xmca` (mV) | 9 | 180 | 228 | 279 |
+| `xmta1` to `xmta20` (mV) | 52 | 58 | 59 | 60 |
+| `xmtb1` to `xmtb20` (mV) | 61 | 61 | 61 | 62 |
+| `xmca` (mV) | 10 | 180 | 228 | 279 |
 | `xmcb` (mV) | 548 | 547 | 547 | 547 |
-| `xmba` (mV) | 765 | 593 | 545 | 494 |
+| `xmba` (mV) | 764 | 593 | 545 | 494 |
 | `xmbb` (mV) | 225 | 227 | 226 | 226 |
-| `xmsa` (mV) | 73 | 70 | 70 | 70 |
-| `xmsb` (mV) | 69 | 67 | 68 | 68 |
+| `xmsa` (mV) | 72 | 69 | 69 | 69 |
+| `xmsb` (mV) | 67 | 66 | 66 | 67 |
 | `xmo` (mV) | 1242 | 1089 | 589 | 88 |
 | `xms1` to `xms10` (mV) | -63 | 85 | 584 | 1084 |
-| Handed current (nA) | 160.6 | 3.5 | 1.4 | 1.5 |
+| Handed current (nA) | 158.2 | 3.5 | 1.4 | 1.5 |
 
 <!-- end -->
