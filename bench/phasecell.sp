@@ -24,7 +24,7 @@ vrequest requestdrive 0 pwl(0 0 1u 0 1.002u {vdd} 2u {vdd} 2.002u 0 3u 0 3.002u 
 + 35u 0 35.002u {vdd} 37.5u {vdd} 37.502u 0)
 rrequest requestdrive request 1k
 
-xphase supply vss chop request ph pha phb pha_n phb_n qa qb qa_n qb_n halrail_phase
+xphase supply vss supply chop request ph pha phb pha_n phb_n qa qb qa_n qb_n halrail_phase
 cph ph 0 0.1p
 
 * input chopper, inputs near mid-supply, pair inputs with their wells

@@ -9,7 +9,7 @@ xout vdd vss o1 out pb en enb halrail_out
 
 * choppers and their phases
 xctrl vdd vss clk en chop request halrail_ctrl
-xphase vdd vss chop request ph pha phb pha_n phb_n qa qb qa_n qb_n halrail_phase
+xphase vdd vss en chop request ph pha phb pha_n phb_n qa qb qa_n qb_n halrail_phase
 xchopin vdd vss inp inn ia ib pha phb pha_n phb_n halrail_chopin
 xchopmid vdd vss dna dnb dpa dpb fa fb ga gb qa qb qa_n qb_n halrail_chopmid
 

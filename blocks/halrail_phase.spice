@@ -1,6 +1,6 @@
 * halrail phase driver
 
-.subckt halrail_phase vdd vss chop request ph pha phb pha_n phb_n qa qb qa_n qb_n
+.subckt halrail_phase vdd vss en chop request ph pha phb pha_n phb_n qa qb qa_n qb_n
 
 * Every device is 0.25 um long or longer. The driver stays powered in power-down,
 * and pfet_01v8 at 0.15 um leaks about 8 nA/um at ff and 70 C, against 0.5 pA/um at 0.25 um.
@@ -18,15 +18,19 @@ xmselbn select_b select_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0
 
 * input switches, phase A
 * A phase starts only once the gates of the other one are seen off, so the
-* break before make holds whatever the load and corner.
+* break before make holds whatever the load and corner. With en low neither
+* phase starts, and the open input switches keep a sleeping out from leaking
+* into inp through the wide pfets.
 xmsenseap a_low pha vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsensean a_low pha vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmgateap1 start_a_n select_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgateap2 start_a_n b_low vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgateap3 start_a_n phb_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgateap4 start_a_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgatean1 start_a_n select_a start_a_1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmgatean2 start_a_1 b_low start_a_2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmgatean3 start_a_2 phb_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgatean3 start_a_2 phb_n start_a_3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgatean4 start_a_3 en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmdelaya1p delay_a start_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, holds the start back several ns for the gap
 xmdelaya1n delay_a start_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdelaya2p drive_a_n delay_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,9 +48,11 @@ xmsensebn b_low phb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 a
 xmgatebp1 start_b_n select_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgatebp2 start_b_n a_low vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgatebp3 start_b_n pha_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgatebp4 start_b_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgatebn1 start_b_n select_b start_b_1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmgatebn2 start_b_1 a_low start_b_2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmgatebn3 start_b_2 pha_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgatebn3 start_b_2 pha_n start_b_3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgatebn4 start_b_3 en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmdelayb1p delay_b start_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmdelaya1p
 xmdelayb1n delay_b start_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdelayb2p drive_b_n delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

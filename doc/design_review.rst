@@ -179,3 +179,53 @@ The power-down mode was reviewed with the plan's later additions before it was d
      - Breaks the buffer after a wake-up
      - The rows ``wake`` and ``wake_sine`` time the output back to its input, and an output that ends more than 50 mV away counts as not woken.
      - ``[[fault]]`` ``pulldown_polarity`` in ``signoff/halrail.toml`` (aimed at ``wake``)
+
+The chopped mode
+----------------
+
+The chopped mode was reviewed twice before it was designed: with power-down and the whole macro (M1 to M5) and once more with the whole macro and the logic it rests on (M6 to M10). M5 stands in the table above, and M9 and M10 belong to the whole macro, which is not built yet. The rows below are those of ``signoff/halrail.toml``, with figures from the run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Middle switches sized by the folding nodes' pole alone may reach 65 kohm. Each carries its cascode's 6 uA, 2 uA to 10 uA in a step, and at ss_cold the top sources have 0.15 V to 0.19 V across them and the bottom sinks 69 mV of margin, so even 5 kohm pushes them toward triode.
+     - Breaks ``gain`` in both modes
+     - The middle switches are sized by their drop first: pfet_01v8_lvt W = 40 um, L = 0.35 um at the top (0.34 kohm at ss, 0 C) and nfet_01v8_lvt W = 6 um, L = 0.15 um at the bottom (0.44 kohm). They take 1.7 mV and 2.3 mV at the standing 5.2 uA.
+     - ``make sweep-margins`` with the switches in (``doc/margins.md``), ``gain`` and ``gain_spread`` in phase A and ``gain_phase_b`` and ``gain_spread_phase_b`` in phase B (testbench ``phaseb``, the logic's register held in phase B by the testbench)
+   * - M2
+     - In .op, .ac, .dc and .noise the logic's state is unknown, and a phase driver at its threshold would leave both input switches half on and short ``inp`` to ``inn``.
+     - Every small-signal row measured on the wrong circuit
+     - ``halrail_phase`` holds phase A whenever the ``chop`` pin is low, whatever ``request`` is, from a NAND that a fully-on pfet holds high. The small-signal testbenches hold ``chop`` low.
+     - ``phase_hold`` (testbench ``phasecell``, with ``request`` toggling and at mid-supply while ``chop`` is low), and every small-signal row of the specification with the choppers in the path
+   * - M3
+     - With ``chop`` taken only at the end of phase B, a logic parked in phase A never starts chopping, while the reset test still passes.
+     - The chopped mode never starts
+     - ``halrail_ctrl`` takes ``chop`` at every rising clock while parked and at the end of each phase B while chopping.
+     - ``ctrl_bench`` (start within two clocks of ``chop`` rising, stop only in phase A, exact 50 % duty), ``[[fault]]`` ``ctrl_late_chop`` planting this slip
+   * - M4
+     - The follower lags a 2 kHz sine by about 0.4 mV and carries an untrimmed offset, so "back within 1 mV of the input" after a mode change fails on a working buffer.
+     - The project's own row fails on a working buffer
+     - The error 10 us after each change of ``chop`` is compared with an unchopped reference run, or its two-phase mean with a chopped reference run, at the same sampling instants of the same sine.
+     - ``mode_change`` at every corner (testbench ``modechange``)
+   * - M6
+     - ``chop`` falls in phase A. The switches return to phase A at once, but the logic completes its pair and holds its register in phase B for one more clock, so a ``ph`` taken from the register would make the ADC average two phase-A samples. A stopped clock would leave it wrong for as long as it stays stopped.
+     - The chopped offset that the ADC sees is lost after every mode change
+     - ``ph`` is driven by ``halrail_phase`` from the input switches' own phase-B gates. An interrupted pair shows as a phase B shorter than one clock period, which the datasheet tells the ADC's controller to discard.
+     - ``ph_pin`` (every sampling instant of the ``modechange`` run, with ``chop`` falling once in phase A and once in phase B and the clock stopped in phase B), ``phase_pin_errors`` (testbench ``phasecell``)
+   * - M7
+     - With ``en`` low and ``clk`` running, four flip-flops held in reset still toggle their clock inverters, 12 nA to 30 nA at tt against 5 nA for the whole sleeping buffer.
+     - Breaks ``pd_current_tt`` once the logic is on transistors
+     - ``clk`` is gated by a plain AND with ``en`` ahead of every flip-flop, whose output and inner node stand still while ``en`` is low. The synchroniser takes the short first pulse when ``en`` rises.
+     - ``ctrl_bench`` (the gated clock does not move while ``en`` is low). The current on transistors comes with the logic's flow, which stands in ``signoff/pending``.
+   * - M8
+     - At ss_cold the top sources have about 59 mV of margin and the bottom sinks 69 mV. Middle switches of 2 kohm leave 39 mV to 49 mV at 10 uA, and each thermal voltage lost costs the summing stage's output conductance a factor of e.
+     - Costs gain in both modes
+     - The switches of M1 take 3.3 mV (top) and 4.4 mV (bottom) at 10 uA, where the plan allowed 0.9 kohm and 1.9 kohm. At ss_cold the margin sweep reads 54 mV or more on every top source and 74 mV or more on every bottom sink at the standing current.
+     - ``make sweep-margins`` (``doc/margins.md``), ``gain`` and ``gain_phase_b`` at every corner

@@ -10,7 +10,7 @@ from runs import ROOT, RunFailed, commit, fill_page, made_by, number, read_table
 
 CONFIG = "build/crossings/halrail_crossings.toml"
 ROWS = ["signoff/halrail.limits.toml", "signoff/halrail.toml"]
-BENCHES = ["thd", "openloop", "settle", "startup", "follow", "powerdown", "outleak", "wakesine"]
+BENCHES = ["thd", "openloop", "settle", "startup", "follow", "powerdown", "outleak", "wakesine", "phasecell", "modechange"]
 STATUS = re.compile(r"(?P<verdict>met|missed|measured) on the [\w-]+(?P<stretch> \(stretch\))?")
 
 # Corners by table: name, process, supply, temperature, resistors and capacitors

@@ -1,20 +1,36 @@
 # halrail
 
-halrail is a rail-to-rail input, unity-gain buffer for the ADC of a wearable ECG patch on SKY130. It takes the electrode front end's output, follows it from 0.15 V to VDD - 0.15 V, and drives the ADC's 5 pF sampling capacitor through its closed sampling gate. It runs from one rail of 1.1 V to 1.3 V between 0 C and 70 C and holds its distortion below -55 dBc for 0.8 Vpp at 2 kHz. Between samples it sleeps at under a nanoampere at the typical corner (`en` low), and it wakes within 2 us.
+halrail is a rail-to-rail input, unity-gain buffer for the ADC of a wearable ECG patch on SKY130. It takes the electrode front end's output, follows it from 0.15 V to VDD - 0.15 V, and drives the ADC's 5 pF sampling capacitor through its closed sampling gate. It runs from one rail of 1.1 V to 1.3 V between 0 C and 70 C and holds its distortion below -55 dBc for 0.8 Vpp at 2 kHz. Between samples it sleeps at under a nanoampere at the typical corner (`en` low), and it wakes within 2 us. For the ECG band it has a chopped low-noise mode (`chop` high), in which the flicker noise and the offset of the input pair and the summing stage move to the 200 kHz chopping frequency and the ADC takes the mean of one sample in each phase.
 
 The input stage is a complementary pair of bulk-driven transistors. Their gates are held at the rails and the signal drives their wells, so the stage works with less than one threshold of headroom. Both pairs carry the whole input range, so no pair hands over inside the signal swing. A tail-current switch, gated by the P pair's own forward bias, hands part of the P tail to the N pair below the input range and hands nothing inside it. A folded-cascode stage sums the pairs' currents, and a pfet_01v8 common-source stage with Miller compensation gives the second gain stage. In power-down, switches inside the bias generator and the output stage pull every bias gate to its off rail, hold the reference pin at ground and leave `out` at high impedance.
 
+In the chopped mode an input chopper swaps `inp` and `inn` at the pairs' wells, and a demodulating chopper swaps the folding nodes onto the cascodes' sources, so the pairs, the top sources and the bottom sinks are chopped together. A small logic block (`halrail_ctrl`, SystemVerilog) toggles the phase on every rising edge of a 400 kHz clock, and a transistor-level phase driver (`halrail_phase`) gives the input switches non-overlapping phases and the middle switches overlapping ones. The driver holds phase A whenever `chop` is low, so the unchopped buffer has the choppers in its path but never switches them, and it drives the `ph` pin from the phase that the switches apply.
+
 ```
-  ibias -->+--------------+  pb pc nb nc                         pb en enb
-  en ----->| halrail_bias |----------+-----------------+-----------------+
-           +--------------+          |                 |                 |
-           +----------------+  dna   |  +-------------+-+   o1   +-------+-----+  out   +--------------+
-  inp ---->| halrail_inpair |  dnb   +->| halrail_fold  |------->| halrail_out |---+--->| halrail_load |---> cs
-  inn --+->| P pair, N pair |-------->  | summing stage |<--Cc---| pfet CS     |   |    | gate + 5 pF  |
-        |  | tail switch    |  dpa dpb  +---------------+        +-------------+   |    +--------------+
-        |  +----------------+                                                    |
-        +------------------------------ unity-gain feedback ---------------------+
+                               clk  en  chop
+                                |    |   |
+                            +---v----v---v-+  request  +---------------+
+                            | halrail_ctrl |---------->| halrail_phase |-----------> ph
+                            +--------------+           +---------------+
+                                              pha phb    |          | qa qb
+                +----------------+ <---------------------+          |
+  inp --------->| halrail_chopin |                                  |
+  inn ---+----->| input chopper  |                                  |
+         |      +----------------+                                  |
+         |          ia |  | ib                                      |
+         |      +------v--v------+  dna dnb dpa dpb  +--------------v--+
+         |      | halrail_inpair |------------------>| halrail_chopmid |
+         |      | P and N pairs  |                   | demodulator     |
+         |      +----------------+                   +-----------------+
+         |                                              fa fb | ga gb
+         |      +--------------+  pb pc nb nc  +--------------v--+  o1  +-------------+  out   +--------------+
+         |      | halrail_bias |-------------->| halrail_fold    |----->| halrail_out |--+---->| halrail_load |---> cs
+         |      +--------------+               | summing stage   |<-Cc--| pfet CS     |  |     | gate + 5 pF  |
+         |        ^ ibias  ^ en                +-----------------+      +-------------+  |     +--------------+
+         |                                                                               |
+         +----------------------------------- unity-gain feedback -----------------------+
 ```
+
 ## Results
 
 Every figure below comes from run C, the CI run (`.ci/run`) on a clean clone of commit c45ac25 with an empty HOME, in which `signoff run` of `signoff/halrail.toml`, `signoff/core.toml` and `signoff/blocks.toml` all ended in SIGNOFF PASS. It took 428 s on 8 cores. The input pair, the summing stage, the bias generator and the output stage are simulated as drawn and extracted by Magic (capacitance only), and the sampling load from its schematic. signoff's status text reads "on the schematic" for such a mix. The worst value of each corner is given. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum, the crossing corners, the input range out to both rails, the fitted model and the main curves.
