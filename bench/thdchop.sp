@@ -13,7 +13,7 @@
 .include ../blocks/halrail.spice
 
 * 0.8 Vpp sine at mid-supply, a quarter period to settle and two to measure
-* Each phase change of the chopper costs about 0.4 s of simulation, so the
+* Each phase change of the chopper costs about 0.3 s of simulation, so the
 * record is shorter than the unchopped testbench's.
 vin src 0 sin({vdd/2} 0.4 2k)
 

@@ -168,3 +168,39 @@ Fix: `make logic` compiles the same RTL with Verilator through ngspice's `vlngge
 The first `modechange` testbench printed `settle_mv = 0` at every corner. Its sample vectors were made with `vector(80)`, which holds 0 to 79 rather than zeros, and were filled with `let toggled[n] = ...`, which assigns nothing when the index is a vector. Both runs compared the same counting vector.
 
 Fix: the vectors are made as `vector(80) * 0` and filled with `let toggled[$&n] = ...`. A hand-run copy of the fixed deck at tt printed each pair of samples, and 10 us after each change the error matched its reference within the 1 uV to which `meas` gives the samples, so the nominal figure is still 0.
+
+## Start-up stalled at ss_cold with the logic in the buffer
+
+With the control logic in the buffer, the `startup` testbench stopped with "Timestep too small" during the supply ramp at ss_cold (on a body node of the input chopper at 1.2 us, and on `en` in 3 of the 20 mismatch samples of the offset row at tt). The same deck with the logic replaced by a resistor on `request` ran to the end at all three input levels. ngspice cuts the transient's `trtol` from 7 to 1 as soon as a deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), and on the ramp the phase driver's fast internal nodes then drove the step down to nothing.
+
+Fix: `signoff/halrail.toml` sets `xtrtol` to 7 in every run's `.spiceinit`, the truncation error that the analog blocks ran with before. The logic's own timing needs no tighter control, since its bridges give 3 ns edges against a 2.5 us clock phase. The same deck then ran all three levels at ss_cold (start-up of 0.85 us, 0.93 us and 0.89 us), and so did `xtrtol` 3.
+
+## Output leaking 194 nA in power-down through the input chopper
+
+After the input chopper's pfets were widened to 128 um, `pd_out_leak` read 194 nA at ff_hot against 100 nA. In power-down the phase driver held phase A, so `out` (on `inn`) reached the pairs' wells through the closed A switch and `inp` through the open B switch, whose lvt pfet leaks in subthreshold at 70 C.
+
+Fix: `en` enters the phase driver and holds both input phases open while the buffer sleeps, so the inputs see only the open switches' leakage into the floating wells. `pd_out_leak` then read 44.7 nA at ff_hot (`signoff sim signoff/halrail.toml outleak` at the three corners, on the tree that became commit 99ea87c), and the wake-up stayed within 1.5 us to 1.9 us.
+
+## Model 20 % slow on a 20 mV step at ss_cold after the choppers went in
+
+With the choppers in the path the model testbench missed `model_small_step` at ss_cold (16.9 %) and `model_settling` at ff_hot (24 %), where run C had given 6.2 % and 2.7 %. Both misses are the 0.1 % band catching the tail of a ringing: on the 0.5 V step at ff_hot the transistors overshoot by 0.37 mV and the model by 0.53 mV against a 0.5 mV band, and on the 20 mV step at ss_cold the model rings to 21 uV to 25 uV against a 20 uV band where the transistors ring to 14 uV. With the first input chopper (pfets of 64 um, 8.7 kohm at ss, 0 C) the transistors' own 20 mV steps at ss_cold settled in 0.425 us rising and 0.530 us falling, because the switch's resistance near threshold moves with the signal.
+
+Three attempts were run and recorded:
+
+1. An input pole in the model, fitted from the transfer from the source to the pair's input at mid-supply (21 MHz at ff_hot). The early part of the step matched better, but the misses grew to 27.8 % and 20.3 %, so it was taken out again.
+2. Input chopper pfets of 128 um (4.3 kohm at ss, 0 C). The transistors' 20 mV steps at ss_cold became symmetric (0.435 us both ways), and `model_settling` came back to 7.7 % at worst. `model_small_step` still missed, now on the model's falling step at ss_cold (19 % to 21 %) and at ff_hot (15.4 %).
+3. The fit band of the loop at 1.5 and 2.5 times the unity-gain frequency instead of 2 (refits of the same transistor records, run by hand through `model.bench.evaluate`). The miss at ss_cold stayed at 16 % to 22 %, so the band was left at 2.
+
+The row stays in `signoff/pending` with its best figure.
+
+## Chopped offset over 1 mV at ss_cold and ff_hot
+
+The two-phase mean of the chopped follower holds 0.8 mV at 3 sigma at tt, but its mean moves to -0.66 mV at ss_cold and 1.6 mV at ff_hot (`chopoffset` with 20 mismatch samples). Two parts of the first stage sit after the demodulator. The output pfet needs `o1` at VDD less its source-gate voltage, which moves from 0.32 V at ss_cold to 0.78 V at ff_hot (operating points with the choppers held in phase A), while the bottom mirror's diode `mb` stays near 0.47 V to 0.54 V, so the first stage balances with an offset of the difference over its gain (45 dB to 48 dB). The cascodes' own mismatch also reaches the output: a 1 mV shift of the bottom cascode's threshold moves the follower by 0.17 mV to 0.37 mV in both phases, because it moves the bottom sink's drain and the sink, with 70 mV of margin, converts that into current. Over 12 mismatch samples at ff_hot, a fit of the residual to the threshold differences of the two cascode pairs takes its spread from 0.28 mV to 0.09 mV rms, with 0.53 mV and 0.23 mV of residual for each millivolt of the bottom and the top pair's difference (operating points of the signoff samples' netlists, rerun by hand with the logic's register held).
+
+No redesign was tried yet. A replica of the output stage in the mirror's diode branch, or a mirror at the top of the summing stage, would balance `o1`. The rows stand in `signoff/pending`.
+
+## Chopped THD runs too long for CI
+
+A chopped THD run of one period to settle and four to measure, as the unchopped testbench runs it, took about 7 minutes at tt with the drawn blocks extracted (17 s for 100 us), so the 43 runs of the chopped THD rows would have taken over 35 minutes on 8 cores. Each phase change of the choppers costs about 0.3 s of simulation: the same 100 us took 5.5 s with `chop` held low, against 40 phase changes.
+
+Fix: the chopped THD testbench settles for a quarter period and measures two. The clock holds exactly 400 periods in the two measured periods of the sine, so the record stays coherent, and one run takes 2.7 minutes at tt.
