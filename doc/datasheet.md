@@ -12,7 +12,10 @@ halrail is a unity-gain buffer with a rail-to-rail input for the ADC of a wearab
 | `inn` | input | as `inp` | Feedback input. Connect it to `out` for unity gain. |
 | `out` | output | from 0.2 mV to 4.3 mV above ground up to 1.7 mV to 6.3 mV below VDD | Buffer output, to the ADC's sampling gate. High impedance in power-down. |
 | `ibias` | input | 1 uA | Bias reference current, sourced into the pin. Held at `vss` in power-down. |
-| `en` | input | CMOS level on `vdd` | High runs the buffer, low puts it into power-down. |
+| `en` | input | CMOS level on `vdd` | High runs the buffer, low puts it into power-down and resets the control logic. |
+| `chop` | input | CMOS level on `vdd` | High selects the chopped low-noise mode, low the unchopped follower. |
+| `clk` | input | CMOS level on `vdd`, 360 kHz to 440 kHz | Chopping clock. The phase changes on its rising edges, so the chopping frequency is half the clock. It may stop while `chop` is low. |
+| `ph` | output | CMOS level on `vdd` | Phase that the input switches apply: low for phase A (straight), high for phase B (crossed). |
 
 The output limits are the follower's output with its input at 0 V and at VDD, from the DC sweeps of the `model` testbench at the three corners in run C (see Characteristics).
 
@@ -26,8 +29,9 @@ The output limits are the follower's output with its input at 0 V and at VDD, fr
 | Signal source resistance (as tested) | | 10 | | kohm |
 | Load: closed sampling gate and sampling capacitor | | 5 | | pF |
 | Input range, specified | 0.15 | | VDD - 0.15 | V |
+| Clock frequency, chopped mode | 360 | 400 | 440 | kHz |
 
-The load is the ADC's sampling gate (nfet_01v8_lvt 60 um and pfet_01v8_lvt 120 um at L = 0.35 um) and 5 pF of MIM capacitance, as in `blocks/halrail_load.spice`. Every figure below is taken with this load and the 10 kohm source. The testbenches feed `ibias` through 100 Mohm and 1 pF, and `en` through 10 kohm from `vdd` (1 kohm and 50 ns edges in the power-down testbenches).
+The load is the ADC's sampling gate (nfet_01v8_lvt 60 um and pfet_01v8_lvt 120 um at L = 0.35 um) and 5 pF of MIM capacitance, as in `blocks/halrail_load.spice`. Every figure below is taken with this load and the 10 kohm source. The testbenches feed `ibias` through 100 Mohm and 1 pF, `en` through 10 kohm from `vdd` (1 kohm and 50 ns edges in the power-down testbenches), and `chop` and `clk` through 1 kohm with 5 ns edges, and load `ph` with 50 fF.
 
 ## Characteristics
 
@@ -77,6 +81,28 @@ The supply current in power-down counts only what flows into the buffer's own `v
 `out` keeps its voltage while the buffer sleeps, held by the sampling capacitor, and draws only the leakage of the output devices and of the `inn` wells (3.9 nA at most, at ff_hot). A sleeping buffer still hangs its 2.2 pF Miller capacitor, its `inn` wells and its output drains on `out`, so two buffers must not share one ADC input: give each buffer its own sampling gate.
 
 When `en` rises, the 1 uA reference alone would need about 9 us to pull `pb` down to its value, because `pb` holds about 17 pF of gate (estimated from the gate area of its devices). A wake-up current therefore pulls `pb` down while `nb` is still low and stops by itself once the sink mirror has started, before `pb` reaches its value. A weak always-on branch senses `nb` for it, and its current is part of the running supply current. The output is back within 1 mV of its final value 1.3 us to 2.0 us after the enable's midpoint at every corner, and a buffer put to sleep in the middle of a 2 kHz sine follows the sine again within 2.0 us.
+
+## Chopped mode
+
+With `chop` high, the buffer chops its input pair and the sources and sinks of its summing stage at half the clock frequency. The input chopper connects `inp` and `inn` to the pairs' wells straight in phase A and crossed in phase B, and the demodulating chopper swaps the folding nodes onto the cascodes' sources in step with it. The pairs' flicker noise and offset, and those of the top sources and bottom sinks, move to the chopping frequency. The follower then carries the offset as a square wave at that frequency, and the ADC cancels it by taking the mean of one sample in each phase. The phase changes on each rising edge of `clk`, so at 400 kHz each phase lasts 2.5 us, of which the follower needs under 1 us to settle.
+
+### Taking the two-phase mean
+
+1. Sample `cs` at the end of each phase, before the next rising edge of `clk`, and read `ph` at the same instant.
+2. Average each phase-A sample with the phase-B sample next to it. The mean carries the residual chopped offset of the table below, and the ripple is gone.
+3. Discard a phase B that lasts less than one clock period. `ph` shows the phase that the input switches apply, so a pair cut short by `chop` falling, or by `en` falling, shows up there as a short phase B.
+
+When `chop` rises, the logic takes it at the next rising edge of `clk` and starts with a whole phase A, so phase B follows within two clocks. When `chop` falls, the switches return to phase A at once, and the logic completes its pair before it parks. A clock that stops while `chop` is high leaves the buffer following in the phase where it stopped, and `ph` tells which. Only a 400 kHz clock was simulated.
+
+### Figures
+
+The figures come from run D (see Characteristics), with the same load and source as every other figure. The noise figures are estimates: ngspice has no periodic noise analysis, so the chopped spectrum at 1 kHz is folded from a `.noise` run of the unchopped buffer held in phase A, S_ch = sum over odd k of 8/(pi^2 k^2) S(k f_ch), with the odd harmonics of 200 kHz up to the 25th and the weight past them applied at the 25th.
+
+⟪chopped table⟫
+
+The residual chopped offset holds what the demodulator cannot reach. The output transistor needs `o1` at VDD less its source-gate voltage, 0.32 V at ss_cold and 0.78 V at ff_hot, while the bottom mirror's diode sits near 0.5 V at every corner, so the first stage balances with the difference over its gain, which no chopping removes. The cascodes' own mismatch after the switches reaches the output as well, through the output conductance of the top sources and bottom sinks. At tt the two-phase mean holds the 1 mV that the patch asks for, and at ss_cold and ff_hot it does not (see `signoff/pending`).
+
+The supply current in the chopped mode at tt is ⟪idd chopped⟫ uA, against ⟪idd⟫ uA unchopped. The phase driver stays powered in power-down, where `en` also holds both input phases open, so a sleeping buffer's `out` and `inp` see only the open switches' leakage.
 
 ## Supply rejection
 

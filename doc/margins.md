@@ -4,6 +4,8 @@ Testbench `bench/margins.sp` closes the follower, sets the input to 0 V, 0.15 V,
 
 The tail switch is the exception, by design. While the switch is off, the sinks under the switch node (`xmsws1` to `xmsws7`) ask three eighths of a unit more current than the feed above the common-gate device `xmswc` (`xmswf1` to `xmswf6`) can give. The diode `xmswd1` to `xmswd4` then starves, `xmswc` drops into triode and the sinks are pressed towards the edge of saturation, and the mirror hands no current until the switch pair carries more than those three eighths of a unit. `xmswc` and the sinks are saturated wherever the switch hands a current that matters, so every table gives the handed current beside them.
 
+The demodulating chopper's switches sit between the folding nodes and the cascodes' sources, in the path in both modes, and the sweep holds them in phase A. Their drop comes out of the top sources' and bottom sinks' margin: 1.7 mV and 2.3 mV at the standing 5.2 uA at ss, 0 C, and twice that at 10 uA in a step.
+
 ## How the margins are read
 
 The sweep simulates the netlists that sign-off simulates, with the drawn blocks extracted and the others from their schematics. Extraction renumbers the devices and turns every finger into a device of its own, so the deck names each probe by its schematic instances in a `*probe` line. The command testbench `bench/probes.py` finds the fingers of each instance in the netlist that the run simulates, by their nets and their size, with drain and source either way round, writes the probes out over those fingers and runs ngspice. A row of the tables gives the smallest margin over all the fingers of the instances that it names, and the handed current is the sum over the fingers of `xmswm1` to `xmswm4`. The testbench stops if an instance has no finger, or only fingers of another size. On the schematic netlists (`--schematic`) each instance is its own finger.
