@@ -33,46 +33,68 @@ In the chopped mode an input chopper swaps `inp` and `inn` at the pairs' wells, 
 
 ## Results
 
-Every figure below comes from run C, the CI run (`.ci/run`) on a clean clone of commit c45ac25 with an empty HOME, in which `signoff run` of `signoff/halrail.toml`, `signoff/core.toml` and `signoff/blocks.toml` all ended in SIGNOFF PASS. It took 428 s on 8 cores. The input pair, the summing stage, the bias generator and the output stage are simulated as drawn and extracted by Magic (capacitance only), and the sampling load from its schematic. signoff's status text reads "on the schematic" for such a mix. The worst value of each corner is given. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum, the crossing corners, the input range out to both rails, the fitted model and the main curves.
+Every figure below comes from run D: `signoff run` of `signoff/halrail.toml`, `signoff/core.toml` and `signoff/blocks.toml` on a clean clone of commit d93f6bf, on 8 cores (38 minutes for the buffer's configuration, which shared the cores with the crossing corners). The input pair, the summing stage, the bias generator and the output stage are simulated as drawn and extracted by Magic (capacitance only), the choppers, the phase driver and the sampling load from their schematics, and the control logic as its RTL. signoff's status text reads "on the schematic" for such a mix. The worst value of each corner is given. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum, the crossing corners, the input range out to both rails, the fitted model and the main curves.
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.3 V, 70 C |
 |---|---|---|---|---|
-| THD, 2 kHz, 0.8 Vpp (dBc) | at most -55 | -92.8 | -86.6 | -84.8 |
-| THD over 20 mismatch samples (dBc) | at most -55 | -61.6 | -59.9 | -63.6 |
-| Open-loop DC gain at 0.15 V, mid-supply, VDD - 0.15 V (dB) | at least 60 | 68.9 | 67.7 | 63.5 |
+| THD, 2 kHz, 0.8 Vpp (dBc) | at most -55 | -88.3 | -85.1 | -83.9 |
+| THD over 20 mismatch samples (dBc) | at most -55 | -61.6 | -59.9 | -63.7 |
+| Open-loop DC gain at 0.15 V, mid-supply, VDD - 0.15 V (dB) | at least 60 | 68.8 | 67.6 | 63.3 |
 | Spread of that gain (dB) | at most 6 | 2.2 | 4.7 | 2.1 |
-| Unity-gain bandwidth into 5 pF (MHz) | at least 1.5 | 2.21 | 2.09 | 2.13 |
-| Unity-gain bandwidth, drawn core configuration (MHz) | at least 1.5 | 2.32 | 2.17 | 2.24 |
-| Phase margin (deg) | at least 55 | 63.2 | 63.6 | 63.6 |
-| Settling of a 0.5 V step to 0.1 % (us) | at most 2 | 0.58 | 0.59 | 0.55 |
+| Unity-gain bandwidth into 5 pF (MHz) | at least 1.5 | 2.20 | 2.08 | 2.10 |
+| Unity-gain bandwidth, drawn core configuration (MHz) | at least 1.5 | 2.30 | 2.15 | 2.21 |
+| Phase margin (deg) | at least 55 | 61.8 | 62.2 | 62.2 |
+| Settling of a 0.5 V step to 0.1 % (us) | at most 2 | 0.63 | 0.70 | 0.59 |
 | Supply current (uA) | at most 90 | 60.6 | | |
-| Tracking error over the input range (mV) | at most 10 | 0.48 | 1.25 | 2.22 |
-| Largest bulk-source forward bias (mV) | at most 400 | 310 | 368 | 278 |
+| Tracking error over the input range (mV) | at most 10 | 0.49 | 1.28 | 2.26 |
+| Largest bulk-source forward bias (mV) | at most 400 | 310 | 367 | 278 |
 | Power-up time to 1 mV (us) | at most 20 | 1.03 | 0.90 | 1.19 |
-| Real-number model against the transistors, 0.1 % settling time error of a 0.5 V step (%) | at most 15 | 3.4 | 3.6 | 2.7 |
-| The same for a 20 mV step at mid-supply (%) | at most 15 | 5.6 | 6.2 | 6.9 |
-| Supply current in power-down (nA) | at most 200, and 5 at tt | 0.47 | 0.26 | 29.2 |
-| Wake-up to 1 mV from `en` rising (us) | at most 10 | 1.66 | 1.38 | 1.99 |
-| Back on a 2 kHz sine within 1 mV after a sleep (us) | at most 10 | 1.70 | 1.59 | 2.00 |
-| Current into `out` in power-down (nA) | at most 100 | 0.09 | 0.05 | 3.9 |
+| Real-number model against the transistors, 0.1 % settling time error of a 0.5 V step (%) | at most 15 | 1.8 | 8.0 | 5.5 |
+| The same for a 20 mV step at mid-supply (%) | at most 15 | 1.9 | 19.4, open | 18.0, open |
+| Supply current in power-down (nA) | at most 200, and 5 at tt | 2.1 | 0.43 | 31.8 |
+| Wake-up to 1 mV from `en` rising (us) | at most 10 | 1.67 | 1.75 | 1.91 |
+| Back on a 2 kHz sine within 1 mV after a sleep (us) | at most 10 | 1.69 | 1.28 | 1.97 |
+| Current into `out` in power-down (nA) | at most 100 | 0.19 | 0.03 | 44.7 |
 | Bias generator alone, mirrored unit current error (%) | at most 15 | 3.6 | 10.9 | 3.9 |
 | Output stage alone, gain from `o1` to `out` (dB) | at least 18 | 23.1 | 24.9 | 20.2 |
-| Input-referred noise at 1 kHz, stretch (nV/rtHz) | at most 150 | 589 | 516 | 687 |
-| THD, 2 kHz, 1.0 Vpp, stretch (dBc) | at most -50 | -89.8 | | |
-| Input current at 70 C, reported (nA) | | 7.8 | 10.0 | 6.1 |
-| Untrimmed offset, mean and 3 sigma of 20 samples (mV) | | -1.2 +/- 13.9 | | |
-| Rejection of a ripple on `vdd` at 100 Hz, 10 kHz, 1 MHz, reported (dB) | | 47.7, 44.3, 8.7 | 46.4, 43.5, 8.6 | 45.7, 43.2, 8.3 |
-| Rejection of a ripple on `vss` at 100 Hz, 10 kHz, 1 MHz, reported (dB) | | 48.3, 48.2, 19.0 | 47.1, 46.7, 12.8 | 46.6, 46.5, 19.8 |
-| Forward bias during a 0.5 V step that ends at a range end, reported (mV) | | 380 | 478 | 300 |
+| Input-referred noise at 1 kHz, unchopped, stretch (nV/rtHz) | at most 150 | 590 | 516 | 687 |
+| THD, 2 kHz, 1.0 Vpp, stretch (dBc) | at most -50 | -86.5 | | |
+| Input current at 70 C, reported (nA) | | 7.8 | 10.0 | 4.3 |
+| Untrimmed offset, 3 sigma bounds of 20 samples (mV) | | -15.0 to 12.7 | | |
+| Rejection of a ripple on `vdd` at 100 Hz, 10 kHz, 1 MHz, reported (dB) | | 47.6, 44.2, 8.3 | 46.3, 43.4, 8.2 | 45.6, 43.0, 7.9 |
+| Rejection of a ripple on `vss` at 100 Hz, 10 kHz, 1 MHz, reported (dB) | | 48.2, 48.1, 18.1 | 47.0, 46.5, 12.6 | 46.4, 46.3, 18.2 |
+| Forward bias during a 0.5 V step that ends at a range end, reported (mV) | | 384 | 480 | 296 |
 | Area of the input pair, summing stage, bias generator and output stage (um2) | | 4221, 3621, 752 and 2190 | | |
 
-The rows of the 20 mV step, of power-down, and of the bias generator and the output stage alone are the project's own, beside the specification's. The loop gain is measured by double injection at the break between `out` and `inn`, and the gain margin (16.5 dB or more) is printed beside the phase margin. The mismatch rows of the slow and fast corners are the project's own, because the locked row samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The input current at 70 C is taken with each corner's process and supply, and holds the extracted devices' junctions and the input wells' side walls and leakage.
+The chopped mode, with `chop` high and a 400 kHz clock:
 
-The drawn core's own configuration, `signoff/core.toml`, and the drawn bias generator and output stage's configuration, `signoff/blocks.toml`, pass with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match for every cell. The short testbenches and the power-down testbenches also meet every binding row at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`, which says what ran there: no mismatch, no model and no noise). The real-number model (`model/halrail.sv`) is fitted at each corner from simulations of the buffer with its four blocks extracted, and its 0.1 % settling time at `cs` agrees with the transistors' within 3.6 % on a 0.5 V step and within 6.9 % on a 20 mV step. Its long sweeps are in `doc/model_sweeps.md`. What is still open stands in `signoff/pending`, and that is the noise stretch row alone, so every configuration reads SIGNOFF PASS.
+| Row | Limit | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.3 V, 70 C |
+|---|---|---|---|---|
+| Input-referred noise at 1 kHz, chopped, estimate (nV/rtHz) | at most 150 | 125 | 110 | 149 |
+| Noise from 0.05 Hz to 150 Hz, unchopped and chopped, estimates (uV rms) | | 42.0 and 1.53 | 37.2 and 1.34 | 48.4 and 1.83 |
+| Offset of the two-phase mean, 3 sigma bounds of 20 samples (mV) | -1 to 1 | -0.78 to 0.78 | -1.57 to -0.18, open | 0.57 to 2.59, open |
+| THD, 2 kHz, 0.8 Vpp, chopped (dBc) | at most -55 | -68.1 | -73.7 | -68.4 |
+| The same over 20 mismatch samples, worst (dBc) | at most -55 | -67.2 | -69.2 | |
+| Ripple of `cs`, peak to peak, reported (mV) | | 8.6 | 6.4 | 20.3 |
+| Supply current, chopped (uA) | | 60.9 | | |
+| Error 10 us after a change of `chop`, from its reference (mV) | at most 1 | 0.00 | 0.00 | 0.00 |
+| Sampling instants where `ph` differs from the applied phase | at most 0 | 0 | 0 | 0 |
+| Follower error with the clock stopped in phase B (mV) | at most 10 | 0.33 | 0.93 | 1.87 |
+| Open-loop DC gain in phase B (dB) | at least 60 | 68.8 | 67.6 | 63.3 |
+| Phase margin in phase B (deg) | at least 55 | 61.8 | 62.2 | 62.2 |
+| Phase driver: break before make and make before break (ns) | at least 2 | 8.5 and 9.0 | 23.5 and 23.5 | 4.0 and 4.1 |
+| Phase driver asleep (nA) | at most 20 | 0.06 | 0.05 | 0.14 |
+| Control logic: testbench failures and unknown outputs after reset | 0 | 0 and 0 | | |
+
+The rows of the 20 mV step, of power-down, of the bias generator and the output stage alone, and every row of the chopped mode are the project's own, beside the specification's. The loop gain is measured by double injection at the break between `out` and `inn`, and the gain margin is printed beside the phase margin. The mismatch rows of the slow and fast corners are the project's own, because the locked row samples mismatch at the typical corner only. The unchopped noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The chopped noise is folded from the same spectrum at the odd harmonics of 200 kHz, so both are estimates, and the chopped one meets 150 nV/rtHz with 0.5 nV/rtHz to spare at ff_hot. Run D judged the chopped offset against its upper bound only; the rows now hold it to 1 mV on both sides, which turns ss_cold into a miss, as `signoff sim signoff/halrail.toml chopoffset --corner ss_cold` on commit c646671 shows.
+
+The drawn core's own configuration, `signoff/core.toml`, and the drawn bias generator and output stage's configuration, `signoff/blocks.toml`, pass with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match for every cell. The short testbenches, the power-down testbenches, the phase driver's testbench and the mode changes also meet every binding row at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`, which says what ran there: no mismatch, no model, no noise and no chopped offset or THD). The real-number model (`model/halrail.sv`) is fitted at each corner from simulations of the buffer with its four blocks extracted and the choppers held in phase A, and its 0.1 % settling time at `cs` agrees with the transistors' within 8.0 % on a 0.5 V step. On a 20 mV step it misses by 19.4 % at ss_cold and 18.0 % at ff_hot, where the model rings just past the 20 uV band that the transistors stay inside.
+
+What is still open stands in `signoff/pending`: the unchopped noise stretch row, the chopped offset at ss_cold and ff_hot, the model's 20 mV step, the logic's flow and the testbench around the model, and the drawing of the choppers. `signoff/core.toml` and `signoff/blocks.toml` read SIGNOFF PASS, and `signoff/halrail.toml` reads SIGNOFF OPEN with only those items.
 
 ## Layout
 
-Every block of the buffer is drawn by one Magic script from the kit's device generators: the input pair (`layout/halrail_inpair.tcl`), the summing stage (`layout/halrail_fold.tcl`), the bias generator (`layout/halrail_bias.tcl`) and the output stage (`layout/halrail_out.tcl`). Each P half of the input pair (ABBA) sits in its own n-well tied to its input, and each N half in its own p-well island over one deep n-well. The mirrors are built from fingers of one size, interdigitated or common-centroid with dummies at the ends of every matched row, and the output stage's sink fingers stand on both sides of their diode. The load stands for the ADC's sampling network and stays a schematic.
+Every amplifier block of the buffer is drawn by one Magic script from the kit's device generators: the input pair (`layout/halrail_inpair.tcl`), the summing stage (`layout/halrail_fold.tcl`), the bias generator (`layout/halrail_bias.tcl`) and the output stage (`layout/halrail_out.tcl`). Each P half of the input pair (ABBA) sits in its own n-well tied to its input, and each N half in its own p-well island over one deep n-well. The mirrors are built from fingers of one size, interdigitated or common-centroid with dummies at the ends of every matched row, and the output stage's sink fingers stand on both sides of their diode. The load stands for the ADC's sampling network and stays a schematic. The choppers and the phase driver are schematics so far, with estimated wire loads, and the logic runs as its RTL. They are drawn with the whole macro. The summing stage brings its cascodes' sources out on m2 at its right edge, beside the folding nodes, for the demodulating chopper.
 
 <img src="doc/halrail_inpair.png" width="45%"> <img src="doc/halrail_fold.png" width="45%">
 

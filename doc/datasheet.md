@@ -17,7 +17,7 @@ halrail is a unity-gain buffer with a rail-to-rail input for the ADC of a wearab
 | `clk` | input | CMOS level on `vdd`, 360 kHz to 440 kHz | Chopping clock. The phase changes on its rising edges, so the chopping frequency is half the clock. It may stop while `chop` is low. |
 | `ph` | output | CMOS level on `vdd` | Phase that the input switches apply: low for phase A (straight), high for phase B (crossed). |
 
-The output limits are the follower's output with its input at 0 V and at VDD, from the DC sweeps of the `model` testbench at the three corners in run C (see Characteristics).
+The output limits are the follower's output with its input at 0 V and at VDD, from the DC sweeps of the `model` testbench at the three corners in run D (see Characteristics).
 
 ## Operating conditions
 
@@ -37,38 +37,40 @@ The load is the ADC's sampling gate (nfet_01v8_lvt 60 um and pfet_01v8_lvt 120 u
 
 The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.3 V, 70 C, low resistors and capacitors). Min and Max are the smallest and largest values that the three corners printed, Typ is the worst value at tt, and the crossing column gives the range over the twelve corners of `doc/crossings.md`, where process, supply, temperature and the passives pull apart. The input pair, the summing stage, the bias generator and the output stage are simulated as drawn and extracted by Magic (capacitance only), and the load from its schematic. Every figure is on the transistors unless it says model.
 
-Unless named otherwise, the figures come from run C, the CI run (`.ci/run`) on a clean clone of commit c45ac25 with an empty HOME, in which `signoff run signoff/halrail.toml`, `signoff run signoff/core.toml` and `signoff run signoff/blocks.toml` all ended in SIGNOFF PASS. The crossing figures come from `make crossings` at commit 63daf65, which simulates the same circuit.
+Unless named otherwise, the figures come from run D: `signoff run` of `signoff/halrail.toml`, `signoff/core.toml` and `signoff/blocks.toml` on a clean clone of commit d93f6bf, with the choppers in the path and held in phase A (`chop` low). The crossing figures come from `make crossings` at commit 99ea87c, which simulates the same circuit.
 
 | Figure | Condition | Min | Typ | Max | Crossings | Limit |
 |---|---|---|---|---|---|---|
-| THD (dBc) | 2 kHz, 0.8 Vpp at mid-supply | -92.8 | -92.8 | -84.8 | -93.5 to -82.0 | at most -55 |
-| THD over 20 mismatch samples, worst (dBc) | as above | -63.6 | -61.6 | -59.9 | not run | at most -55 |
-| THD (dBc) | 2 kHz, 1.0 Vpp, tt | | -89.8 | | -90.9 to -67.0 | at most -50, stretch |
-| Open-loop DC gain (dB) | input at 0.15 V, mid-supply, VDD - 0.15 V | 63.5 | 68.9 | 72.4 | 63.3 to 72.6 | at least 60 |
-| Gain spread over those points (dB) | | 2.1 | 2.2 | 4.7 | 1.8 to 4.7 | at most 6 |
-| Unity-gain bandwidth (MHz) | into the load, three input levels | 2.09 | 2.21 | 2.39 | 1.71 to 2.53 | at least 1.5 |
-| Phase margin (deg) | three input levels | 63.2 | 63.2 | 72.3 | 57.7 to 69.5 | at least 55 |
-| Gain margin (dB) | three input levels | 16.5 | 17.5 | 36.5 | not recorded | none |
-| Settling to 0.1 % at `cs` (us) | 0.5 V step about mid-supply, rising and falling | 0.31 | 0.58 | 0.59 | 0.44 to 0.69 | at most 2 |
+| THD (dBc) | 2 kHz, 0.8 Vpp at mid-supply | -88.3 | -88.3 | -83.9 | -89.3 to -81.3 | at most -55 |
+| THD over 20 mismatch samples, worst (dBc) | as above | -63.7 | -61.6 | -59.9 | not run | at most -55 |
+| THD (dBc) | 2 kHz, 1.0 Vpp, tt | | -86.5 | | -87.1 to -66.9 | at most -50, stretch |
+| Open-loop DC gain (dB) | input at 0.15 V, mid-supply, VDD - 0.15 V | 63.3 | 68.8 | 72.3 | 63.0 to 72.5 | at least 60 |
+| Gain spread over those points (dB) | | 2.1 | 2.2 | 4.7 | 1.9 to 4.7 | at most 6 |
+| Unity-gain bandwidth (MHz) | into the load, three input levels | 2.08 | 2.20 | 2.37 | 1.67 to 2.51 | at least 1.5 |
+| Phase margin (deg) | three input levels | 61.8 | 61.8 | 69.5 | 56.1 to 68.4 | at least 55 |
+| Gain margin (dB) | three input levels | 15.6 | 16.4 | 27.7 | not recorded | none |
+| Settling to 0.1 % at `cs` (us) | 0.5 V step about mid-supply, rising and falling | 0.31 | 0.63 | 0.70 | 0.53 to 0.74 | at most 2 |
 | Supply current (uA) | running | | 60.6 | | 56.3 to 64.9 | at most 90 at tt |
-| Tracking error (mV) | 0.15 V to VDD - 0.15 V | 0.48 | 0.48 | 2.22 | 0.53 to 2.22 | at most 10 |
-| Bulk-source forward bias (mV) | 0.15 V to VDD - 0.15 V, DC | 278 | 310 | 368 | 274 to 370 | at most 400 |
-| Bulk-source forward bias during steps (mV) | 0.5 V steps that end at 0.15 V and VDD - 0.15 V | 300 | 380 | 478 | not run | reported |
-| Bulk-source forward bias during steps (mV) | full-range steps | 316 | 456 | 543 | not run | reported |
+| Tracking error (mV) | 0.15 V to VDD - 0.15 V | 0.49 | 0.49 | 2.26 | 0.56 to 2.26 | at most 10 |
+| Bulk-source forward bias (mV) | 0.15 V to VDD - 0.15 V, DC | 278 | 310 | 367 | 274 to 370 | at most 400 |
+| Bulk-source forward bias during steps (mV) | 0.5 V steps that end at 0.15 V and VDD - 0.15 V | 296 | 384 | 480 | not run | reported |
+| Bulk-source forward bias during steps (mV) | full-range steps | 311 | 454 | 543 | not run | reported |
 | Power-up to 1 mV (us) | VDD ramp, three input levels | 0.85 | 1.03 | 1.19 | 0.86 to 1.23 | at most 20 |
-| Input current at 70 C (nA) | 0.15 V to VDD - 0.15 V, largest | 6.1 | 7.8 | 10.0 | 4.4 to 13.8 | reported |
-| Untrimmed offset (mV) | mid-supply, 20 samples at tt | | -1.2 mean, 13.9 at 3 sigma | | not run | reported |
-| Input-referred noise at 1 kHz (nV/rtHz) | estimate from `.noise` | 516 | 589 | 687 | not run | at most 150, stretch, missed |
-| Supply current in power-down (nA) | `en` low, three input levels | 0.21 | 0.47 | 29.2 | 0.26 to 29.2 | at most 200, and 5 at tt |
-| Wake-up to 1 mV (us) | `en` rising, three input levels | 1.30 | 1.66 | 1.99 | 1.38 to 2.12 | at most 10 |
-| Return to the awake waveform within 1 mV (us) | `en` low for 100 us in a 2 kHz, 0.8 Vpp sine | 1.59 | 1.70 | 2.00 | 1.25 to 2.00 | at most 10 |
-| Current into `out` in power-down (nA) | `out` held at 0.15 V and VDD - 0.15 V | 0.015 | 0.093 | 3.9 | 0.05 to 3.9 | at most 100 |
-| Model's 0.1 % settling time against the transistors (%) | 0.5 V step at `cs`, rising and falling | 0.69 | 3.4 | 3.6 | not run | at most 15 |
-| Model's 0.1 % settling time against the transistors (%) | 20 mV step at mid-supply | 3.7 | 5.6 | 6.9 | not run | at most 15 |
+| Input current at 70 C (nA) | 0.15 V to VDD - 0.15 V, largest | 4.3 | 7.8 | 10.0 | 4.3 to 11.2 | reported |
+| Untrimmed offset (mV) | mid-supply, 20 samples at tt | | -15.0 to 12.7 at 3 sigma | | not run | reported |
+| Input-referred noise at 1 kHz (nV/rtHz) | estimate from `.noise` | 516 | 590 | 687 | not run | at most 150, stretch, missed |
+| Supply current in power-down (nA) | `en` low, three input levels | 0.28 | 2.1 | 31.8 | 0.43 to 31.8 | at most 200, and 5 at tt |
+| Wake-up to 1 mV (us) | `en` rising, three input levels | 1.53 | 1.67 | 1.91 | 1.60 to 9.63 | at most 10 |
+| Return to the awake waveform within 1 mV (us) | `en` low for 100 us in a 2 kHz, 0.8 Vpp sine | 1.28 | 1.69 | 1.97 | 1.28 to 1.97 | at most 10 |
+| Current into `out` in power-down (nA) | `out` held at 0.15 V and VDD - 0.15 V | 0.013 | 0.19 | 44.7 | 0.03 to 44.7 | at most 100 |
+| Model's 0.1 % settling time against the transistors (%) | 0.5 V step at `cs`, rising and falling | 0.01 | 1.8 | 8.0 | not run | at most 15 |
+| Model's 0.1 % settling time against the transistors (%) | 20 mV step at mid-supply | 1.5 | 1.9 | 19.4 | not run | at most 15, open |
+
+The wake-up of 9.63 us at the crossing corner ff_1v1_0c (ff, 1.1 V, 0 C, input at mid-supply) ends in a tail of about 2 mV that decays over several microseconds, while the same deck with the input chopper held closed in power-down wakes in 1.61 us. The input chopper opens with `en` low, so the pairs' wells float while the buffer sleeps, and the tail comes with their reconnection. The rows of the sign-off corners stay under 2 us.
 
 The mismatch rows at ss_cold and ff_hot are the project's own, because the specification samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included. It is an estimate, because ngspice has no periodic noise analysis, and it misses the stretch limit by a factor of about four, because bulk drive divides the input transconductance by about four.
 
-A falling step of more than about 0.2 V is slewed by the output stage's class-A sink (2.2 V/us to 2.8 V/us into the load), and the output transistor's gate has to come back from cut-off at its end. A 0.5 V falling step therefore undershoots by 120 mV to 160 mV at `cs` before it settles, within 0.59 us at every corner. A rising step overshoots by 0.05 mV or less. These figures come from the `steps.txt` records of the `model` testbench in run C.
+A falling step of more than about 0.2 V is slewed by the output stage's class-A sink (2.1 V/us to 2.8 V/us into the load), and the output transistor's gate has to come back from cut-off at its end. A 0.5 V falling step therefore undershoots by 143 mV to 178 mV at `cs` before it settles, within 0.70 us at every corner. A rising step overshoots by 0.62 mV or less. These figures come from the `steps.txt` records of the `model` testbench in run D.
 
 The offset is reported as it comes, without trim, as the mean and 3 sigma of 20 fixed-seed mismatch samples at tt. It includes the drop across the 10 kohm source resistor (10 uV for every nA of input current). Over the 0.8 Vpp swing at tt, the offset of one sample moves by 0.44 mV on average and by 0.85 mV at most (1.05 mV at most at ss_cold), from `make sweep-offset` on the schematic netlists (`doc/sweep_offset.md`, which names its run).
 
@@ -98,32 +100,48 @@ When `chop` rises, the logic takes it at the next rising edge of `clk` and start
 
 The figures come from run D (see Characteristics), with the same load and source as every other figure. The noise figures are estimates: ngspice has no periodic noise analysis, so the chopped spectrum at 1 kHz is folded from a `.noise` run of the unchopped buffer held in phase A, S_ch = sum over odd k of 8/(pi^2 k^2) S(k f_ch), with the odd harmonics of 200 kHz up to the 25th and the weight past them applied at the 25th.
 
-⟪chopped table⟫
+| Figure | Condition | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Input-referred noise at 1 kHz, estimate (nV/rtHz) | chopped, from `.noise` in phase A | 125 | 110 | 149 | at most 150 |
+| Noise from 0.05 Hz to 150 Hz, estimate (uV rms) | unchopped | 42.0 | 37.2 | 48.4 | reported |
+| Noise from 0.05 Hz to 150 Hz, estimate (uV rms) | chopped | 1.53 | 1.34 | 1.83 | reported |
+| Offset of the two-phase mean (mV) | input at mid-supply, 3 sigma bounds of 20 samples | -0.78 to 0.78 | -1.57 to -0.18 | 0.57 to 2.59 | -1 to 1, open at ss_cold and ff_hot |
+| THD (dBc) | 2 kHz, 0.8 Vpp at mid-supply | -68.1 | -73.7 | -68.4 | at most -55 |
+| THD over 20 mismatch samples, worst (dBc) | as above | -67.2 | -69.2 | not run | at most -55 |
+| THD over 20 mismatch samples, worst, unchopped (dBc) | as above, `chop` low | -61.6 | -59.9 | -63.7 | at most -55 |
+| Ripple of `cs`, peak to peak (mV) | input at mid-supply, over four phases | 8.6 | 6.4 | 20.3 | reported |
+| Supply current (uA) | chopped | 60.9 | | | reported |
+| Error 10 us after a change of `chop` (mV) | 2 kHz sine, against its reference run | 0.00 | 0.00 | 0.00 | at most 1 |
+| Follower error with the clock stopped in phase B (mV) | 2 kHz sine | 0.33 | 0.93 | 1.87 | at most 10 |
+| Open-loop DC gain in phase B (dB) | input at 0.15 V, mid-supply, VDD - 0.15 V | 68.8 | 67.6 | 63.3 | at least 60 |
+| Phase margin in phase B (deg) | three input levels | 61.8 | 62.2 | 62.2 | at least 55 |
+
+The ripple holds the square wave of the offset and the short kicks of charge that the switches inject at each phase change. In the waveform of one mismatch sample at tt the kick was gone 0.25 us after the phase change, well before the end of the phase, where the two-phase mean is taken. The kicks grow toward the ends of the swing: in the `modechange` run at tt (a 2 kHz, 0.8 Vpp sine, rerun by hand with its waveforms written out) they moved `cs` by up to 21 mV from the input while chopping, against 0.35 mV of steady error unchopped. No change of `chop` and no stop of the clock moved `cs` further than the kicks, and the bias net `pb` stayed within 1 mV through every change. The THD of the chopped follower is worse than the unchopped one's at nominal, but it improves on the worst mismatch sample by 6 dB to 9 dB, since chopping takes the offset that moves with the common mode out of the base band. The mode-change figure is taken without mismatch, where the chopped and unchopped errors differ little; the figure says that no change leaves a latch or a slow tail behind.
 
 The residual chopped offset holds what the demodulator cannot reach. The output transistor needs `o1` at VDD less its source-gate voltage, 0.32 V at ss_cold and 0.78 V at ff_hot, while the bottom mirror's diode sits near 0.5 V at every corner, so the first stage balances with the difference over its gain, which no chopping removes. The cascodes' own mismatch after the switches reaches the output as well, through the output conductance of the top sources and bottom sinks. At tt the two-phase mean holds the 1 mV that the patch asks for, and at ss_cold and ff_hot it does not (see `signoff/pending`).
 
-The supply current in the chopped mode at tt is ⟪idd chopped⟫ uA, against ⟪idd⟫ uA unchopped. The phase driver stays powered in power-down, where `en` also holds both input phases open, so a sleeping buffer's `out` and `inp` see only the open switches' leakage.
+The supply current in the chopped mode at tt is 60.9 uA, against 60.6 uA unchopped. The phase driver stays powered in power-down, where `en` also holds both input phases open, so a sleeping buffer's `out` and `inp` see only the open switches' leakage.
 
 ## Supply rejection
 
-The `psrr` testbench puts a ripple on `vdd` and then on `vss` of the running follower at mid-supply and reads it at `cs`. The figures below are from run C, as rejection in dB.
+The `psrr` testbench puts a ripple on `vdd` and then on `vss` of the running follower at mid-supply and reads it at `cs`. The figures below are from run D, as rejection in dB.
 
 | Ripple on | Frequency | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `vdd` | 100 Hz | 47.7 | 46.4 | 45.7 |
-| `vdd` | 10 kHz | 44.3 | 43.5 | 43.2 |
-| `vdd` | 1 MHz | 8.7 | 8.6 | 8.3 |
-| `vss` | 100 Hz | 48.3 | 47.1 | 46.6 |
-| `vss` | 10 kHz | 48.2 | 46.7 | 46.5 |
-| `vss` | 1 MHz | 19.0 | 12.8 | 19.8 |
+| `vdd` | 100 Hz | 47.6 | 46.3 | 45.6 |
+| `vdd` | 10 kHz | 44.2 | 43.4 | 43.0 |
+| `vdd` | 1 MHz | 8.3 | 8.2 | 7.9 |
+| `vss` | 100 Hz | 48.2 | 47.0 | 46.4 |
+| `vss` | 10 kHz | 48.1 | 46.5 | 46.3 |
+| `vss` | 1 MHz | 18.1 | 12.6 | 18.2 |
 
 At low frequency the rejection from `vdd` is the first stage's gain (47.9 dB at mid-supply at tt in `doc/sweep_stage1.md`), because the output transistor's gate has to move with `vdd` to hold its current, and that gate is the first stage's output. At 1 MHz the loop gain is small, so a ripple on `vdd` reaches `cs` nearly as it is. Keep the buffer's supply quiet above a few hundred kHz, for example with the patch's own regulator and decoupling.
 
 ## Faults at the pins
 
-With `ibias` open the buffer does not stop, but it no longer works as a follower. The wake-up branch then holds `pb` partly on, the supply current falls to 5.4 uA to 21.5 uA, and the output misses its input by 46 mV to 458 mV (testbench `openref`, run C). A missing reference can therefore be seen as a low supply current.
+With `ibias` open the buffer does not stop, but it no longer works as a follower. The wake-up branch then holds `pb` partly on, the supply current falls to 5.4 uA to 21.5 uA, and the output misses its input by 57 mV to 468 mV (testbench `openref`, run D). A missing reference can therefore be seen as a low supply current.
 
-During a step the output lags the input, so for a few hundred nanoseconds the wells see the input while the sources still sit where the output was. A 0.5 V falling step that ends at 0.15 V drives the P pair's forward bias up to 478 mV at ss_cold, and a full-range step up to 543 mV, where the DC bound is 400 mV (testbench `stepbias`, 2 ns steps, run C). The well junctions then conduct briefly and draw a little charge from the source.
+During a step the output lags the input, so for a few hundred nanoseconds the wells see the input while the sources still sit where the output was. A 0.5 V falling step that ends at 0.15 V drives the P pair's forward bias up to 480 mV at ss_cold, and a full-range step up to 543 mV, where the DC bound is 400 mV (testbench `stepbias`, 2 ns steps, run D). The well junctions then conduct briefly and draw a little charge from the source.
 
 ## Input range to both rails
 
@@ -137,32 +155,32 @@ The tail switch starts to hand current to the N pair below about 0.15 V and hand
 
 `model/halrail.sv` is a real-number SystemVerilog model of the follower for long sweeps and for system simulation. It holds the input-referred offset as a polynomial of the input level, the open-loop gain and two poles as tables over seven input levels, a delay that stands for the loop's higher poles, the loop's zero at the sampling gate's pole (above it the gate's resistance hides the 5 pF from `out`), a soft slew limit on the first stage and a second pole that follows the output transistor's current, so that a falling output cannot outrun the sink. The output clips at the measured swing limits, and the sampling gate and capacitor form a third pole to `cs`. It runs in Icarus Verilog (`iverilog -g2012`) with a fixed step of 1 ns set by its testbench `model/halrail_tb.sv`, reads its parameters from a file given by `+params=FILE`, and stops on a missing or incomplete parameter file and on any non-finite output.
 
-The `model` testbench of `signoff/halrail.toml` fits the parameters at each corner from transistor simulations of the whole buffer with its four blocks extracted: the loop gain by double injection and the gate's transfer at seven input levels, a DC sweep of the follower from 0 V to VDD, and full-swing steps for the slew rates. It then steps the model and the transistors by 0.5 V about mid-supply and by 20 mV at mid-supply. The fitted parameters of run C are listed below, with the gain and poles at mid-supply.
+The `model` testbench of `signoff/halrail.toml` fits the parameters at each corner from transistor simulations of the whole buffer with its four blocks extracted: the loop gain by double injection and the gate's transfer at seven input levels, a DC sweep of the follower from 0 V to VDD, and full-swing steps for the slew rates. It then steps the model and the transistors by 0.5 V about mid-supply and by 20 mV at mid-supply. The fitted parameters of run D, with the choppers in the path and held in phase A, are listed below, with the gain and poles at mid-supply.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DC gain at mid-supply (dB) | 71.0 | 71.8 | 65.6 |
-| First pole at mid-supply (Hz) | 742 | 656 | 1363 |
-| Second pole at mid-supply (MHz) | 6.68 | 3.86 | 6.53 |
+| DC gain at mid-supply (dB) | 70.9 | 71.7 | 65.3 |
+| First pole at mid-supply (Hz) | 764 | 715 | 1420 |
+| Second pole at mid-supply (MHz) | 6.04 | 3.54 | 5.76 |
 | Gate pole and loop zero at mid-supply (MHz) | 91 | 7.8 | 281 |
-| Delay at mid-supply (ns) | 9.0 | 7.9 | 10.8 |
-| First-stage slew rate (V/us) | 6.29 | 5.47 | 6.92 |
-| Sink slew rate (V/us) | 2.27 | 2.20 | 2.83 |
-| Output with the input at 0 V (mV) | 0.97 | 0.23 | 4.31 |
-| Output with the input at VDD (V) | 1.1979 | 1.0937 | 1.2983 |
-| Offset at mid-supply, constant term (uV) | 236 | -669 | 1979 |
-| 0.1 % settling at `cs`, 0.5 V rising, transistors and model (us) | 0.338 and 0.329 | 0.372 and 0.358 | 0.314 and 0.312 |
-| 0.1 % settling at `cs`, 0.5 V falling, transistors and model (us) | 0.583 and 0.603 | 0.591 and 0.607 | 0.546 and 0.532 |
-| 0.1 % settling, 20 mV rising, transistors and model (us) | 0.323 and 0.341 | 0.445 and 0.428 | 0.324 and 0.346 |
-| 0.1 % settling, 20 mV falling, transistors and model (us) | 0.325 and 0.340 | 0.450 and 0.422 | 0.325 and 0.345 |
+| Delay at mid-supply (ns) | 10.4 | 12.7 | 12.2 |
+| First-stage slew rate (V/us) | 6.19 | 5.41 | 6.76 |
+| Sink slew rate (V/us) | 2.22 | 2.12 | 2.75 |
+| Output with the input at 0 V (mV) | 0.98 | 0.23 | 4.38 |
+| Output with the input at VDD (V) | 1.1979 | 1.0937 | 1.2982 |
+| Offset at mid-supply, constant term (uV) | 238 | -678 | 2021 |
+| 0.1 % settling at `cs`, 0.5 V rising, transistors and model (us) | 0.311 and 0.305 | 0.347 and 0.336 | 0.360 and 0.380 |
+| 0.1 % settling at `cs`, 0.5 V falling, transistors and model (us) | 0.632 and 0.632 | 0.700 and 0.644 | 0.591 and 0.563 |
+| 0.1 % settling, 20 mV rising, transistors and model (us) | 0.335 and 0.342 | 0.435 and 0.414 | 0.339 and 0.346 |
+| 0.1 % settling, 20 mV falling, transistors and model (us) | 0.333 and 0.338 | 0.435 and 0.519 | 0.419 and 0.343 |
 
 To run the model yourself, fit it at a corner with `make sim BENCH=model CORNER=tt`, which leaves `halrail_params.txt` in the run folder, and compile `model/halrail.sv` and `model/halrail_tb.sv` with Icarus. The testbench takes a PWL file (`+pwl=FILE`) or a sine (`+sine +offset= +amplitude= +frequency=`), a stop time (`+stop=`) and an output file (`+out=`).
 
-The long sweeps on the model (the follower over the full input range, THD against amplitude, a coherent spectrum of 2^16 points and settling against step size) are in `doc/model_sweeps.md`, with the model fitted at the three corners. That page names its runs and compares the model's THD at 0.8 Vpp with the transistors'. Toward the rails the model holds its tables at their end values, so it does not show the transistors' loss of gain there.
+The long sweeps on the model (the follower over the full input range, THD against amplitude, a coherent spectrum of 2^16 points and settling against step size) are in `doc/model_sweeps.md`, with the model fitted at the three corners before the choppers were added (commit bd3da94). That page names its runs and compares the model's THD at 0.8 Vpp with the transistors'. Toward the rails the model holds its tables at their end values, so it does not show the transistors' loss of gain there.
 
 ## Curves
 
-The curves are drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`), which runs `signoff sim signoff/halrail.toml openloop` and `model` at tt with the four blocks extracted and reads the arrays that `make model-sweeps` writes. Each picture names the commit of the run that drew it (5f0ba0b), and the model sweeps behind the THD curve are those of `doc/model_sweeps.md`.
+The curves are drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`), which runs `signoff sim signoff/halrail.toml openloop` and `model` at tt with the four blocks extracted and reads the arrays that `make model-sweeps` writes. Each picture names the commit of the run that drew it (5f0ba0b, before the choppers were added), and the model sweeps behind the THD curve are those of `doc/model_sweeps.md`.
 
 ![Loop gain and phase at three input levels](plots/loop_gain.png)
 
