@@ -188,14 +188,14 @@ With the choppers in the path the model testbench missed `model_small_step` at s
 Three attempts were run and recorded:
 
 1. An input pole in the model, fitted from the transfer from the source to the pair's input at mid-supply (21 MHz at ff_hot). The early part of the step matched better, but the misses grew to 27.8 % and 20.3 %, so it was taken out again.
-2. Input chopper pfets of 128 um (4.3 kohm at ss, 0 C). The transistors' 20 mV steps at ss_cold became symmetric (0.435 us both ways), and `model_settling` came back to 7.7 % at worst. `model_small_step` still missed, now on the model's falling step at ss_cold (19 % to 21 %) and at ff_hot (15.4 %).
+2. Input chopper pfets of 128 um (4.3 kohm at ss, 0 C). The transistors' 20 mV steps at ss_cold became symmetric (0.435 us both ways), and `model_settling` came back to 7.7 % at worst. `model_small_step` still missed, now on the falling step at ss_cold (19 % to 21 %) and at ff_hot (15 % to 18 %).
 3. The fit band of the loop at 1.5 and 2.5 times the unity-gain frequency instead of 2 (refits of the same transistor records, run by hand through `model.bench.evaluate`). The miss at ss_cold stayed at 16 % to 22 %, so the band was left at 2.
 
 The row stays in `signoff/pending` with its best figure.
 
 ## Chopped offset over 1 mV at ss_cold and ff_hot
 
-The two-phase mean of the chopped follower holds 0.8 mV at 3 sigma at tt, but its mean moves to -0.66 mV at ss_cold and 1.6 mV at ff_hot (`chopoffset` with 20 mismatch samples). Two parts of the first stage sit after the demodulator. The output pfet needs `o1` at VDD less its source-gate voltage, which moves from 0.32 V at ss_cold to 0.78 V at ff_hot (operating points with the choppers held in phase A), while the bottom mirror's diode `mb` stays near 0.47 V to 0.54 V, so the first stage balances with an offset of the difference over its gain (45 dB to 48 dB). The cascodes' own mismatch also reaches the output: a 1 mV shift of the bottom cascode's threshold moves the follower by 0.17 mV to 0.37 mV in both phases, because it moves the bottom sink's drain and the sink, with 70 mV of margin, converts that into current. Over 12 mismatch samples at ff_hot, a fit of the residual to the threshold differences of the two cascode pairs takes its spread from 0.28 mV to 0.09 mV rms, with 0.53 mV and 0.23 mV of residual for each millivolt of the bottom and the top pair's difference (operating points of the signoff samples' netlists, rerun by hand with the logic's register held).
+The two-phase mean of the chopped follower holds 0.78 mV at 3 sigma at tt, but its mean moves to -0.87 mV at ss_cold and 1.58 mV at ff_hot (`chopoffset` with 20 mismatch samples in run D, see the README). Two parts of the first stage sit after the demodulator. The output pfet needs `o1` at VDD less its source-gate voltage, which moves from 0.32 V at ss_cold to 0.78 V at ff_hot (operating points with the choppers held in phase A), while the bottom mirror's diode `mb` stays near 0.47 V to 0.54 V, so the first stage balances with an offset of the difference over its gain (45 dB to 48 dB). The cascodes' own mismatch also reaches the output: a 1 mV shift of the bottom cascode's threshold moves the follower by 0.17 mV to 0.37 mV in both phases, because it moves the bottom sink's drain and the sink, with 70 mV of margin, converts that into current. Over 12 mismatch samples at ff_hot, a fit of the residual to the threshold differences of the two cascode pairs takes its spread from 0.28 mV to 0.09 mV rms, with 0.53 mV and 0.23 mV of residual for each millivolt of the bottom and the top pair's difference (operating points of the signoff samples' netlists, rerun by hand with the logic's register held).
 
 No redesign was tried yet. A replica of the output stage in the mirror's diode branch, or a mirror at the top of the summing stage, would balance `o1`. The rows stand in `signoff/pending`.
 
