@@ -90,7 +90,7 @@ The rows of the 20 mV step, of power-down, of the bias generator and the output 
 
 The drawn core's own configuration, `signoff/core.toml`, and the drawn bias generator and output stage's configuration, `signoff/blocks.toml`, pass with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match for every cell. The short testbenches, the power-down testbenches, the phase driver's testbench and the mode changes also meet every binding row at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`, which says what ran there: no mismatch, no model, no noise and no chopped offset or THD). The real-number model (`model/halrail.sv`) is fitted at each corner from simulations of the buffer with its four blocks extracted and the choppers held in phase A, and its 0.1 % settling time at `cs` agrees with the transistors' within 8.0 % on a 0.5 V step. On a 20 mV step it misses by 19.4 % at ss_cold and 18.0 % at ff_hot, where the model rings just past the 20 uV band that the transistors stay inside.
 
-What is still open stands in `signoff/pending`: the unchopped noise stretch row, the chopped offset at ss_cold and ff_hot, the model's 20 mV step, the logic's flow and the testbench around the model, and the drawing of the choppers. `signoff/core.toml` and `signoff/blocks.toml` read SIGNOFF PASS, and `signoff/halrail.toml` reads SIGNOFF OPEN with only those items.
+What is still open stands in `signoff/pending`: the unchopped noise stretch row, the chopped offset at ss_cold and ff_hot, the model's 20 mV step, the logic's flow and the testbench around the model, and the drawing of the choppers. `signoff/core.toml` and `signoff/blocks.toml` read SIGNOFF PASS, and `signoff/halrail.toml` reads SIGNOFF OPEN with only those items. The CI run (`.ci/run`) on a clean clone of commit 3f64b3c with an empty HOME ended that way too, with 107 tests passed, in 1447 s on 8 cores.
 
 ## Layout
 
