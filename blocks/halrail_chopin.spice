@@ -3,7 +3,7 @@
 .subckt halrail_chopin vdd vss inp inn ia ib pha phb pha_n phb_n
 
 * straight, phase A
-xna1 ia pha inp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 $ carries the gate near the lower rail, body effect turns it off toward mid-supply
+xna1 ia pha inp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 $ carries the signal near the lower rail, body effect turns it off toward mid-supply
 xpa1 ia pha_n inp vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16 ad=18.56 as=20.88 pd=4.64 ps=21.22 $ carries mid-supply alone, 4.3 kohm at ss, 0 C, where the near-threshold switch would otherwise slow and bend the follower
 xna2 ib pha inn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 xpa2 ib pha_n inn vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16 ad=18.56 as=20.88 pd=4.64 ps=21.22

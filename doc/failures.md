@@ -173,7 +173,7 @@ Fix: the vectors are made as `vector(80) * 0` and filled with `let toggled[$&n] 
 
 With the control logic in the buffer, the `startup` testbench stopped with "Timestep too small" during the supply ramp at ss_cold (on a body node of the input chopper at 1.2 us, and on `en` in 3 of the 20 mismatch samples of the offset row at tt). The same deck with the logic replaced by a resistor on `request` ran to the end at all three input levels. ngspice cuts the transient's `trtol` from 7 to 1 as soon as a deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), and on the ramp the phase driver's fast internal nodes then drove the step down to nothing.
 
-Fix: `signoff/halrail.toml` sets `xtrtol` to 7 in every run's `.spiceinit`, the truncation error that the analog blocks ran with before. The logic's own timing needs no tighter control, since its bridges give 3 ns edges against a 2.5 us clock phase. The same deck then ran all three levels at ss_cold (start-up of 0.85 us, 0.93 us and 0.89 us), and so did `xtrtol` 3.
+Fix: `signoff/halrail.toml` sets `xtrtol` to 7 in every run's `.spiceinit`, the truncation error that the analog blocks ran with before. The logic's own timing needs no tighter control, since its bridges give 3 ns edges against a 2.5 us clock phase. The same deck then ran all three levels at ss_cold (start-up of 0.85 us, 0.93 us and 0.89 us), and so did `xtrtol` 3. The setting reaches only the runs that signoff starts itself. The model testbench's own decks and the sweeps' decks run ngspice in their run folders without it, at `trtol` 1, and ran through at every corner in run D and in `make sweep-margins`.
 
 ## Output leaking 194 nA in power-down through the input chopper
 
