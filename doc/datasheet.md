@@ -84,7 +84,7 @@ The supply current in power-down counts only what flows into the buffer's own `v
 
 When `en` rises, the 1 uA reference alone would need about 9 us to pull `pb` down to its value, because `pb` holds about 17 pF of gate (estimated from the gate area of its devices). A wake-up current therefore pulls `pb` down while `nb` is still low and stops by itself once the sink mirror has started, before `pb` reaches its value. A weak always-on branch senses `nb` for it, and its current is part of the running supply current. The output is back within 1 mV of its final value 1.3 us to 2.0 us after the enable's midpoint at every corner, and a buffer put to sleep in the middle of a 2 kHz sine follows the sine again within 2.0 us.
 
-Power-down entry and wake-up move `out` while the sampling gate is closed. In the `powerdown` deck of the crossing corner ff_1v1_0c (ff, 1.1 V, 0 C), rerun by hand at commit 99ea87c with the input at mid-supply and its waveforms written out, `out` climbed from 0.550 V to 0.742 V within a microsecond of `en` falling, because the sink's gate is pulled off at once while the output transistor's gate rises slowly, and it dipped to 0.043 V 0.2 us after `en` rose before it came back. `pb` went to `vdd` and back without overshoot. Open the sampling gate before `en` falls, and close it only after the wake-up time.
+Power-down entry and wake-up move `out` while the sampling gate is closed. In the `powerdown` deck of the crossing corner ff_1v1_0c (ff, 1.1 V, 0 C), rerun by hand at commit 99ea87c with the input at mid-supply and its waveforms written out, `out` had climbed from 0.550 V to 0.742 V 1 us after `en` fell, because the sink's gate is pulled off at once while the output transistor's gate rises slowly, and it dipped to 0.043 V 0.2 us after `en` rose before it came back. `pb` went to `vdd` while asleep and undershot its running value by 83 mV 0.2 us after `en` rose, where the wake-up current pulls it down, before it settled. Open the sampling gate before `en` falls, and close it only after the wake-up time.
 
 ## Chopped mode
 
