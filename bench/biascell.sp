@@ -10,7 +10,7 @@ ren vdd en 10k
 iref vdd ibias 1u
 rref vdd ibias 100meg
 cref vdd ibias 1p
-xbias vdd vss ibias en enb pb pc nb nc halrail_bias
+xbias vdd vss ibias en en_buf enb pb pc nb nc halrail_bias
 
 * one PMOS and one NMOS unit of the other blocks, drains held where a top source and a tail sink sit
 xmp1 dp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

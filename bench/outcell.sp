@@ -7,7 +7,6 @@
 * supply, enable, and pb from a PMOS unit carrying 1 uA, as the bias generator sets it
 vdd vdd 0 {vdd}
 vss vss 0 0
-ren vdd en 10k
 renb enb vss 10k
 xmb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -17,7 +16,7 @@ ib pb 0 1u
 vac o1 servo dc 0 ac 1
 lservo out servo 1g
 cservo servo 0 1
-xout vdd vss o1 out pb en enb halrail_out
+xout vdd vss o1 out pb enb halrail_out
 xload out cs vdd vss halrail_load
 
 .control

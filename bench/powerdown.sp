@@ -77,8 +77,61 @@ while index < 3
     let wake_us = (last_out - half) * 1e6
   end
   echo "wake_us = $&wake_us"
+
+  * largest move of out over the first 5 us asleep, the sampling gate closed
+  let before = 0
+  let entry_end = fall + 5e-6
+  meas tran before find v(out) at=$&fall
+  let highest = 0
+  let lowest = 0
+  meas tran highest max v(out) from=$&fall to=$&entry_end
+  meas tran lowest min v(out) from=$&fall to=$&entry_end
+  let entry_mv = 1e3 * abs(highest - before)
+  if abs(lowest - before) > abs(highest - before)
+    let entry_mv = 1e3 * abs(lowest - before)
+  end
+  echo "entry_mv = $&entry_mv"
+
+  * drift of the floating out for the rest of the sleep, then the dip on waking
+  let asleep = 0
+  meas tran asleep find v(out) at=$&rise
+  let drift_mv_per_us = 1e3 * (asleep - before) / ((rise - fall) * 1e6)
+  echo "drift_mv_per_us = $&drift_mv_per_us"
+  let woken = 0
+  meas tran woken min v(out) from=$&rise to=$&stop
+  let dip_mv = 1e3 * (level - woken)
+  echo "dip_mv = $&dip_mv"
   let index = index + 1
 end
+
+* sleep and wake on 10 us ramps of en at mid-supply
+let fall_end = fall + 10e-6
+let rise_end = rise + 10e-6
+let half = rise + 5e-6
+alter vdrive pwl = [ 0 $&supply $&fall $&supply $&fall_end 0 $&rise 0 $&rise_end $&supply ]
+let level = supply / 2
+alter vin dc = $&level
+tran 0.05u $&stop 0 0.05u
+let final = -1e9
+meas tran final avg v(out) from=$&settled to=$&stop
+if abs(final - level) > 0.05
+  echo "note: output settles at $&final V after the slow enable"
+  let slow_wake_us = (stop - half) * 1e6
+else
+  let outside = abs(v(out) - final) - 1e-3
+  let last_out = -1
+  meas tran last_out when outside=0 cross=last from=$&rise
+  if last_out < 0
+    echo "error: no settling point after the slow enable"
+    quit 1
+  end
+  let slow_wake_us = (last_out - half) * 1e6
+end
+echo "slow_wake_us = $&slow_wake_us"
+let ramp_peak = 0
+meas tran ramp_peak min i(vdd) from=$&fall to=$&stop
+let slow_peak_ua = -ramp_peak * 1e6
+echo "slow_peak_ua = $&slow_peak_ua"
 
 .endc
 

@@ -2,14 +2,14 @@
 
 .subckt halrail vdd vss inp inn out ibias en chop clk ph
 
-xbias vdd vss ibias en enb pb pc nb nc halrail_bias
+xbias vdd vss ibias en en_buf enb pb pc nb nc halrail_bias
 xpair vdd vss ia ib pb nb dna dnb dpa dpb tp tn halrail_inpair
 xfold vdd vss dna dnb dpa dpb fa fb ga gb pb pc nc o1 halrail_fold
-xout vdd vss o1 out pb en enb halrail_out
+xout vdd vss o1 out pb enb halrail_out
 
 * choppers and their phases
 xctrl vdd vss clk en chop request halrail_ctrl
-xphase vdd vss en chop request ph pha phb pha_n phb_n qa qb qa_n qb_n halrail_phase
+xphase vdd vss en_buf chop request ph pha phb pha_n phb_n qa qb qa_n qb_n halrail_phase
 xchopin vdd vss inp inn ia ib pha phb pha_n phb_n halrail_chopin
 xchopmid vdd vss dna dnb dpa dpb fa fb ga gb qa qb qa_n qb_n halrail_chopmid
 

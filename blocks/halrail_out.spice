@@ -1,9 +1,9 @@
 * halrail output stage
 
-.subckt halrail_out vdd vss o1 out pb en enb
+.subckt halrail_out vdd vss o1 out pb enb
 
 * common-source pfet_01v8
-xmo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28 $ L = 0.18 um gives twice the intrinsic gain of 0.15 um for 70 mV more Vsg, wide for weak inversion at 20 uA
+xmo out o1 ps vdd sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28 $ L = 0.18 um gives twice the intrinsic gain of 0.15 um for 70 mV more Vsg, wide for weak inversion at 20 uA
 
 * own sink bias, two PMOS units into a 2 uA diode
 xmbp1 ob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -28,8 +28,11 @@ xms10 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd
 xcc cc o1 sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5 $ 2.2 pF
 xrz out cc vss sky130_fd_pr__res_high_po w=1 l=20 $ 7 kohm, about 2.5/gm of xmo, puts the zero in the left half-plane for phase lead
 
-* power-down pulls, narrow and long for a low off current while running
-xmoffob ob enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmoffo1 o1 en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* power-down switches
+* The header cuts the output pfet's current with o1 left where it was, so the
+* Miller capacitor carries no charge onto a floating out. Pulling o1 to vdd
+* instead moved out by Cc/(Cc + CL) of o1's 0.5 V to 0.8 V swing.
+xmhead ps enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ 0.1 kohm, 2 mV at 20 uA
+xmoffob ob enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the sink fades after the header is off
 
 .ends halrail_out

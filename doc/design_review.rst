@@ -179,6 +179,16 @@ The power-down mode was reviewed with the plan's later additions before it was d
      - Breaks the buffer after a wake-up
      - The rows ``wake`` and ``wake_sine`` time the output back to its input, and an output that ends more than 50 mV away counts as not woken.
      - ``[[fault]]`` ``pulldown_polarity`` in ``signoff/halrail.toml`` (aimed at ``wake``)
+   * - R30
+     - The pull-ups of ``pb``, ``pc`` and ``o1`` were gated by ``en`` itself and the pull-downs by ``enb``. On a 100 us ramp of ``en`` the pull-ups still conducted while the bias ran: the supply current peaked at 87 uA at ss_cold, and at ff_hot the output settled only once ``en`` reached 1.10 V.
+     - Power-down and wake-up depend on the edge rate of ``en``
+     - Three inverters buffer ``en``. The pull-ups, the wake-up enable and the phase driver take ``en_buf``, the pull-downs and the output header ``enb``, so every switch changes at one threshold. The datasheet gives 10 us as the slowest edge of ``en``.
+     - ``wake_slow_en`` (10 us ramps of ``en``, at most 10 us at every corner) and ``slow_en_peak_current``, printed (testbench ``powerdown``)
+   * - R31
+     - With the sampling gate closed, ``out`` climbed 124 mV to 233 mV within 2 us of ``en`` falling, and on waking it dived 0.4 V to 0.75 V below its input. Pulling ``o1`` to ``vdd`` carries its 0.5 V to 0.8 V step through the Miller capacitor onto the floating ``out``, whatever the order of the pulls.
+     - A held sample is lost at every power-down, and the wake-up starts far from the input
+     - The output transistor's source goes through a header on ``enb`` and ``o1`` is left where it was. The sink's pull-down stays weak, so the sink fades after the header is off. The datasheet's sequence opens the sampling gate before ``en`` falls and closes it only after the wake-up time. At ff_hot with the input at VDD - 0.15 V the input chopper still kicks ``out`` past 50 mV as it opens (``doc/failures.md``, three attempts), and that row stands in ``signoff/pending``.
+     - ``pd_entry_step`` (at most 50 mV at every corner), ``pd_drift`` and ``wake_dip``, printed (testbench ``powerdown``)
 
 The chopped mode
 ----------------

@@ -116,14 +116,16 @@ fet halrail_bias_mirror_core nfet_01v8_lvt 1 2 4 bottom
 fet halrail_bias_sources_end pfet_01v8_lvt 8 4 2 top
 fet halrail_bias_sources_core pfet_01v8_lvt 8 4 4 top
 fet halrail_bias_senseup pfet_01v8 0.42 10 1 bottom
-fet halrail_bias_enp pfet_01v8 0.84 0.5 1 bottom
 fet halrail_bias_pullups pfet_01v8_lvt 0.42 1 2 bottom
 fet halrail_bias_pc pfet_01v8_lvt 1.2 2 1 bottom
 fet halrail_bias_nc nfet_01v8_lvt 0.7 3 1 bottom
 fet halrail_bias_pulldowns nfet_01v8 0.42 1 2 bottom
 fet halrail_bias_offref nfet_01v8 0.42 1 1 bottom
 fet halrail_bias_sensedn nfet_01v8_lvt 1 0.5 1 bottom
-fet halrail_bias_enn nfet_01v8 0.42 0.5 1 bottom
+fet halrail_bias_invn nfet_01v8 0.42 0.15 1 bottom
+fet halrail_bias_invp pfet_01v8 0.84 0.15 1 bottom
+fet halrail_bias_enbn nfet_01v8 2 0.15 1 bottom
+fet halrail_bias_enbp pfet_01v8 4 0.15 1 top
 fet halrail_bias_wake nfet_01v8 1 0.5 2 bottom
 load halrail_bias -silent
 
@@ -143,10 +145,11 @@ set topP [expr {$yP + 8.0}]
 set padP [expr {$topP + 0.32}]
 
 # Place the small NMOS devices left of the mirror row. The gaps after each
-# device keep the m3 drops on facing contacts apart.
+# device keep the m3 drops on facing contacts apart. The wide one after sensedn
+# keeps the mirror under the PMOS row and carries the en_buf drop to the pull-ups.
 puts "halrail_bias: placing the NMOS devices"
 set x 1.0
-foreach {cell gap} {nc 1.0 pulldowns 0.56 offref 1.0 sensedn 1.0 enn 1.79 wake 1.0} {
+foreach {cell gap} {nc 1.0 pulldowns 0.56 offref 1.0 sensedn 3.58 wake 1.0} {
     set $cell [place halrail_bias_$cell $x $yN]
     set x [expr {[lindex [set $cell] end] + $gap}]
 }
@@ -176,26 +179,37 @@ lassign $sources p0 p1 p2 q0 q1 q2 q3 q4 r0 r1 r2
 # Place the small PMOS devices over the NMOS contacts that they share a net
 # with, so that their drops run straight down
 set senseX [lindex $sensedn 0]
-set enbX [lindex $enn 0]
 set senseup [place halrail_bias_senseup [expr {$senseX - 10.29}] $yS]
-set enp [place halrail_bias_enp $enbX $yS]
 set pullups [place halrail_bias_pullups [expr {[lindex $wake 2] - 2.58}] $yS]
 set pcDiode [place halrail_bias_pc [expr {$d1 - 2.29}] $yS]
+set enBufX [expr {[lindex $pullups 0] - 0.79}]
+
+# Place the enable buffer in a column left of the rows, each inverter's NMOS
+# under its PMOS. The enb driver is too tall for the small rows, so its NMOS
+# hangs below the NMOS row and its PMOS stands in the PMOS row.
+puts "halrail_bias: placing the enable buffer"
+set colLeft -5.4
+set inv1 [list [place halrail_bias_invn -4.3 $yN] [place halrail_bias_invp -4.3 $yS]]
+set inv2 [list [place halrail_bias_invn -2.6 $yN] [place halrail_bias_invp -2.6 $yS]]
+set inv3 [list [place halrail_bias_enbn -0.9 [expr {$yN - 1.0}]] [place halrail_bias_enbp -0.9 $yP]]
 
 # Draw the well and the taps
 puts "halrail_bias: drawing the well and the taps"
-rect nwell 0.0 [expr {$yS - 0.5}] [expr {$xRight - 0.3}] [expr {$padP + 0.26}]
-tap n 0.3 [expr {$xRight - 0.6}] $yNtap
-tap p 0.3 [expr {$xRight - 0.3}] $yPtap
+rect nwell $colLeft [expr {$yS - 0.5}] [expr {$xRight - 0.3}] [expr {$padP + 0.26}]
+tap n [expr {$colLeft + 0.3}] [expr {$xRight - 0.6}] $yNtap
+tap p [expr {$colLeft + 0.3}] [expr {$xRight - 0.3}] $yPtap
 
 # Tie the sources to the rails
 foreach x [list [lindex $nc 0] [lindex $pulldowns 1] [lindex $offref 0] [lindex $sensedn 1] \
-        [lindex $enn 1] [lindex $wake 0] $a0 $a1 $b1 $c1 $c3 $d0 $e1 $e2] {
+        [lindex $wake 0] $a0 $a1 $b1 $c1 $c3 $d0 $e1 $e2 [lindex $inv1 0 0] [lindex $inv2 0 0]] {
     column $x [expr {$yN + 0.1}] $yPtap
 }
-foreach x [list [lindex $senseup 0] [lindex $enp 1] [lindex $pullups 1] [lindex $pcDiode 0]] {
+column [lindex $inv3 0 0] [expr {$yN + 0.9}] $yPtap
+foreach x [list [lindex $senseup 0] [lindex $pullups 1] [lindex $pcDiode 0] [lindex $inv1 1 0] \
+        [lindex $inv2 1 0]] {
     column $x [expr {$yS + 0.1}] $yNtap
 }
+column [lindex $inv3 1 0] $yNtap [expr {$yP + 0.1}]
 foreach x [list $p0 $p1 $q1 $q3 $r1 $r2] {
     column $x $yNtap [expr {$yP + 0.1}]
 }
@@ -246,12 +260,6 @@ lassign [gate halrail_bias_sensedn $senseX $yN 0] x y
 via1 $x $y
 track $y $x [lindex $sensedn 1] 0.26
 drop [lindex $sensedn 1] $y $track5
-via1 $enbX [expr {$yN + 0.21}]
-via2 $enbX [expr {$yN + 0.21}]
-lassign [gate halrail_bias_enn $enbX $yN 0] x y
-via1 $x $y
-track $y $x [lindex $enn 1] 0.26
-via2 [lindex $enn 1] $y
 lassign [gate halrail_bias_wake [lindex $wake 0] $yN 0] x y
 via1 $x $y
 rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $track1
@@ -299,20 +307,72 @@ puts "halrail_bias: wiring the small PMOS devices"
 lassign [gate halrail_bias_senseup [lindex $senseup 0] $yS 0] x y
 bar $y [expr {$x - 4.9}] [expr {$x + 4.9}]
 rect m1 [expr {$x - 3.2}] $yPtap [expr {$x - 2.7}] $y
-bar $padS [expr {[lindex $enp 0] + 0.165}] [expr {[lindex $pullups 2] - 0.165}]
+bar $padS [expr {$enBufX - 0.165}] [expr {[lindex $pullups 2] - 0.165}]
 set pcX [lindex $pcDiode 1]
 tiegate $pcX [expr {$yS + $::pad(halrail_bias_pc)}] $yS right
-foreach {x y target} [list $senseX [expr {$yS + 0.21}] $track4 $enbX [expr {$yS + 0.6}] $track2 \
-        [lindex $enp 1] $padS $track1 [lindex $pullups 0] [expr {$yS + 0.21}] $track6 \
+foreach {x y target} [list $senseX [expr {$yS + 0.21}] $track4 \
+        $enBufX $padS $track1 [lindex $pullups 0] [expr {$yS + 0.21}] $track6 \
         $pcX [expr {$yS + 0.6}] $track6] {
     via1 $x $y
     drop $x $y $target
 }
 
+# Wire the enable buffer. Each input runs on m3 left of its inverter, each
+# output on m2 over the drains, and the links cross the p-tap on m2.
+puts "halrail_bias: wiring the enable buffer"
+set linkY [expr {$yN + 1.0}]
+set inputs {}
+foreach inverter [list $inv1 $inv2] {
+    set nfet [lindex $inverter 0]
+    set input [expr {[lindex $nfet 0] - 0.6}]
+    lappend inputs $input
+    foreach {cell y} [list halrail_bias_invn $yN halrail_bias_invp $yS] {
+        lassign [gate $cell [lindex $nfet 0] $y 0] x padY
+        bar $padY $input $x
+        via1 $input $padY
+        via2 $input $padY
+    }
+    rect m3 [expr {$input - 0.185}] $padN [expr {$input + 0.185}] $padS
+    set drain [lindex $nfet 1]
+    via1 $drain [expr {$yN + 0.21}]
+    via1 $drain [expr {$yS + 0.6}]
+    rect m2 [expr {$drain - 0.13}] [expr {$yN + 0.21}] [expr {$drain + 0.13}] [expr {$yS + 0.6}]
+}
+
+# Drive enb from the last inverter, taking en_buf in from track 1
+lassign $inv3 nfet pfet
+set input [expr {[lindex $nfet 0] - 0.6}]
+lappend inputs $input
+lassign [gate halrail_bias_enbn [lindex $nfet 0] [expr {$yN - 1.0}] 0] x padY
+bar $padY $input $x
+column $input $padY $track1
+via1 $input $track1
+lassign [gate halrail_bias_enbp [lindex $pfet 0] $yP 0] x padY
+bar $padY $input $x
+via1 $input $padY
+drop $input $padY $track1
+set drain [lindex $nfet 1]
+via1 $drain [expr {$yN + 0.5}]
+via1 $drain [expr {$yP + 0.5}]
+rect m2 [expr {$drain - 0.13}] [expr {$yN + 0.5}] [expr {$drain + 0.13}] [expr {$yP + 0.5}]
+drop $drain [expr {$yN + 0.5}] $track2
+
+# Link each output to the next input
+foreach inverter [list $inv1 $inv2] input [lrange $inputs 1 end] {
+    track $linkY [lindex $inverter 0 1] $input
+    via2 $input $linkY
+}
+
+# Take en from the left edge to the first input
+set input [lindex $inputs 0]
+drop $input $track4 $padS
+
 # Lay the tracks under the rows
-track $track1 0.185 [lindex [gate halrail_bias_wake [lindex $wake 0] $yN 0] 0]
-track $track2 0.185 $enbX
-track $track3 0.185 $ibiasX
+set edge [expr {$colLeft + 0.185}]
+track $track1 $edge [lindex [gate halrail_bias_wake [lindex $wake 0] $yN 0] 0]
+track $track2 $edge $enbBar
+track $track3 $edge $ibiasX
+track $track4 $edge $input
 track $track4 $senseX [lindex [gate halrail_bias_wake [lindex $wake 0] $yN 1] 0]
 track $track5 [lindex $pulldowns 2] $nbRight
 track $track6 [lindex $pullups 0] [expr {$xRight - 0.185}]
@@ -321,9 +381,11 @@ track $track6 [lindex $pullups 0] [expr {$xRight - 0.185}]
 puts "halrail_bias: labelling the ports"
 pin vdd metal1 20.0 $yNtap
 pin vss metal1 20.0 $yPtap
-pin ibias metal2 0.1 $track3
-pin en metal2 0.1 $track1
-pin enb metal2 0.1 $track2
+set edge [expr {$colLeft + 0.1}]
+pin ibias metal2 $edge $track3
+pin en metal2 $edge $track4
+pin en_buf metal2 $edge $track1
+pin enb metal2 $edge $track2
 pin pb metal2 [expr {$xRight - 0.1}] $padP
 pin pc metal2 [expr {$xRight - 0.1}] $track6
 pin nb metal2 [expr {$xRight - 0.1}] $nbY

@@ -137,7 +137,7 @@ fet halrail_out_driver pfet_01v8 10 0.18 30 both
 fet halrail_out_bias pfet_01v8_lvt 8 4 6 bottom
 fet halrail_out_sinks nfet_01v8_lvt 8 1 6 top
 fet halrail_out_diode nfet_01v8_lvt 8 1 1 top
-fet halrail_out_pullup pfet_01v8_lvt 0.42 1 1 bottom
+fet halrail_out_header pfet_01v8 10 0.15 4 bottom
 fet halrail_out_pulldown nfet_01v8 0.42 1 1 bottom
 
 # Draw the capacitor and the resistor centered on their cells' origins.
@@ -172,23 +172,22 @@ set obBar [expr {$sinkRow + 4.275}]
 set outX -10.5
 set obX -9.0
 set pbX 6.435
-set enX 9.5
+set headerX 9.7
 set enbX 11.2
 set o1X 7.75
 set nRing 13.52
 set pRing 9.635
 
-# Place the rows, the pulls, the capacitor and the resistor
+# Place the rows, the header, the pull-down, the capacitor and the resistor
 puts "halrail_out: placing"
 place halrail_out_bias 0 $biasRow
 place halrail_out_driver 0 $driverRow
+place halrail_out_header $headerX $driverRow
 set sinkOffset 5.115
 place halrail_out_sinks -$sinkOffset $sinkRow
 place halrail_out_diode 0 $sinkRow
 place halrail_out_sinks $sinkOffset $sinkRow
-set pullupY [expr {$driverRow + 2.5}]
 set pulldownY [expr {$sinkRow + 2.0}]
-place halrail_out_pullup $enX $pullupY
 place halrail_out_pulldown $enbX $pulldownY
 
 # Mirror the capacitor, so that its bottom-plate contact faces the driver and its
@@ -242,8 +241,8 @@ foreach x [pick $biasContacts {0 6}] {
     tiegate $x [expr {$biasRow - 4.0}] -0.435
 }
 
-# Wire the driver: sources on one strap, drains on a wide out strap
-puts "halrail_out: wiring the driver"
+# Wire the driver and its header: ps and out on wide straps
+puts "halrail_out: wiring the driver and the header"
 set driverContacts [contacts halrail_out_driver 0 30]
 set driverGates [gates $driverContacts]
 set sources {}
@@ -252,9 +251,15 @@ foreach {source drain} $driverContacts {
     lappend sources $source
     if {$drain ne ""} {lappend drains $drain}
 }
-strap [expr {$driverRow + 2.5}] 1.0 $sources {} {0}
+set headerContacts [contacts halrail_out_header $headerX 4]
+strap [expr {$driverRow + 2.5}] 2.0 [concat $sources [pick $headerContacts {1 3}]] {} {-0.5 0.5}
 strap [expr {$driverRow - 2.5}] 2.0 $drains $outX {-0.5 0.5}
-column [lindex $sources 0] [expr {$driverRow + 4.9}] $yMid
+
+# Join the header's sources on a strap below its top gate pads, and take the
+# strap up to the rail past the first pad. The generator alternates the pads of
+# a short multi-finger gate, so the other sources have no clear way up on m1.
+strap [expr {$driverRow + 4.3}] 0.8 [pick $headerContacts {0 2 4}] {} {0}
+column [lindex $headerContacts 0] [expr {$driverRow + 4.9}] $yMid
 
 # Join the gate pads, odd fingers on top and even ones below, on the right side
 set topPads [expr {$driverRow + 5.32}]
@@ -270,10 +275,11 @@ rect m2 $o1X [expr {$driverRow - 0.2}] 12.1 [expr {$driverRow + 0.2}]
 via2 12.1 $driverRow
 rect m3 11.9 [expr {$driverRow - 0.2}] [expr {$plateLeft + 0.3}] [expr {$driverRow + 0.2}]
 
-# Wire the pull-up on o1: drain to o1, source to the vdd strip, gate from en
-lassign [contacts halrail_out_pullup $enX 1] drain source
-rect m1 [expr {$o1X - 0.15}] [expr {$pullupY - 0.115}] $drain [expr {$pullupY + 0.115}]
-column $source $pullupY $yMid
+# Join the header's gate pads, odd fingers on top and even ones below, on the enb side
+set headerGates [gates $headerContacts]
+rect m1 [expr {[lindex $headerGates 1] - 0.145}] [expr {$topPads - 0.115}] [expr {$enbX + 0.15}] [expr {$topPads + 0.115}]
+rect m1 [expr {[lindex $headerGates 0] - 0.145}] [expr {$bottomPads - 0.115}] [expr {$enbX + 0.15}] [expr {$bottomPads + 0.115}]
+rect m1 [expr {$enbX - 0.15}] [expr {$bottomPads - 0.115}] [expr {$enbX + 0.15}] [expr {$topPads + 0.115}]
 
 # Wire the sinks: dummy, five sinks, diode, five sinks, dummy. The diode has its
 # own diffusion, because its drain can't share a contact with the out drains beside it.
@@ -325,11 +331,11 @@ via3 $resX $resTop
 patch m3 $resX $resTop 0.2 0.35
 rect m4 [expr {$capX + 15.0}] [expr {$resTop - 0.4}] [expr {$resX + 0.2}] [expr {$resTop + 0.4}]
 
-# Bring pb, en and enb down from the top edge
-set pullupGate [expr {$pullupY - 0.485}]
+# Bring pb and enb down from the top edge
 set pulldownGate [expr {$pulldownY - 0.485}]
-foreach {x y} [list $pbX $pbBar $enX $pullupGate $enbX $pulldownGate] {
-    trunk $x [expr {$y - 0.2}] $capTop [list $y]
+trunk $pbX [expr {$pbBar - 0.2}] $capTop [list $pbBar]
+trunk $enbX [expr {$pulldownGate - 0.2}] $capTop [list $bottomPads $pulldownGate]
+foreach {x y} [list $pbX $pbBar $enbX $bottomPads $enbX $pulldownGate] {
     via1 $x $y
 }
 
@@ -339,7 +345,6 @@ set edge [expr {$capTop - 0.1}]
 pin vdd metal1 0 $yTop
 pin vss metal1 0 $yBottom
 pin pb metal3 $pbX $edge
-pin en metal3 $enX $edge
 pin enb metal3 $enbX $edge
 rect m3 $plateLeft [expr {$capTop - 0.4}] [expr {$plateLeft + 0.4}] $capTop
 pin o1 metal3 [expr {$plateLeft + 0.2}] [expr {$capTop - 0.2}]

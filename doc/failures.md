@@ -204,3 +204,23 @@ No redesign was tried yet. A replica of the output stage in the mirror's diode b
 A chopped THD run of one period to settle and four to measure, as the unchopped testbench runs it, took about 7 minutes at tt with the drawn blocks extracted (17 s for 100 us), so the 43 runs of the chopped THD rows would have taken over 35 minutes on 8 cores. Each phase change of the choppers costs about 0.3 s of simulation: the same 100 us took 5.5 s with `chop` held low, against 40 phase changes.
 
 Fix: the chopped THD testbench settles for a quarter period and measures two. The clock holds exactly 400 periods in the two measured periods of the sine, so the record stays coherent, and one run takes 2.7 minutes at tt.
+
+## Output moved 0.15 V to 0.23 V at power-down entry
+
+With the sampling gate closed, `out` climbed 198 mV at tt, 234 mV at ss_cold and 152 mV at ff_hot within 2 us of `en` falling (input at mid-supply, schematic runs of the power-down entry). The pull-up on `o1` turned the output pfet off by taking `o1` from its running level (0.32 V at ss_cold, 0.78 V at ff_hot) to `vdd`, and the Miller capacitor carried that step onto the floating `out` in the ratio Cc/(Cc + CL), 2.2 pF against 5.5 pF. Ordering the pull-up and the sink's pull-down can't remove it, since the step comes from the charge and not from the timing.
+
+Fix: the output pfet's source goes through a 40 um header on `enb`, and `o1` is no longer pulled, so the capacitor carries no charge onto `out`. The sink's pull-down stays weak, so the sink fades after the header is off. The floating `o1` then drifts with leakage, up to 2 mV/us at ff_hot, and `out` drifts with it. The datasheet's power-down sequence opens the sampling gate before `en` falls, so the drift changes only where the wake-up starts.
+
+With the input at VDD - 0.15 V at ff_hot, `out` still moves 62 mV against the 50 mV of `pd_entry_step`. Three attempts are recorded:
+
+1. A transmission gate between `o1` and the capacitor, opened in power-down, in place of the header. With regular devices the gate has a dead band at mid-supply, where neither device is on at 1.1 V to 1.2 V, and the follower oscillated at tt with the input at 0.15 V (4 um devices). With lvt devices the open gate leaked about 50 nA at ff_hot, and `out` drifted 140 mV in 5 us. It was dropped.
+2. The header and the sink's pull-down both driven hard from `enb`. The pfet header turns off only once `enb` reaches VDD - |Vtp|, while the nfet pull-down turns on at Vtn, so the sink went off first at ff_hot and `out` rose 73 mV. The weak pull-down that stands now left 72 mV, and holding the input chopper closed in the same run left 6 mV, so the rest comes from the chopper.
+3. The input switch from `inn` to `ib` held closed in power-down, so that only the switches on `inp` open. The entry move fell to 25 mV at worst, but the sleeping `out` then reached the N pair's p-wells, which forward-bias into the floating tail node, and `pd_out_leak` read 119 nA at ff_hot against 100 nA. It was taken out again.
+
+The remaining move is the channel charge of the 128 um pfet switch on `inn`, released onto the floating `out` when the phase driver opens both input phases. The row stands in `signoff/pending` with its figure.
+
+## Two thresholds on a slow enable
+
+The pull-ups of `pb`, `pc` and `o1` were gated by `en` itself and the pull-downs by `enb`, the output of one inverter. On a slow edge of `en` the pull-ups still conducted while the bias generator ran. On 100 us ramps of `en` with the input at mid-supply (schematic runs at the three corners), the supply current peaked at 87 uA at ss_cold while the pull-ups fought the bias, and at ff_hot the output settled only once `en` had reached 1.10 V, 34 us after the ramp's midpoint.
+
+Fix: three inverters buffer `en` in the bias generator. The pull-ups and the wake-up enable take `en_buf`, and the pull-downs, the output header and the phase driver's enable take `enb` or `en_buf`, so every switch changes at the first inverter's threshold. The same 100 us ramps then settled with `en` at 0.62 V to 0.71 V, 3.6 us to 6.3 us after the ramp's midpoint. The peaks of 137 uA to 175 uA are the wake-up's own start-up current, which a fast edge draws as well.
