@@ -7,7 +7,10 @@ from measure.cli import MeasureError
 from measure.loop import LOW_PHASE_DEG, at, crossing
 
 # Parameter file order: scalars first, then one table row for each point
-SCALARS = ("out_low", "out_high", "slew_stage1", "slew_sink")
+SCALARS = (
+    "out_low", "out_high", "slew_stage1", "slew_sink", "stage1_range", "supply", "sink_knee", "source_knee",
+    "slew_source", "wake_time", "wake_restart", "chop_residual", "chop_square", "chop_kick",
+)
 TABLES = ("cm", "gain", "pole1", "pole2", "pole3", "delay")
 
 
@@ -175,7 +178,88 @@ def offset_polynomial(level, out, points, gains, order, low, high):
     return coefficients, float(numpy.sqrt(numpy.mean(residual**2)))
 
 
-def write_parameters(path, scalars, table, polynomial, low, high):
+def compliance_knee(distance, current, knees=None):
+    # Fit (a + b u) tanh(u / knee) to a device's current against its distance u
+    # from the rail, with a and b by least squares at each trial knee and the
+    # knee by a search that narrows round by round
+    inside = distance >= 0
+    distance, current = distance[inside], current[inside]
+    if distance.size < 10 or numpy.max(current) <= 0:
+        raise MeasureError("no current to fit a compliance to")
+
+    def cost(knee):
+        shape = numpy.tanh(distance / knee)
+        basis = numpy.stack([shape, distance * shape], axis=1)
+        coefficients = numpy.linalg.lstsq(basis, current, rcond=None)[0]
+        return float(numpy.sum((basis @ coefficients - current) ** 2)), coefficients
+
+    low, high = math.log(1e-3), math.log(max(distance))
+    for _ in range(6):
+        trials = numpy.exp(numpy.linspace(low, high, 41))
+        costs = [cost(knee)[0] for knee in trials]
+        best = int(numpy.argmin(costs))
+        low = math.log(trials[max(best - 1, 0)])
+        high = math.log(trials[min(best + 1, trials.size - 1)])
+    knee = float(trials[best])
+    if best in (0, trials.size - 1) and (knee <= 1.01e-3 or knee >= 0.99 * max(distance)):
+        raise MeasureError(f"the compliance knee sits on the end of its search, {knee * 1e3:.3g} mV")
+    return knee
+
+
+def wake_time(time, values, rise, band=1e-3, final_share=0.1):
+    # Time from en's rise until the output stays within band of its final value,
+    # the final value being the mean over the record's last tenth
+    tail = time >= time[-1] - final_share * (time[-1] - rise)
+    if rise >= time[-1] or not tail.any():
+        raise MeasureError(f"no record after the wake-up at {rise * 1e6:g} us")
+    final = float(numpy.mean(values[tail]))
+    after = time >= rise
+    outside = numpy.flatnonzero(after & (numpy.abs(values - final) > band))
+    if outside.size == 0:
+        return 0.0
+    if tail[outside[-1]]:
+        raise MeasureError(f"the output is still more than {band * 1e3:g} mV from its final value at the end of the record")
+    return float(time[outside[-1] + 1] - rise)
+
+
+def phase_errors(time, values, phase, level, instants, threshold):
+    # Error of each phase-end sample against the input, in pairs of phase A and
+    # phase B next to each other, as (mean of each pair, A less B)
+    errors = numpy.interp(instants, time, values) - level
+    phases = numpy.interp(instants, time, phase) > threshold
+    means, squares = [], []
+    for first in range(len(instants) - 1):
+        if phases[first] != phases[first + 1]:
+            a, b = (first, first + 1) if not phases[first] else (first + 1, first)
+            means.append((errors[a] + errors[b]) / 2)
+            squares.append(errors[a] - errors[b])
+    if len(means) < 2:
+        raise MeasureError(f"only {len(means)} pairs of phase A and phase B at the sampling instants")
+    return float(numpy.mean(means)), float(numpy.mean(squares))
+
+
+def ripple(time, values, start, stop):
+    # Peak-to-peak over whole chopping periods
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 100:
+        raise MeasureError(f"too few samples between {start * 1e6:g} us and {stop * 1e6:g} us")
+    return float(numpy.max(values[inside]) - numpy.min(values[inside]))
+
+
+def kick_sign(time, values, changes, length=0.3e-6):
+    # Direction of the switches' kick, from the larger swing after each phase change
+    swings = []
+    for change in changes:
+        after = (time > change) & (time < change + length)
+        before = numpy.interp(change, time, values)
+        if not after.any():
+            raise MeasureError(f"no samples after the phase change at {change * 1e6:g} us")
+        low, high = numpy.min(values[after]) - before, numpy.max(values[after]) - before
+        swings.append(low if -low > high else high)
+    return 1.0 if numpy.mean(swings) > 0 else -1.0
+
+
+def write_parameters(path, scalars, table, polynomial, low, high, source=None):
     # Write name and value lines in the order that the model reads
     lines = [f"{name} {scalars[name]:.12e}" for name in SCALARS]
     lines.append(f"points {len(table)}")
@@ -188,5 +272,6 @@ def write_parameters(path, scalars, table, polynomial, low, high):
         value = float(line.split()[1])
         if not math.isfinite(value):
             raise MeasureError(f"parameter {line.split()[0]} is not finite")
+    heading = [f"# {source}"] if source else []
     with open(path, "w", encoding="ascii") as stream:
-        stream.write("\n".join(lines) + "\n")
+        stream.write("\n".join(heading + lines) + "\n")

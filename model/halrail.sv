@@ -9,8 +9,12 @@ module halrail_model #(
 ) (
   input logic clock,
   input real vin,
+  input logic en,
+  input logic chop,
+  input logic clk,
   output real out,
-  output real cs
+  output real cs,
+  output logic ph
 );
 
   localparam real TWO_PI = 6.283185307179586;
@@ -20,6 +24,31 @@ module halrail_model #(
 
   // slew rates, the steepest slopes of full-swing rising and falling steps (V/s)
   real slew_stage1, slew_sink;
+
+  // how far the first stage's state may run past the swing limits (V)
+  // The first stage drives the output transistor's gate over its own range,
+  // whatever the output's level, so a step that ends near a rail turns the
+  // output transistor as far off as one about mid-supply.
+  real stage1_range;
+
+  // output compliance, from the sink's and the source's current against out
+  // Each current runs out as a tanh of the output's distance from its rail,
+  // with the knee in volts. slew_source is the source's current over the
+  // load far from vdd, scaled from slew_sink by the two currents' ratio.
+  real supply, sink_knee, source_knee, slew_source;
+
+  // power-down (s)
+  // wake_time is the wake-up time fitted at mid-supply, from en's rise until
+  // out is within 1 mV of its final value, and wake_restart the part of it
+  // that the loop itself takes there once the bias has started.
+  real wake_time, wake_restart;
+
+  // chopped mode, from a chopped run at mid-supply (V)
+  // chop_residual is the two-phase mean's error less the unchopped offset,
+  // chop_square the phase-A error less the phase-B error, and chop_kick the
+  // step of the first stage's state at each phase change, which stands for
+  // the switches' charge.
+  real chop_residual, chop_square, chop_kick;
 
   // common-mode tables, one entry for each input level
   // The DC gain is the loop gain's by double injection at 1 Hz. pole1, pole2
@@ -44,6 +73,18 @@ module halrail_model #(
   real history [0:HISTORY-1];
   integer newest;
   reg ready = 1'b0;
+
+  // power-down state: asleep until the bias has started, and the time left
+  reg asleep = 1'b0;
+  real waking;
+
+  // phase at the last step, for the kick
+  reg last_phase = 1'b0;
+
+  // control logic, and the phase driver, which applies phase A whenever chop is low
+  logic request;
+  halrail_ctrl control (.clk(clk), .en(en), .chop(chop), .ph(request));
+  assign ph = chop & request;
 
   // Find a level's place in the common-mode tables, held at their ends
   integer place;
@@ -75,7 +116,12 @@ module halrail_model #(
   endfunction
 
   // coefficients of the present step
-  real held, target, open_gain, w1, w2, lead, gate_share;
+  real held, level_target, target, open_gain, w1, w2, lead, gate_share;
+
+  // Soft current limit, limit tanh(rate / limit), zero for a limit of zero
+  function real limited(input real rate, input real limit);
+    limited = limit > 0.0 ? limit * $tanh(rate / limit) : 0.0;
+  endfunction
 
   // Rate of the dominant pole's state, w1 (A e - x1)
   // The first stage's current into the Miller capacitor runs out softly, as a
@@ -95,13 +141,17 @@ module halrail_model #(
   // output, with slew_sink the sink's current over the load, r = w2 d (1 + r /
   // slew_sink) solves to r = w2 d / (1 - w2 d / slew_sink), with the pfet's
   // current held to four times its quiescent value. On a falling output the
-  // pfet turns off exponentially, and the sink alone sets the rate.
+  // pfet turns off exponentially, and the sink alone sets the rate. Near
+  // either rail the device that drives the output leaves saturation, so its
+  // current, and with it the rate, falls off as the compliance sets.
   function real second(input real s1, input real r1, input real s2);
-    real demand;
+    real demand, sink_rate, source_rate;
     begin
       demand = w2 * (s1 + lead * r1 - s2);
-      if (demand < 0.0) second = -slew_sink * $tanh(-demand / slew_sink);
-      else second = demand / (1.0 - demand / slew_sink > 0.25 ? 1.0 - demand / slew_sink : 0.25);
+      sink_rate = slew_sink * $tanh((s2 > 0.0 ? s2 : 0.0) / sink_knee);
+      source_rate = slew_source * $tanh((s2 < supply ? supply - s2 : 0.0) / source_knee);
+      if (demand < 0.0) second = -limited(-demand, sink_rate);
+      else second = limited(demand / (1.0 - demand / slew_sink > 0.25 ? 1.0 - demand / slew_sink : 0.25), source_rate);
     end
   endfunction
 
@@ -123,11 +173,8 @@ module halrail_model #(
   endtask
 
   // Advance one fixed step, the input held
-  // The two poles of the loop take a fourth-order Runge-Kutta step. The gate's
-  // pole can be far faster than the step, so it takes its exact exponential
-  // response to the mean of the output over the step.
   task advance(input real source);
-    real a1, a2, b1, b2, c1, c2, d1, d2, half, previous, level, gate_hz;
+    real level, gate_hz;
     begin
       newest = (newest + 1) % HISTORY;
       history[newest] = source;
@@ -136,7 +183,7 @@ module halrail_model #(
       // Take the common-mode tables at the input level, when it has moved
       if (level != held) begin
         held = level;
-        target = level + offset(level);
+        level_target = level + offset(level);
         locate(level);
         open_gain = gain[place] + share * (gain[place + 1] - gain[place]);
         w1 = TWO_PI * (pole1[place] + share * (pole1[place + 1] - pole1[place]));
@@ -146,6 +193,37 @@ module halrail_model #(
         gate_share = 1.0 - $exp(-TWO_PI * STEP * gate_hz);
       end
 
+      // Chopped offset, a square wave on ph about the residual two-phase offset
+      target = level_target;
+      if (chop) target = level_target + chop_residual + (ph ? -0.5 : 0.5) * chop_square;
+      if (ph != last_phase) x1 = x1 + chop_kick;
+      last_phase = ph;
+
+      // Power-down, out held on the load until the bias has started again
+      // The sink starts ahead of the output transistor on waking, so the
+      // loop restarts with the first stage's state at the low swing limit.
+      if (!en) begin
+        asleep = 1'b1;
+        waking = wake_time - wake_restart;
+      end else if (asleep) begin
+        waking = waking - STEP;
+        if (waking < 0.5 * STEP) begin
+          asleep = 1'b0;
+          x1 = out_low;
+        end
+      end
+      if (asleep) x3 = x3 + gate_share * (x2 - x3);
+      else integrate;
+    end
+  endtask
+
+  // Advance both poles and the sampling capacitor over one step
+  // The two poles of the loop take a fourth-order Runge-Kutta step. The gate's
+  // pole can be far faster than the step, so it takes its exact exponential
+  // response to the mean of the output over the step.
+  task integrate;
+    real a1, a2, b1, b2, c1, c2, d1, d2, half, previous;
+    begin
       half = 0.5 * STEP;
       previous = x2;
       a1 = first(x1, x2);
@@ -159,8 +237,8 @@ module halrail_model #(
       x1 = x1 + STEP * (a1 + 2.0 * b1 + 2.0 * c1 + d1) / 6.0;
       x2 = x2 + STEP * (a2 + 2.0 * b2 + 2.0 * c2 + d2) / 6.0;
 
-      // Clip both states at the swing limits
-      x1 = clip(x1, out_low, out_high);
+      // Clip the output at the swing limits and the first stage past them
+      x1 = clip(x1, out_low - stage1_range, out_high + stage1_range);
       x2 = clip(x2, out_low, out_high);
 
       // Charge the sampling capacitor through the gate
@@ -170,8 +248,10 @@ module halrail_model #(
 
   // Read the parameter file named by +params=FILE
   // Each line is a name and a value, and a table's entries come in order.
+  // A line that begins with # says where the file came from.
   task load;
     reg [8*1024:1] path;
+    reg [8*1024:1] line;
     reg [8*32:1] name;
     real value;
     integer file, count, n_cm, n_gain, n_pole1, n_pole2, n_pole3, n_delay, n_poly;
@@ -184,14 +264,28 @@ module halrail_model #(
       n_cm = 0; n_gain = 0; n_pole1 = 0; n_pole2 = 0; n_pole3 = 0; n_delay = 0; n_poly = 0;
       out_low = 1.0 / 0.0; out_high = out_low; slew_stage1 = out_low; slew_sink = out_low;
       poly_low = out_low; poly_high = out_low;
-      while (!$feof(file)) begin
-        count = $fscanf(file, "%s %f\n", name, value);
+      supply = out_low; sink_knee = out_low; source_knee = out_low; slew_source = out_low;
+      stage1_range = out_low; wake_time = out_low; wake_restart = out_low;
+      chop_residual = out_low; chop_square = out_low; chop_kick = out_low;
+      while ($fgets(line, file)) begin
+        count = $sscanf(line, "%s %f", name, value);
+        if (count <= 0 || name == "#") continue;
         if (count != 2) $fatal(1, "model: unreadable line in %0s", path);
         if (value != value || value - value != 0.0) $fatal(1, "model: %0s is not finite", name);
         if (name == "out_low") out_low = value;
         else if (name == "out_high") out_high = value;
         else if (name == "slew_stage1") slew_stage1 = value;
         else if (name == "slew_sink") slew_sink = value;
+        else if (name == "stage1_range") stage1_range = value;
+        else if (name == "supply") supply = value;
+        else if (name == "sink_knee") sink_knee = value;
+        else if (name == "source_knee") source_knee = value;
+        else if (name == "slew_source") slew_source = value;
+        else if (name == "wake_time") wake_time = value;
+        else if (name == "wake_restart") wake_restart = value;
+        else if (name == "chop_residual") chop_residual = value;
+        else if (name == "chop_square") chop_square = value;
+        else if (name == "chop_kick") chop_kick = value;
         else if (name == "points") points = $rtoi(value);
         else if (name == "order") order = $rtoi(value);
         else if (name == "poly_low") poly_low = value;
@@ -222,6 +316,17 @@ module halrail_model #(
         $fatal(1, "model: swing limits missing");
       if (slew_stage1 - slew_stage1 != 0.0 || slew_sink - slew_sink != 0.0 || slew_stage1 <= 0.0 || slew_sink <= 0.0)
         $fatal(1, "model: slew rates missing");
+      if (stage1_range - stage1_range != 0.0 || stage1_range < 0.0)
+        $fatal(1, "model: first-stage range missing");
+      if (supply - supply != 0.0 || sink_knee - sink_knee != 0.0 || source_knee - source_knee != 0.0
+          || slew_source - slew_source != 0.0 || supply < out_high || sink_knee <= 0.0 || source_knee <= 0.0
+          || slew_source <= 0.0)
+        $fatal(1, "model: output compliance missing");
+      if (wake_time - wake_time != 0.0 || wake_restart - wake_restart != 0.0 || wake_restart < 0.0
+          || wake_time < wake_restart)
+        $fatal(1, "model: wake-up time missing");
+      if (chop_residual - chop_residual != 0.0 || chop_square - chop_square != 0.0 || chop_kick - chop_kick != 0.0)
+        $fatal(1, "model: chopped offset missing");
       if (points < 2 || n_cm != points || n_gain != points || n_pole1 != points
           || n_pole2 != points || n_pole3 != points || n_delay != points)
         $fatal(1, "model: the common-mode tables do not hold %0d points", points);

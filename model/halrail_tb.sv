@@ -8,7 +8,12 @@ module halrail_tb;
   localparam integer MAX_POINTS = 4096;
 
   logic clock = 1'b0;
+  logic en = 1'b1;
+  logic chop = 1'b0;
+  logic clk = 1'b0;
+  logic ph;
   real vin, out, cs;
+  real sleep_at, wake_at, chop_at, clk_start, clk_period;
   real wave_time [0:MAX_POINTS-1];
   real wave_level [0:MAX_POINTS-1];
   integer wave_points;
@@ -17,7 +22,40 @@ module halrail_tb;
   integer every, sine;
   reg [8*1024:1] pwl_path, out_path;
 
-  halrail_model #(.STEP(STEP_NS * 1.0e-9)) model (.clock(clock), .vin(vin), .out(out), .cs(cs));
+  halrail_model #(.STEP(STEP_NS * 1.0e-9)) model (
+    .clock(clock), .vin(vin), .en(en), .chop(chop), .clk(clk), .out(out), .cs(cs), .ph(ph)
+  );
+
+  // Reset the control logic with a short low pulse on en before the first step,
+  // then sleep between +sleep and +wake, seconds, with en's edges at those times
+  initial begin
+    #0.1 en = 1'b0;
+    #0.1 en = 1'b1;
+    if ($value$plusargs("sleep=%f", sleep_at)) begin
+      if (!$value$plusargs("wake=%f", wake_at) || wake_at <= sleep_at)
+        $fatal(1, "testbench: +sleep needs a later +wake");
+      #(sleep_at * 1.0e9 - 0.2) en = 1'b0;
+      #((wake_at - sleep_at) * 1.0e9) en = 1'b1;
+    end
+  end
+
+  // Chop from +chop, seconds, with clk rising at +clock_start and every +clock_period
+  initial
+    if ($value$plusargs("chop=%f", chop_at)) begin
+      if (!$value$plusargs("clock_start=%f", clk_start) || !$value$plusargs("clock_period=%f", clk_period)
+          || clk_period <= 0.0)
+        $fatal(1, "testbench: +chop needs +clock_start and +clock_period");
+      fork
+        #(chop_at * 1.0e9) chop = 1'b1;
+        begin
+          #(clk_start * 1.0e9) clk = 1'b1;
+          forever begin
+            #(clk_period * 0.5e9) clk = 1'b0;
+            #(clk_period * 0.5e9) clk = 1'b1;
+          end
+        end
+      join
+    end
 
   // Read the input's PWL points, one time and level a line
   task automatic read_pwl;
@@ -81,7 +119,7 @@ module halrail_tb;
 
     file = $fopen(out_path, "w");
     if (file == 0) $fatal(1, "testbench: cannot write %0s", out_path);
-    $fdisplay(file, "time vin out cs");
+    $fdisplay(file, "time vin out cs ph");
 
     // Hold each step's input at its midpoint, then advance the model
     for (n = 0; n <= steps; n = n + 1) begin
@@ -93,7 +131,7 @@ module halrail_tb;
       // Stop on a non-finite output
       if (out != out || cs != cs || out - out != 0.0 || cs - cs != 0.0)
         $fatal(1, "testbench: non-finite output at %g s", now);
-      if (n % every == 0) $fdisplay(file, "%.12e %.12e %.12e %.12e", now, source(now), out, cs);
+      if (n % every == 0) $fdisplay(file, "%.12e %.12e %.12e %.12e %0d", now, source(now), out, cs, ph);
     end
     $fclose(file);
     $finish;

@@ -36,11 +36,19 @@ def two_pole_step(gain, pole1, pole2, time):
     return second_order_step(gain, w1 + w2, w1 * w2 * (1 + gain), time)
 
 
+# Scalars that leave the plain loop alone: no compliance, no first-stage range,
+# an instant wake-up and no chopped offset
+PLAIN = {
+    "stage1_range": 0.0, "supply": 1.2, "sink_knee": 1e-9, "source_knee": 1e-9, "slew_source": 1e15,
+    "wake_time": 0.0, "wake_restart": 0.0, "chop_residual": 0.0, "chop_square": 0.0, "chop_kick": 0.0,
+}
+
+
 def parameters(path, gain=3000.0, pole1=700.0, pole2=5e6, delay=0.0, slew=1e15, sink=1e15, cm=(0.15, 1.05), order=0,
-               pole3=1e12):
+               pole3=1e12, **changes):
     # Write a parameter file with flat tables and a zero polynomial
     table = [{"cm": level, "gain": gain, "pole1": pole1, "pole2": pole2, "pole3": pole3, "delay": delay} for level in cm]
-    scalars = {"out_low": 0.0, "out_high": 1.2, "slew_stage1": slew, "slew_sink": sink}
+    scalars = {"out_low": 0.0, "out_high": 1.2, "slew_stage1": slew, "slew_sink": sink, **PLAIN, **changes}
     fit.write_parameters(path, scalars, table, [0.0] * (order + 1), 0.15, 1.05)
     return path
 
@@ -293,3 +301,166 @@ def test_small_step_of_the_wrong_size_fails(size):
     time, values = small_record(size, 60e-9)
     with pytest.raises(MeasureError, match="not 20 mV"):
         bench.small_settle(time, values, "record")
+
+
+# Output compliance, wake-up and chopped mode
+
+@pytest.mark.parametrize("knee", [0.02, 0.04, 0.2])
+def test_compliance_knee_recovers_a_known_knee(knee):
+    distance = numpy.arange(0, 0.6, 0.005)
+    current = (20e-6 + 5e-6 * distance) * numpy.tanh(distance / knee)
+    assert fit.compliance_knee(distance, current) == pytest.approx(knee, rel=1e-2)
+
+
+def test_compliance_refuses_no_current():
+    distance = numpy.arange(0, 0.6, 0.005)
+    with pytest.raises(MeasureError):
+        fit.compliance_knee(distance, numpy.zeros_like(distance))
+
+
+def test_wake_time_of_a_known_record():
+    time = numpy.arange(0, 12e-6, 5e-9)
+    out = numpy.where(time < 7e-6, 0.3, 0.6 - 0.3 * numpy.exp(-(time - 7e-6) / 0.1e-6))
+    found = fit.wake_time(time, out, 6e-6)
+    assert found == pytest.approx(1e-6 + 0.1e-6 * math.log(300), abs=6e-9)
+
+
+def test_wake_time_refuses_an_unsettled_record():
+    time = numpy.arange(0, 12e-6, 5e-9)
+    with pytest.raises(MeasureError, match="still more than"):
+        fit.wake_time(time, 0.6 + 0.01 * numpy.sin(time * 2e6), 6e-6)
+
+
+def test_phase_errors_and_ripple():
+    time = numpy.arange(0, 19e-6, 1e-9)
+    phase = ((time - bench.CLOCK_START) // bench.CLOCK_PERIOD % 2 == 1) & (time > bench.CLOCK_START)
+    values = 0.6 + numpy.where(phase, -0.5e-3, 1.5e-3)
+    ripple, mean, square = bench.chopped(time, values, phase.astype(float), 0.6, 0.5)
+    assert (ripple, mean, square) == pytest.approx((2e-3, 0.5e-3, 2e-3), abs=1e-9)
+
+
+def test_phase_errors_refuse_no_chopping():
+    time = numpy.arange(0, 19e-6, 1e-9)
+    with pytest.raises(MeasureError, match="pairs"):
+        bench.chopped(time, numpy.full_like(time, 0.6), numpy.zeros_like(time), 0.6, 0.5)
+
+
+def run_modes(image, directory, params, name, level, stop, sleep=None, chop=None, pwl=None):
+    return icarus.run_model(image, directory, params, name, stop, pwl=pwl or [(0.0, level), (stop, level)], sleep=sleep,
+                            chop=chop)
+
+
+def test_sleep_holds_out_and_wakes_after_its_time(image, tmp_path):
+    # The input moves while asleep, so out must hold and then follow once awake
+    params = parameters(tmp_path / "params.txt", wake_time=1.5e-6, wake_restart=0.3e-6)
+    pwl = [(0.0, 0.5), (3e-6, 0.5), (3.01e-6, 0.7), (12e-6, 0.7)]
+    record = run_modes(image, tmp_path, params, "sleep", 0.5, 12e-6, sleep=(2e-6, 6e-6), pwl=pwl)
+    time, out = record.scale, record.column("out")
+    asleep = (time > 2.01e-6) & (time < 6e-6)
+    assert numpy.ptp(out[asleep]) == 0
+    held = (time > 6e-6) & (time < 6e-6 + 1.2e-6 - 2e-9)
+    assert numpy.ptp(out[held]) == 0
+    assert abs(out[-1] - 0.7 * 3000 / 3001) < 1e-4
+
+
+def test_wake_fit_recovers_known_values(image, tmp_path):
+    # Records made by the model itself stand for the transistors' wake-up runs
+    known = {"wake_time": 1.4e-6, "wake_restart": 0.0}
+    slow = {"slew_stage1": 5e6, "slew_sink": 2e6, "pole1": 700.0}
+    params = parameters(tmp_path / "known.txt", slew=5e6, sink=2e6, **known)
+    for number, level in enumerate(bench.levels(1.2).values(), 1):
+        record = run_modes(image, tmp_path, params, f"wake{number}", level, bench.WAKE_END, sleep=(bench.SLEEP_AT, bench.WAKE_AT))
+        lines = [f"{t:.12e} {v:.12e}" for t, v in zip(record.scale, record.column("out"))]
+        (tmp_path / f"wake{number}.txt").write_text("time v(out)\n" + "\n".join(lines) + "\n")
+    fitter = fitter_for(tmp_path, slow)
+    wake_time, restart, transistor = bench.fit_wake(fitter, tmp_path, 1.2)
+    print(f"wake-up {wake_time * 1e6:.4g} us, restart {restart * 1e6:.4g} us")
+    assert wake_time == pytest.approx(transistor["mid"])
+    assert wake_time - restart == pytest.approx(1.4e-6, abs=3e-9)
+
+
+def fitter_for(directory, scalars):
+    table = [{"cm": level, "gain": 3000.0, "pole1": 700.0, "pole2": 5e6, "pole3": 1e12, "delay": 0.0} for level in (0.15, 1.05)]
+    base = {"out_low": 0.0, "out_high": 1.2, "slew_stage1": 1e15, "slew_sink": 1e15, **PLAIN}
+    base.update({key: value for key, value in scalars.items() if key in base})
+    return bench.Fitter(ROOT, directory, 1.2, base, table, [0.0])
+
+
+class Transfer:
+    # Stands for the DC sweep, with the unchopped error at every level
+    def __init__(self, error):
+        self.scale = numpy.array([0.0, 1.2])
+        self.error = numpy.array([error, error])
+
+    def column(self, name):
+        assert name == "error"
+        return self.error
+
+
+def test_ripple_fit_recovers_known_values(image, tmp_path):
+    # Records made by the model itself stand for the transistors' chopped runs
+    known = {"chop_residual": 0.4e-3, "chop_square": 1e-3, "chop_kick": 5e-3}
+    params = parameters(tmp_path / "known.txt", pole2=3e6, **known)
+    chop = (bench.CHOP_AT, bench.CLOCK_START, bench.CLOCK_PERIOD)
+    for number, level in enumerate(bench.levels(1.2).values(), 1):
+        record = run_modes(image, tmp_path, params, f"chop{number}", level, bench.CHOP_END, chop=chop)
+        lines = [f"{t:.12e} {v:.12e} {p * 1.2:.3f}" for t, v, p in zip(record.scale, record.column("cs"), record.column("ph"))]
+        (tmp_path / f"chop{number}.txt").write_text("time v(cs) v(ph)\n" + "\n".join(lines) + "\n")
+    fitter = fitter_for(tmp_path, {})
+    fitter.table = [dict(row, pole2=3e6) for row in fitter.table]
+    unchopped = -0.6 / 3001
+    residual, square, kick, _ = bench.fit_chop(fitter, tmp_path, 1.2, Transfer(unchopped))
+    print(f"residual {residual * 1e6:.4g} uV, square {square * 1e6:.4g} uV, kick {kick * 1e3:.4g} mV")
+    assert residual == pytest.approx(0.4e-3, abs=2e-6)
+    assert square == pytest.approx(1e-3, abs=2e-6)
+    assert kick == pytest.approx(5e-3, rel=0.01)
+
+
+def test_ph_follows_the_logic_and_parks_in_phase_a(image, tmp_path):
+    params = parameters(tmp_path / "params.txt")
+    record = run_modes(image, tmp_path, params, "ph", 0.6, 19e-6, chop=(2e-6, 1.25e-6, 2.5e-6))
+    changes = record.scale[1:][numpy.diff(record.column("ph")) != 0]
+    assert changes[0] == pytest.approx(8.75e-6, abs=2e-9)
+    assert numpy.diff(changes) == pytest.approx(2.5e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("wake_time", "wake-up time missing"),
+    ("chop_kick", "chopped offset missing"),
+    ("chop_residual", "chopped offset missing"),
+    ("sink_knee", "output compliance missing"),
+    ("stage1_range", "first-stage range missing"),
+])
+def test_missing_new_parameter_fails(image, tmp_path, name, message):
+    path = parameters(tmp_path / "params.txt")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith(name + " ")]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        step(image, tmp_path, path)
+
+
+def test_wake_restart_past_the_wake_time_fails(image, tmp_path):
+    with pytest.raises(MeasureError, match="wake-up time missing"):
+        step(image, tmp_path, parameters(tmp_path / "params.txt", wake_time=1e-6, wake_restart=2e-6))
+
+
+def test_sink_compliance_slows_the_fall_near_vss(image, tmp_path):
+    # A fall to 0.05 V at a slew of 1 V/us slows down where the sink leaves saturation
+    stiff = step(image, tmp_path, parameters(tmp_path / "stiff.txt", sink=1e6), low=0.6, high=0.05)
+    soft = step(image, tmp_path, parameters(tmp_path / "soft.txt", sink=1e6, sink_knee=0.1), low=0.6, high=0.05)
+    at = numpy.argmin(numpy.abs(stiff.scale - STEP_AT - 0.52e-6))
+    assert soft.column("out")[at] > stiff.column("out")[at] + 0.01
+
+
+def test_typed_parameters_name_their_run_and_load(image, tmp_path):
+    path = ROOT / "tests" / "cases" / "halrail_params_tt.txt"
+    assert path.read_text().startswith("# typed from")
+    record = step(image, tmp_path, path)
+    assert abs(record.column("cs")[-1] - 0.7) < 2e-3
+
+
+def test_modes_bench_passes_on_the_typed_parameters():
+    print("running the model's modes testbench")
+    result = subprocess.run([sys.executable, "-m", "model.modes"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "failures = 0\n"
