@@ -32,7 +32,7 @@ xrz out cc vss sky130_fd_pr__res_high_po w=1 l=20 $ 7 kohm, about 2.5/gm of xmo,
 * The header cuts the output pfet's current with o1 left where it was, so the
 * Miller capacitor carries no charge onto a floating out. Pulling o1 to vdd
 * instead moved out by Cc/(Cc + CL) of o1's 0.5 V to 0.8 V swing.
-xmhead ps enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ 0.1 kohm, 2 mV at 20 uA
+xmhead ps enb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9 $ wide, since its resistance degenerates the output transistor: 1.4 degrees more phase margin at ss, 0 C than 40 um
 xmoffob ob enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the sink fades after the header is off
 
 .ends halrail_out

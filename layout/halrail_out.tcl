@@ -137,7 +137,7 @@ fet halrail_out_driver pfet_01v8 10 0.18 30 both
 fet halrail_out_bias pfet_01v8_lvt 8 4 6 bottom
 fet halrail_out_sinks nfet_01v8_lvt 8 1 6 top
 fet halrail_out_diode nfet_01v8_lvt 8 1 1 top
-fet halrail_out_header pfet_01v8 10 0.15 4 bottom
+fet halrail_out_header pfet_01v8 10 0.15 8 bottom
 fet halrail_out_pulldown nfet_01v8 0.42 1 1 bottom
 
 # Draw the capacitor and the resistor centered on their cells' origins.
@@ -172,8 +172,8 @@ set obBar [expr {$sinkRow + 4.275}]
 set outX -10.5
 set obX -9.0
 set pbX 6.435
-set headerX 9.7
-set enbX 11.2
+set headerX 10.18
+set enbX 12.64
 set o1X 7.75
 set nRing 13.52
 set pRing 9.635
@@ -192,7 +192,7 @@ place halrail_out_pulldown $enbX $pulldownY
 
 # Mirror the capacitor, so that its bottom-plate contact faces the driver and its
 # top plate the resistor. Its m3 keeps 1.34 um from the enb wire beside it.
-set capX 29.6
+set capX [expr {$enbX + 18.4}]
 set capY [expr {$yBottom + 1.0 + 16.45}]
 set capTop [expr {$capY + 16.45}]
 place halrail_out_miller $capX $capY 1
@@ -251,15 +251,24 @@ foreach {source drain} $driverContacts {
     lappend sources $source
     if {$drain ne ""} {lappend drains $drain}
 }
-set headerContacts [contacts halrail_out_header $headerX 4]
-strap [expr {$driverRow + 2.5}] 2.0 [concat $sources [pick $headerContacts {1 3}]] {} {-0.5 0.5}
+set headerContacts [contacts halrail_out_header $headerX 8]
+strap [expr {$driverRow + 2.5}] 2.0 [concat $sources [pick $headerContacts {1 3 5 7}]] {} {-0.5 0.5}
 strap [expr {$driverRow - 2.5}] 2.0 $drains $outX {-0.5 0.5}
 
-# Join the header's sources on a strap below its top gate pads, and take the
-# strap up to the rail past the first pad. The generator alternates the pads of
-# a short multi-finger gate, so the other sources have no clear way up on m1.
-strap [expr {$driverRow + 4.3}] 0.8 [pick $headerContacts {0 2 4}] {} {0}
-column [lindex $headerContacts 0] [expr {$driverRow + 4.9}] $yMid
+# Join the header's sources on a strap below its top gate pads
+strap [expr {$driverRow + 4.3}] 0.8 [pick $headerContacts {0 2 4 6 8}] {} {0}
+
+# Take the sources up to the rail on m1, the first one straight past the pads.
+# The generator alternates the pads of a short multi-finger gate, and a top pad
+# overlaps each inner source's column. These columns step right into the gap
+# over the next bottom-pad gate, narrow until they clear the drains' ends.
+set headerTop [expr {$driverRow + 5.0}]
+column [lindex $headerContacts 0] [expr {$headerTop - 0.1}] $yMid
+foreach x [pick $headerContacts {2 4 6}] {
+    rect m1 [expr {$x - 0.115}] [expr {$headerTop - 0.25}] [expr {$x + 0.22}] $headerTop
+    rect m1 [expr {$x + 0.05}] $headerTop [expr {$x + 0.22}] [expr {$headerTop + 0.15}]
+    rect m1 [expr {$x + 0.05}] [expr {$headerTop + 0.15}] [expr {$x + 0.385}] $yMid
+}
 
 # Join the gate pads, odd fingers on top and even ones below, on the right side
 set topPads [expr {$driverRow + 5.32}]
@@ -271,13 +280,20 @@ rect m1 [expr {$o1X - 0.15}] [expr {$bottomPads - 0.115}] [expr {$o1X + 0.15}] [
 # Take o1 to the capacitor's bottom plate, which is o1's port
 set plateLeft [expr {$capX - 17.18}]
 via1 $o1X $driverRow
-rect m2 $o1X [expr {$driverRow - 0.2}] 12.1 [expr {$driverRow + 0.2}]
-via2 12.1 $driverRow
-rect m3 11.9 [expr {$driverRow - 0.2}] [expr {$plateLeft + 0.3}] [expr {$driverRow + 0.2}]
+set o1Via [expr {$enbX + 0.9}]
+rect m2 $o1X [expr {$driverRow - 0.2}] $o1Via [expr {$driverRow + 0.2}]
+via2 $o1Via $driverRow
+rect m3 [expr {$o1Via - 0.2}] [expr {$driverRow - 0.2}] [expr {$plateLeft + 0.3}] [expr {$driverRow + 0.2}]
 
-# Join the header's gate pads, odd fingers on top and even ones below, on the enb side
+# Join the header's gate pads, odd fingers on top and even ones below, on the enb side.
+# The top pads are joined on li, so that the source columns can cross them on m1,
+# and the pads left on their own are grown to the minimum m1 area.
 set headerGates [gates $headerContacts]
-rect m1 [expr {[lindex $headerGates 1] - 0.145}] [expr {$topPads - 0.115}] [expr {$enbX + 0.15}] [expr {$topPads + 0.115}]
+rect li [expr {[lindex $headerGates 1] - 0.165}] [expr {$topPads - 0.085}] [expr {[lindex $headerGates 7] + 0.165}] [expr {$topPads + 0.085}]
+foreach x [pick $headerGates {1 3 5}] {
+    rect m1 [expr {$x - 0.145}] [expr {$topPads - 0.115}] [expr {$x + 0.145}] [expr {$topPads + 0.2}]
+}
+rect m1 [expr {[lindex $headerGates 7] - 0.145}] [expr {$topPads - 0.115}] [expr {$enbX + 0.15}] [expr {$topPads + 0.115}]
 rect m1 [expr {[lindex $headerGates 0] - 0.145}] [expr {$bottomPads - 0.115}] [expr {$enbX + 0.15}] [expr {$bottomPads + 0.115}]
 rect m1 [expr {$enbX - 0.15}] [expr {$bottomPads - 0.115}] [expr {$enbX + 0.15}] [expr {$topPads + 0.115}]
 

@@ -209,7 +209,7 @@ Fix: the chopped THD testbench settles for a quarter period and measures two. Th
 
 With the sampling gate closed, `out` climbed 198 mV at tt, 234 mV at ss_cold and 152 mV at ff_hot within 2 us of `en` falling (input at mid-supply, schematic runs of the power-down entry). The pull-up on `o1` turned the output pfet off by taking `o1` from its running level (0.32 V at ss_cold, 0.78 V at ff_hot) to `vdd`, and the Miller capacitor carried that step onto the floating `out` in the ratio Cc/(Cc + CL), 2.2 pF against 5.5 pF. Ordering the pull-up and the sink's pull-down can't remove it, since the step comes from the charge and not from the timing.
 
-Fix: the output pfet's source goes through a 40 um header on `enb`, and `o1` is no longer pulled, so the capacitor carries no charge onto `out`. The sink's pull-down stays weak, so the sink fades after the header is off. The floating `o1` then drifts with leakage, up to 2 mV/us at ff_hot, and `out` drifts with it. The datasheet's power-down sequence opens the sampling gate before `en` falls, so the drift changes only where the wake-up starts.
+Fix: the output pfet's source goes through an 80 um header on `enb`, and `o1` is no longer pulled, so the capacitor carries no charge onto `out`. The sink's pull-down stays weak, so the sink fades after the header is off. The floating `o1` then drifts with leakage, up to 2 mV/us at ff_hot, and `out` drifts with it. The datasheet's power-down sequence opens the sampling gate before `en` falls, so the drift changes only where the wake-up starts.
 
 With the input at VDD - 0.15 V at ff_hot, `out` still moves 62 mV against the 50 mV of `pd_entry_step`. Three attempts are recorded:
 
