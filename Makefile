@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := halrail_inpair halrail_fold halrail_bias halrail_out
 
-.PHONY: setup follower sim test signoff check logic layout layout-png sweep-stage1 sweep-offset sweep-range sweep-margins crossings model-sweeps datasheet-plots clean
+.PHONY: setup follower sim test signoff check logic flow layout layout-png sweep-stage1 sweep-offset sweep-range sweep-margins crossings model-sweeps datasheet-plots clean
 
 # Python with numpy and pytest for the measurements
 setup: $(VENV)/ready
@@ -39,7 +39,7 @@ sim: setup logic
 # Control logic RTL for d_cosim in ngspice, compiled by Verilator
 # Icarus runs only once in an ngspice process, so it serves the logic's own
 # testbenches and Verilator the buffer's.
-logic: build/logic/halrail_ctrl.so
+logic: build/logic/halrail_ctrl.so build/logic/ctrl_expected.txt
 
 build/logic/halrail_ctrl.so: logic/halrail_ctrl.sv
 	rm -rf build/logic/cosim $@
@@ -48,6 +48,23 @@ build/logic/halrail_ctrl.so: logic/halrail_ctrl.sv
 	cd build/logic/cosim && ngspice vlnggen -Wall halrail_ctrl.v > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
 	test -s build/logic/cosim/halrail_ctrl.so || { tail -n 20 build/logic/cosim/vlnggen.log; exit 1; }
 	mv build/logic/cosim/halrail_ctrl.so $@
+
+# The testbench's inputs on a 440 kHz clock for the transistor-level run, with
+# the RTL's ph at every sample (ctrl_stimulus.sp and ctrl_expected.txt)
+build/logic/ctrl_expected.txt: logic/halrail_ctrl.sv logic/halrail_ctrl_tb.sv logic/gates_vectors.py
+	python3 -m logic.gates_vectors
+
+# Control logic through the kit's stock OpenROAD flow, and its netlist typed
+# for ngspice from the flow's Verilog
+FLOW_RESULTS := build/flow/results/sky130hd/halrail_ctrl/base
+
+flow: build/flow/halrail_ctrl_gates.spice
+
+$(FLOW_RESULTS)/6_final.gds: logic/halrail_ctrl.sv logic/flow.sh $(wildcard logic/flow/*)
+	logic/flow.sh
+
+build/flow/halrail_ctrl_gates.spice: $(FLOW_RESULTS)/6_final.gds logic/gates_spice.py
+	python3 -m logic.gates_spice $(FLOW_RESULTS)/6_final_cells.v $@
 
 # Drawn core, one Magic script for each block
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -59,19 +76,19 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	test -s $@
 
 # Layout pictures for the documents
-layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py $(foreach cell,$(DRAWN),build/layout/$(cell).gds doc/$(cell).png)
+layout-png: layout flow
+	$(PYTHON_EXE) scripts/layout_png.py $(foreach cell,$(DRAWN),build/layout/$(cell).gds doc/$(cell).png) $(FLOW_RESULTS)/6_final.gds doc/halrail_ctrl.png
 
 test: setup
 	python -m pytest -q -p no:cacheprovider tests
 
-signoff: setup logic layout
+signoff: setup logic layout flow
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 	signoff run signoff/blocks.toml
 
 # Tests, every sign-off, then what is still open
-check: test logic layout
+check: test logic layout flow
 	status=0; \
 	signoff run $(CONFIG) || status=$$?; \
 	signoff run signoff/core.toml || status=$$?; \

@@ -11,7 +11,7 @@ SOURCES = (Path("model/halrail.sv"), Path("logic/halrail_ctrl.sv"), Path("model/
 TOP = "halrail_modes_tb"
 
 # Parameters typed from a fit at the typical corner, named on their first line
-PARAMETERS = Path("tests/cases/halrail_params_tt.txt")
+PARAMETERS = Path("tests/cases/halrail_params_tt.dat")
 
 
 class BenchError(Exception):

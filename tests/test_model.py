@@ -453,7 +453,7 @@ def test_sink_compliance_slows_the_fall_near_vss(image, tmp_path):
 
 
 def test_typed_parameters_name_their_run_and_load(image, tmp_path):
-    path = ROOT / "tests" / "cases" / "halrail_params_tt.txt"
+    path = ROOT / "tests" / "cases" / "halrail_params_tt.dat"
     assert path.read_text().startswith("# typed from")
     record = step(image, tmp_path, path)
     assert abs(record.column("cs")[-1] - 0.7) < 2e-3
