@@ -187,7 +187,7 @@ The power-down mode was reviewed with the plan's later additions before it was d
    * - R31
      - With the sampling gate closed, ``out`` climbed 124 mV to 233 mV within 2 us of ``en`` falling, and on waking it dived 0.4 V to 0.75 V below its input. Pulling ``o1`` to ``vdd`` carries its 0.5 V to 0.8 V step through the Miller capacitor onto the floating ``out``, whatever the order of the pulls.
      - A held sample is lost at every power-down, and the wake-up starts far from the input
-     - The output transistor's source goes through a header on ``enb`` and ``o1`` is left where it was. The sink's pull-down stays weak, so the sink fades after the header is off. The datasheet's sequence opens the sampling gate before ``en`` falls and closes it only after the wake-up time. At ff_hot with the input at VDD - 0.15 V the input chopper still kicks ``out`` past 50 mV as it opens (``doc/failures.md``, three attempts), and that row stands in ``signoff/pending``.
+     - The output transistor's source goes through a header on ``enb`` and ``o1`` is left where it was. The sink's pull-down stays weak, so the sink fades after the header is off. The datasheet's sequence opens the sampling gate before ``en`` falls and closes it only after the wake-up time. Each input switch on ``inn`` has a dummy of its own size, driven by the opposite phase, so the chopper no longer kicks the floating ``out`` with its channel charge as it opens (``doc/failures.md``).
      - ``pd_entry_step`` (at most 50 mV at every corner), ``pd_drift`` and ``wake_dip``, printed (testbench ``powerdown``)
 
 The chopped mode

@@ -211,13 +211,13 @@ With the sampling gate closed, `out` climbed 198 mV at tt, 234 mV at ss_cold and
 
 Fix: the output pfet's source goes through an 80 um header on `enb`, and `o1` is no longer pulled, so the capacitor carries no charge onto `out`. The sink's pull-down stays weak, so the sink fades after the header is off. The floating `o1` then drifts with leakage, up to 2 mV/us at ff_hot, and `out` drifts with it. The datasheet's power-down sequence opens the sampling gate before `en` falls, so the drift changes only where the wake-up starts.
 
-With the input at VDD - 0.15 V at ff_hot, `out` still moves 62 mV against the 50 mV of `pd_entry_step`. Three attempts are recorded:
+With the input at VDD - 0.15 V at ff_hot, `out` still moved 67 mV against the 50 mV of `pd_entry_step` (extracted blocks, `signoff sim powerdown` on commit 404ff0b). Three attempts came before the fix that stands:
 
 1. A transmission gate between `o1` and the capacitor, opened in power-down, in place of the header. With regular devices the gate has a dead band at mid-supply, where neither device is on at 1.1 V to 1.2 V, and the follower oscillated at tt with the input at 0.15 V (4 um devices). With lvt devices the open gate leaked about 50 nA at ff_hot, and `out` drifted 140 mV in 5 us. It was dropped.
-2. The header and the sink's pull-down both driven hard from `enb`. The pfet header turns off only once `enb` reaches VDD - |Vtp|, while the nfet pull-down turns on at Vtn, so the sink went off first at ff_hot and `out` rose 73 mV. The weak pull-down that stands now left 72 mV, and holding the input chopper closed in the same run left 6 mV, so the rest comes from the chopper.
+2. The header and the sink's pull-down both driven hard from `enb`. The pfet header turns off only once `enb` reaches VDD - |Vtp|, while the nfet pull-down turns on at Vtn, so the sink went off first at ff_hot and `out` rose 73 mV. The weak pull-down that stands now left 72 mV, and holding the input chopper closed in the same run left 6 mV, so the rest came from the chopper.
 3. The input switch from `inn` to `ib` held closed in power-down, so that only the switches on `inp` open. The entry move fell to 25 mV at worst, but the sleeping `out` then reached the N pair's p-wells, which forward-bias into the floating tail node, and `pd_out_leak` read 119 nA at ff_hot against 100 nA. It was taken out again.
 
-The remaining move is the channel charge of the 128 um pfet switch on `inn`, released onto the floating `out` when the phase driver opens both input phases. The row stands in `signoff/pending` with its figure.
+The rest was the channel charge of the 128 um pfet switch on `inn`, released onto the floating `out` as the phase driver opens both input phases. Fix: each switch on `inn` has a dummy of its own size with its ends shorted to `inn`, driven by the opposite phase, which takes that charge back. Half-size dummies left 46 mV and full-size ones 24 mV at ff_hot and VDD - 0.15 V (schematic runs), and `signoff sim powerdown` on the extracted blocks then read 34 mV at worst at ff_hot. The phase driver's rows, `pd_out_leak`, `mode_change`, the chopped THD and the chopped noise at ff_hot held with the dummies in.
 
 ## Two thresholds on a slow enable
 
