@@ -17,8 +17,9 @@ from model import fit, icarus
 
 # Each deck with its fixture, the longest first, since they share three processes
 DECKS = (
-    ("loop", "fixture.sp"), ("chop", "buffer.sp"), ("range", "fixture.sp"), ("wake", "sleep_fixture.sp"),
-    ("steps", "fixture.sp"), ("small", "fixture.sp"), ("transfer", "fixture.sp"), ("compliance", "fixture.sp"),
+    ("loop", "fixture.sp"), ("chop", "buffer.sp"), ("kick", None), ("range", "fixture.sp"),
+    ("wake", "sleep_fixture.sp"), ("steps", "fixture.sp"), ("small", "fixture.sp"), ("transfer", "fixture.sp"),
+    ("compliance", "fixture.sp"),
 )
 PROCESSES = 3
 POINTS = 7
@@ -58,6 +59,10 @@ CLOCK_START, CLOCK_PERIOD, CHOP_AT, CHOP_END = 1.25e-6, 2.5e-6, 2e-6, 19e-6
 RIPPLE_FROM, RIPPLE_TO = 8.7e-6, 18.7e-6
 SAMPLE_AHEAD = 20e-9
 KICK_ROUNDS, KICK_SHARE = 8, 1e-3
+
+# Input chopper alone in model/spice/kick.sp: request rises at 1 us and falls at 2 us
+KICK_EDGES = ((1e-6, True), (2e-6, False))
+KICK_SPACING, KICK_SAMPLES = 2e-9, 80
 RANGE_ROUNDS = 24
 
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
@@ -79,8 +84,8 @@ def simulate(root, directory, header, netlist, name, fixture):
         f".include {netlist}\n"
         f".include {directory / 'halrail_ctrl.spice'}\n"
         f".include {root / 'blocks' / 'halrail.spice'}\n"
-        f".include {root / 'bench' / fixture}\n"
-        f".include {root / 'model' / 'spice' / f'{name}.sp'}\n"
+        + (f".include {root / 'bench' / fixture}\n" if fixture else "")
+        + f".include {root / 'model' / 'spice' / f'{name}.sp'}\n"
         ".end\n",
         encoding="ascii",
     )
@@ -205,12 +210,6 @@ def sampling_instants():
     return numpy.array([CLOCK_START + n * CLOCK_PERIOD - SAMPLE_AHEAD for n in range(first, last + 1)])
 
 
-def phase_changes():
-    # Rising clk edges inside the ripple's window, where the phase changes while chopping
-    instants = sampling_instants() + SAMPLE_AHEAD
-    return instants[instants > RIPPLE_FROM]
-
-
 def chopped(time, values, phase, level, threshold):
     # Ripple, two-phase mean error and phase-A less phase-B error of one chopped record
     mean, square = fit.phase_errors(time, values, phase, level, sampling_instants(), threshold)
@@ -222,16 +221,16 @@ class Fitter:
     # A trial's changes stay in the scalars, so each fit sets its own
     # parameters again once it has found them.
 
-    def __init__(self, root, directory, supply, scalars, table, polynomial):
+    def __init__(self, root, directory, supply, scalars, table, polynomial, kick):
         self.directory, self.supply = directory, supply
-        self.scalars, self.table, self.polynomial = dict(scalars), table, polynomial
+        self.scalars, self.table, self.polynomial, self.kick = dict(scalars), table, polynomial, kick
         self.image = icarus.compile_model(root, directory, STEP_NS)
         self.trial = directory / "halrail_trial.txt"
 
     def write(self, path, source=None, **changes):
         self.scalars.update(changes)
         fit.write_parameters(path, self.scalars, self.table, self.polynomial, RANGE_EDGE, self.supply - RANGE_EDGE,
-                             source)
+                             source, self.kick)
 
     def run(self, name, stop, changes=None, path=None, **stimulus):
         if path is None:
@@ -291,29 +290,65 @@ def fit_wake(fitter, directory, supply):
 
 def fit_chop(fitter, directory, supply, transfer):
     # Take the residual and the square wave from the chopped run at mid-supply,
-    # then scale the kick until the model's ripple there is the transistors'
+    # then set the middle chopper's kick so that the model's ripple there is the
+    # transistors'. The input chopper's kick adds to it, so the ripple can be
+    # met with either sign. Keep the sign whose record at cs follows the
+    # transistors' closer over the ripple's window, since the direction of the
+    # largest swing after a change picked the wrong one at ss_cold.
     transistor = {}
     for number, (name, level) in enumerate(levels(supply).items(), 1):
         record = wave.read(str(directory / f"chop{number}.txt"))
         transistor[name] = chopped(record.scale, record.column("v(cs)"), record.column("v(ph)"), level, supply / 2)
     middle = levels(supply)["mid"]
     record = wave.read(str(directory / "chop1.txt"))
-    sign = fit.kick_sign(record.scale, record.column("v(cs)"), phase_changes())
+    window = (record.scale >= RIPPLE_FROM) & (record.scale <= RIPPLE_TO)
+    reference = record.column("v(cs)")[window] - numpy.mean(record.column("v(cs)")[window])
     ripple, mean, square = transistor["mid"]
     unchopped = float(numpy.interp(middle, transfer.scale, transfer.column("error")))
-    residual = mean - unchopped
+    fixed = {"chop_residual": mean - unchopped, "chop_square": square}
 
-    kick = sign * ripple
-    for _ in range(KICK_ROUNDS):
-        trial = fitter.run("model_chop", CHOP_END, {"chop_residual": residual, "chop_square": square, "chop_kick": kick},
-                           pwl=[(0.0, middle), (CHOP_END, middle)], chop=(CHOP_AT, CLOCK_START, CLOCK_PERIOD))
-        found = fit.ripple(trial.scale, trial.column("cs"), RIPPLE_FROM, RIPPLE_TO)
-        if found <= 0:
-            raise MeasureError("the model shows no ripple while chopping")
-        if abs(found - ripple) <= KICK_SHARE * ripple:
-            return residual, square, kick, transistor
-        kick *= ripple / found
-    raise MeasureError(f"the kick did not bring the model's ripple to {ripple * 1e3:.3g} mV in {KICK_ROUNDS} rounds")
+    def trial(kick):
+        found = fitter.run("model_chop", CHOP_END, {**fixed, "chop_kick": kick}, pwl=[(0.0, middle), (CHOP_END, middle)],
+                           chop=(CHOP_AT, CLOCK_START, CLOCK_PERIOD))
+        return found, fit.ripple(found.scale, found.column("cs"), RIPPLE_FROM, RIPPLE_TO) - ripple
+
+    # Solve each sign by the secant method, from the ripple and a fifth more
+    candidates = []
+    for sign in (1.0, -1.0):
+        low, high = sign * ripple, sign * 1.2 * ripple
+        low_error = trial(low)[1]
+        found, high_error = trial(high)
+        for _ in range(KICK_ROUNDS):
+            if abs(high_error) <= KICK_SHARE * ripple or high_error == low_error:
+                break
+            low, high, low_error = high, high - high_error * (high - low) / (high_error - low_error), high_error
+            found, high_error = trial(high)
+        if abs(high_error) <= KICK_SHARE * ripple and high * sign > 0:
+            model = numpy.interp(record.scale[window], found.scale, found.column("cs"))
+            distance = float(numpy.sqrt(numpy.mean((model - numpy.mean(model) - reference) ** 2)))
+            candidates.append((distance, high))
+            progress(f"middle chopper's kick {high * 1e3:.3g} mV, {distance * 1e3:.3g} mV rms from the transistors at cs")
+    if not candidates:
+        raise MeasureError(f"no kick brings the model's ripple to {ripple * 1e3:.3g} mV in {KICK_ROUNDS} rounds")
+    fixed["chop_kick"] = min(candidates)[1]
+    return fixed, transistor
+
+
+def kick_levels(supply):
+    # Levels of model/spice/kick.sp
+    return [0.0, 0.05, RANGE_EDGE, 0.3, 0.45, supply / 2, supply - 0.45, supply - 0.3, supply - RANGE_EDGE,
+            supply - 0.05, supply]
+
+
+def input_kicks(directory, supply):
+    # Differential step on the wells against time after a phase change, at each level
+    waves = []
+    for number, level in enumerate(kick_levels(supply), 1):
+        record = wave.read(str(directory / f"kick{number}.txt"))
+        waves.append(fit.input_kick(record.scale, record.column("v(ia)"), record.column("v(ib)"),
+                                    record.column("v(pha_n)"), record.column("v(phb_n)"), KICK_EDGES, supply / 2,
+                                    KICK_SPACING, KICK_SAMPLES))
+    return kick_levels(supply), waves
 
 
 def error_pct(model, transistor):
@@ -354,21 +389,20 @@ def evaluate(root, directory, supply, corner="unnamed"):
         "out_low": out[0], "out_high": out[-1], "slew_stage1": slew_stage1, "slew_sink": slew_sink,
         "stage1_range": 0.0, "supply": supply, "sink_knee": sink_knee, "source_knee": source_knee,
         "slew_source": slew_sink * source_middle / sink_middle, "wake_time": 0.0, "wake_restart": 0.0, "chop_residual": 0.0,
-        "chop_square": 0.0, "chop_kick": 0.0,
+        "chop_square": 0.0, "chop_kick": 0.0, "kick_spacing": KICK_SPACING,
     }
 
     # Fit the first stage's range, the wake-up and the chopped mode on the model itself
     progress(f"running the model in Icarus, {STEP_NS:g} ns step")
-    fitter = Fitter(root, directory, supply, scalars, table, polynomial)
+    fitter = Fitter(root, directory, supply, scalars, table, polynomial, input_kicks(directory, supply))
     stage1_range, full_fall, model_full_fall = fit_range(fitter, steps, supply)
     fitter.scalars["stage1_range"] = stage1_range
     progress(f"first stage's range {stage1_range * 1e3:.1f} mV past the swing")
     wake_time, wake_restart, wake_transistor = fit_wake(fitter, directory, supply)
     fitter.scalars.update(wake_time=wake_time, wake_restart=wake_restart)
-    chop_residual, chop_square, chop_kick, chop_transistor = fit_chop(fitter, directory, supply, transfer)
+    chopped_mode, chop_transistor = fit_chop(fitter, directory, supply, transfer)
     parameters = directory / "halrail_params.txt"
-    fitter.write(parameters, f"fitted by python3 -m model.bench at corner {corner}", chop_residual=chop_residual,
-                 chop_square=chop_square, chop_kick=chop_kick)
+    fitter.write(parameters, f"fitted by python3 -m model.bench at corner {corner}", **chopped_mode)
 
     # Settle the same 0.5 V steps on the transistors and on the model
     edges = [(RISE_AT, "rise"), (FALL_AT, "fall")]
@@ -431,9 +465,9 @@ def evaluate(root, directory, supply, corner="unnamed"):
         ("source_ua", source_middle * 1e6),
         ("wake_time_us", wake_time * 1e6),
         ("wake_restart_us", wake_restart * 1e6),
-        ("chop_residual_uv", chop_residual * 1e6),
-        ("chop_square_uv", chop_square * 1e6),
-        ("chop_kick_mv", chop_kick * 1e3),
+        ("chop_residual_uv", chopped_mode["chop_residual"] * 1e6),
+        ("chop_square_uv", chopped_mode["chop_square"] * 1e6),
+        ("chop_kick_mv", chopped_mode["chop_kick"] * 1e3),
     ]
     for number, row in enumerate(table, 1):
         figures += [

@@ -9,7 +9,7 @@ from measure.loop import LOW_PHASE_DEG, at, crossing
 # Parameter file order: scalars first, then one table row for each point
 SCALARS = (
     "out_low", "out_high", "slew_stage1", "slew_sink", "stage1_range", "supply", "sink_knee", "source_knee",
-    "slew_source", "wake_time", "wake_restart", "chop_residual", "chop_square", "chop_kick",
+    "slew_source", "wake_time", "wake_restart", "chop_residual", "chop_square", "chop_kick", "kick_spacing",
 )
 TABLES = ("cm", "gain", "pole1", "pole2", "pole3", "delay")
 
@@ -246,22 +246,37 @@ def ripple(time, values, start, stop):
     return float(numpy.max(values[inside]) - numpy.min(values[inside]))
 
 
-def kick_sign(time, values, changes, length=0.3e-6):
-    # Direction of the switches' kick, from the larger swing after each phase change
-    swings = []
-    for change in changes:
-        after = (time > change) & (time < change + length)
-        before = numpy.interp(change, time, values)
-        if not after.any():
-            raise MeasureError(f"no samples after the phase change at {change * 1e6:g} us")
-        low, high = numpy.min(values[after]) - before, numpy.max(values[after]) - before
-        swings.append(low if -low > high else high)
-    return 1.0 if numpy.mean(swings) > 0 else -1.0
+def input_kick(time, well_a, well_b, gate_a, gate_b, edges, threshold, spacing, samples):
+    # Differential step on the pair's wells after each phase change, sampled
+    # every spacing from the change and averaged over the changes. Each edge is
+    # (time, True when phase A is the outgoing one). Phase A puts well_a on inp
+    # and phase B well_b. The wells float until the incoming phase's pfet gate
+    # falls through threshold, and then swap places.
+    waves = []
+    for edge, leaving_a in edges:
+        on_inp, on_inn = (well_a, well_b) if leaving_a else (well_b, well_a)
+        gate = gate_b if leaving_a else gate_a
+        before = numpy.interp(edge - 5e-9, time, on_inp - on_inn)
+        closed = numpy.flatnonzero((time > edge) & (gate < threshold))
+        if closed.size == 0:
+            raise MeasureError(f"the incoming phase never closed after the change at {edge * 1e6:g} us")
+        make = time[closed[0]]
+        grid = edge + spacing * numpy.arange(samples)
+        if grid[-1] > time[-1]:
+            raise MeasureError(f"the kick's record ends before {grid[-1] * 1e6:g} us")
+        waves.append(numpy.where(grid < make, numpy.interp(grid, time, on_inp - on_inn) - before,
+                                 numpy.interp(grid, time, on_inn - on_inp) + before))
+    return numpy.mean(waves, axis=0)
 
 
-def write_parameters(path, scalars, table, polynomial, low, high, source=None):
+def write_parameters(path, scalars, table, polynomial, low, high, source=None, kick=None):
     # Write name and value lines in the order that the model reads
     lines = [f"{name} {scalars[name]:.12e}" for name in SCALARS]
+    if kick is not None:
+        levels, waves = kick
+        lines += [f"kick_points {len(levels)}", f"kick_samples {len(waves[0])}"]
+        lines += [f"kick_level {level:.12e}" for level in levels]
+        lines += [f"kick_wave {value:.12e}" for wave in waves for value in wave]
     lines.append(f"points {len(table)}")
     for row in table:
         lines += [f"{name} {row[name]:.12e}" for name in TABLES]

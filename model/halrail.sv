@@ -5,7 +5,9 @@ module halrail_model #(
   parameter real STEP = 1.0e-9,
   parameter integer MAX_POINTS = 16,
   parameter integer MAX_ORDER = 12,
-  parameter integer HISTORY = 1024
+  parameter integer HISTORY = 1024,
+  parameter integer MAX_KICK_POINTS = 16,
+  parameter integer MAX_KICK_SAMPLES = 128
 ) (
   input logic clock,
   input real vin,
@@ -47,8 +49,21 @@ module halrail_model #(
   // chop_residual is the two-phase mean's error less the unchopped offset,
   // chop_square the phase-A error less the phase-B error, and chop_kick the
   // step of the first stage's state at each phase change, which stands for
-  // the switches' charge.
+  // the middle chopper's charge.
   real chop_residual, chop_square, chop_kick;
+
+  // input chopper's kick, from a run of the input chopper alone (V)
+  // kick_wave holds, for each level in kick_level, the differential step that
+  // the input switches leave on the pair's wells, every kick_spacing seconds
+  // from the phase change. The switches' channel charge goes onto the floating
+  // wells in the break before make, and the new phase's switches take charge
+  // back when they close. The step is input-referred, so it adds to the
+  // first stage's input unscaled.
+  integer kick_points, kick_samples;
+  real kick_spacing;
+  real kick_level [0:MAX_KICK_POINTS-1];
+  real kick_wave [0:MAX_KICK_POINTS*MAX_KICK_SAMPLES-1];
+  integer since_change;
 
   // common-mode tables, one entry for each input level
   // The DC gain is the loop gain's by double injection at 1 Hz. pole1, pole2
@@ -117,6 +132,28 @@ module halrail_model #(
 
   // coefficients of the present step
   real held, level_target, target, open_gain, w1, w2, lead, gate_share;
+
+  // Input chopper's step on the pair's inputs, some time after a phase change
+  function real kick(input real level, input real after);
+    integer low, sample;
+    real along, share_level, early, late;
+    begin
+      kick = 0.0;
+      along = after / kick_spacing;
+      sample = $rtoi(along);
+      if (sample < kick_samples - 1) begin
+        along = along - sample;
+        low = 0;
+        while (low < kick_points - 2 && level > kick_level[low + 1]) low = low + 1;
+        share_level = clip((level - kick_level[low]) / (kick_level[low + 1] - kick_level[low]), 0.0, 1.0);
+        early = kick_wave[low * kick_samples + sample]
+                + share_level * (kick_wave[(low + 1) * kick_samples + sample] - kick_wave[low * kick_samples + sample]);
+        late = kick_wave[low * kick_samples + sample + 1]
+               + share_level * (kick_wave[(low + 1) * kick_samples + sample + 1] - kick_wave[low * kick_samples + sample + 1]);
+        kick = early + along * (late - early);
+      end
+    end
+  endfunction
 
   // Soft current limit, limit tanh(rate / limit), zero for a limit of zero
   function real limited(input real rate, input real limit);
@@ -196,12 +233,19 @@ module halrail_model #(
       // Chopped offset, a square wave on ph about the residual two-phase offset
       target = level_target;
       if (chop) target = level_target + chop_residual + (ph ? -0.5 : 0.5) * chop_square;
-      if (ph != last_phase) x1 = x1 + chop_kick;
+      if (ph != last_phase) begin
+        x1 = x1 + chop_kick;
+        since_change = 0;
+      end
       last_phase = ph;
+      if (since_change < kick_samples * (kick_spacing / STEP) + 1) begin
+        target = target + kick(level, (since_change + 0.5) * STEP);
+        since_change = since_change + 1;
+      end
 
       // Power-down, out held on the load until the bias has started again
-      // The sink starts ahead of the output transistor on waking, so the
-      // loop restarts with the first stage's state at the low swing limit.
+      // The loop restarts with the first stage's state at the low swing
+      // limit, as the output stage woke while power-down pulled o1 to vdd.
       if (!en) begin
         asleep = 1'b1;
         waking = wake_time - wake_restart;
@@ -254,7 +298,7 @@ module halrail_model #(
     reg [8*1024:1] line;
     reg [8*32:1] name;
     real value;
-    integer file, count, n_cm, n_gain, n_pole1, n_pole2, n_pole3, n_delay, n_poly;
+    integer file, count, n_cm, n_gain, n_pole1, n_pole2, n_pole3, n_delay, n_poly, n_level, n_wave;
     begin
       if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE given");
       file = $fopen(path, "r");
@@ -262,11 +306,13 @@ module halrail_model #(
       points = -1;
       order = -1;
       n_cm = 0; n_gain = 0; n_pole1 = 0; n_pole2 = 0; n_pole3 = 0; n_delay = 0; n_poly = 0;
+      n_level = 0; n_wave = 0; kick_points = -1; kick_samples = -1;
       out_low = 1.0 / 0.0; out_high = out_low; slew_stage1 = out_low; slew_sink = out_low;
       poly_low = out_low; poly_high = out_low;
       supply = out_low; sink_knee = out_low; source_knee = out_low; slew_source = out_low;
       stage1_range = out_low; wake_time = out_low; wake_restart = out_low;
       chop_residual = out_low; chop_square = out_low; chop_kick = out_low;
+      kick_spacing = out_low;
       while ($fgets(line, file)) begin
         count = $sscanf(line, "%s %f", name, value);
         if (count <= 0 || name == "#") continue;
@@ -286,6 +332,17 @@ module halrail_model #(
         else if (name == "chop_residual") chop_residual = value;
         else if (name == "chop_square") chop_square = value;
         else if (name == "chop_kick") chop_kick = value;
+        else if (name == "kick_spacing") kick_spacing = value;
+        else if (name == "kick_points") kick_points = $rtoi(value);
+        else if (name == "kick_samples") kick_samples = $rtoi(value);
+        else if (name == "kick_level") begin
+          if (n_level >= MAX_KICK_POINTS) $fatal(1, "model: more kick levels than the model holds");
+          kick_level[n_level] = value; n_level = n_level + 1;
+        end
+        else if (name == "kick_wave") begin
+          if (n_wave >= MAX_KICK_POINTS * MAX_KICK_SAMPLES) $fatal(1, "model: longer kick than the model holds");
+          kick_wave[n_wave] = value; n_wave = n_wave + 1;
+        end
         else if (name == "points") points = $rtoi(value);
         else if (name == "order") order = $rtoi(value);
         else if (name == "poly_low") poly_low = value;
@@ -327,6 +384,12 @@ module halrail_model #(
         $fatal(1, "model: wake-up time missing");
       if (chop_residual - chop_residual != 0.0 || chop_square - chop_square != 0.0 || chop_kick - chop_kick != 0.0)
         $fatal(1, "model: chopped offset missing");
+      if (kick_spacing - kick_spacing != 0.0 || kick_spacing < STEP
+          || kick_points < 2 || kick_samples < 2 || kick_samples > MAX_KICK_SAMPLES || n_level != kick_points
+          || n_wave != kick_points * kick_samples)
+        $fatal(1, "model: input chopper's kick missing");
+      for (n_level = 1; n_level < kick_points; n_level = n_level + 1)
+        if (kick_level[n_level] <= kick_level[n_level - 1]) $fatal(1, "model: kick levels must rise");
       if (points < 2 || n_cm != points || n_gain != points || n_pole1 != points
           || n_pole2 != points || n_pole3 != points || n_delay != points)
         $fatal(1, "model: the common-mode tables do not hold %0d points", points);
@@ -345,6 +408,7 @@ module halrail_model #(
       held = level - 1.0;
       for (newest = 0; newest < HISTORY; newest = newest + 1) history[newest] = level;
       newest = 0;
+      since_change = 1 << 30;
       x1 = clip(a / (1.0 + a) * (level + offset(level)), out_low, out_high);
       x2 = x1;
       x3 = x1;
