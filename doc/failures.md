@@ -224,3 +224,20 @@ The rest was the channel charge of the 128 um pfet switch on `inn`, released ont
 The pull-ups of `pb`, `pc` and `o1` were gated by `en` itself and the pull-downs by `enb`, the output of one inverter. On a slow edge of `en` the pull-ups still conducted while the bias generator ran. On 100 us ramps of `en` with the input at mid-supply (schematic runs at the three corners), the supply current peaked at 87 uA at ss_cold while the pull-ups fought the bias, and at ff_hot the output settled only once `en` had reached 1.10 V, 34 us after the ramp's midpoint.
 
 Fix: three inverters buffer `en` in the bias generator. The pull-ups and the wake-up enable take `en_buf`, and the pull-downs, the output header and the phase driver's enable take `enb` or `en_buf`, so every switch changes at the first inverter's threshold. The same 100 us ramps then settled with `en` at 0.62 V to 0.71 V, 3.6 us to 6.3 us after the ramp's midpoint. The peaks of 137 uA to 175 uA are the wake-up's own start-up current, which a fast edge draws as well.
+
+## Model's chopped ripple wrong at the range ends
+
+The model's ripple at `cs` is fitted at mid-supply and compared at 0.15 V and VDD - 0.15 V (`model_ripple`). Without mismatch the two phases of the transistors agree within 0.02 uV, so the ripple is the switches' kick at each phase change, and the transistors' kick depends strongly on the input level (at tt 7.7 mV at mid-supply and 48 mV at VDD - 0.15 V, before the dummies on `inn`). Probes of a chopped run at ss_cold showed how. When a phase opens, the input pfets release their channel charge onto the pair's wells, which float for about 17 ns until the next phase closes. The well on `inp` rises much more than the one on `inn`, because `inp` sits behind the source's 10 kohm while the loop holds `inn`. The demodulator adds a second kick of 22 mV to 30 mV on `o1`, about the same at every level.
+
+Four attempts were run and recorded, each on the model testbench's own runs at the three corners:
+
+1. One kick on the first stage's state, fitted at mid-supply. The row missed by 84 % at tt, 68 % at ss_cold and 198 % at ff_hot.
+2. The step on the wells from a run of the phase driver and the input chopper alone (`model/spice/kick.sp`, eleven levels from 0 V to VDD), times one scale fitted at mid-supply. The scale came out 8.6 at tt, because the ripple at mid-supply is mostly the demodulator's, and the row missed by 29 % and 106 % at tt.
+3. The same step unscaled, plus one kick of the demodulator fitted at mid-supply with its sign taken from the mid-supply waveform. That stands, and it missed by 73 %, 40 % and 192 % (40 um output header, no dummies).
+4. With the dummies on `inn` and the 80 um header in the circuit, the same model missed by 42.7 %, 24.9 % and 410 % (`signoff sim model` on commit e77ec14). At ff_hot the transistors' ripple at 0.15 V is 3.5 mV against the model's 17.9 mV, and 57.0 mV against 32.0 mV at VDD - 0.15 V.
+
+Near `vdd` the model's output moves a quarter to a half as much as the transistors' for the same step on the wells, which suggests a path from the wells through their junctions into the pair's sources and drains, which a first stage of transconductance alone lacks. That was not confirmed. The row stands in `signoff/pending`.
+
+## Model's wake-up at the range ends
+
+With the output header in place of the pull-up on `o1`, the model (which restarts its loop from the output transistor off) missed `model_wake` at ss_cold by 17.9 % with the 40 um header. Probes of the transistors' wake-up at ss_cold and tt showed four phases: `out` first rises about 100 mV, because the header closes with `o1` where it slept while the sink's gate is still at `vss`. Then the sink's gate overshoots its value and pulls `out` 110 mV to 145 mV low, `pc` comes down from `vdd` last, about 1.1 us after `en` rises, and `out` creeps back over about 0.5 us while the tail switch's slow bias nodes settle. The creep sets the wake-up time, and where it only just crosses the 1 mV band the time jumps. With the 80 um header and the dummies on `inn` the model met the row at every corner (7.2 %, 7.8 % and 4.2 %, commit e77ec14) with no change to the model, so its margin at ss_cold rests on that creep.
