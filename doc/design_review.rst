@@ -233,7 +233,7 @@ The chopped mode was reviewed twice before it was designed: with power-down and 
      - With ``en`` low and ``clk`` running, four flip-flops held in reset still toggle their clock inverters, 12 nA to 30 nA at tt against 5 nA for the whole sleeping buffer.
      - Breaks ``pd_current_tt`` once the logic is on transistors
      - ``clk`` is gated by a plain AND with ``en`` ahead of every flip-flop, whose output and inner node stand still while ``en`` is low. The synchroniser takes the short first pulse when ``en`` rises.
-     - ``ctrl_bench`` (the gated clock does not move while ``en`` is low). The current on transistors comes with the logic's flow, which stands in ``signoff/pending``.
+     - ``ctrl_bench`` (the gated clock does not move while ``en`` is low), and ``ctrl_sleep_current`` on the flow's netlist on transistors with ``clk`` running at 440 kHz (at most 1 nA at tt). In a copy of that testbench at tt with the AND gate's ``en`` input tied high, run once outside CI, the sleeping logic drew 56.6 nA.
    * - M8
      - At ss_cold the top sources have about 59 mV of margin and the bottom sinks 69 mV. Middle switches of 2 kohm leave 39 mV to 49 mV at 10 uA, and each thermal voltage lost costs the summing stage's output conductance a factor of e.
      - Costs gain in both modes

@@ -2,9 +2,9 @@
 
 halrail is a rail-to-rail input, unity-gain buffer for the ADC of a wearable ECG patch on SKY130. It takes the electrode front end's output, follows it from 0.15 V to VDD - 0.15 V, and drives the ADC's 5 pF sampling capacitor through its closed sampling gate. It runs from one rail of 1.1 V to 1.3 V between 0 C and 70 C and holds its distortion below -55 dBc for 0.8 Vpp at 2 kHz. Between samples it sleeps at under a nanoampere at the typical corner (`en` low), and it wakes within 2 us. For the ECG band it has a chopped low-noise mode (`chop` high), in which the flicker noise and the offset of the input pair and the summing stage move to the 200 kHz chopping frequency and the ADC takes the mean of one sample in each phase.
 
-The input stage is a complementary pair of bulk-driven transistors. Their gates are held at the rails and the signal drives their wells, so the stage works with less than one threshold of headroom. Both pairs carry the whole input range, so no pair hands over inside the signal swing. A tail-current switch, gated by the P pair's own forward bias, hands part of the P tail to the N pair below the input range and hands nothing inside it. A folded-cascode stage sums the pairs' currents, and a pfet_01v8 common-source stage with Miller compensation gives the second gain stage. In power-down, switches inside the bias generator and the output stage pull every bias gate to its off rail, hold the reference pin at ground and leave `out` at high impedance.
+The input stage is a complementary pair of bulk-driven transistors. Their gates are held at the rails and the signal drives their wells, so the stage works with less than one threshold of headroom. Both pairs carry the whole input range, so no pair hands over inside the signal swing. A tail-current switch, gated by the P pair's own forward bias, hands part of the P tail to the N pair below the input range and hands nothing inside it. A folded-cascode stage sums the pairs' currents, and a pfet_01v8 common-source stage with Miller compensation gives the second gain stage. In power-down, switches inside the bias generator pull every bias gate to its off rail and hold the reference pin at ground, and a header in the output transistor's source opens, so `out` is left at high impedance without a kick through the Miller capacitor. Every power-down switch hangs on one buffered enable, so all of them change at one threshold however slowly `en` moves.
 
-In the chopped mode an input chopper swaps `inp` and `inn` at the pairs' wells, and a demodulating chopper swaps the folding nodes onto the cascodes' sources, so the pairs, the top sources and the bottom sinks are chopped together. A small logic block (`halrail_ctrl`, SystemVerilog) toggles the phase on every rising edge of a 400 kHz clock, and a transistor-level phase driver (`halrail_phase`) gives the input switches non-overlapping phases and the middle switches overlapping ones. The driver holds phase A whenever `chop` is low, so the unchopped buffer has the choppers in its path but never switches them, and it drives the `ph` pin from the phase that the switches apply.
+In the chopped mode an input chopper swaps `inp` and `inn` at the pairs' wells, and a demodulating chopper swaps the folding nodes onto the cascodes' sources, so the pairs, the top sources and the bottom sinks are chopped together. A small logic block (`halrail_ctrl`, SystemVerilog, taken through the kit's stock OpenROAD flow) toggles the phase on every rising edge of a 400 kHz clock, and a transistor-level phase driver (`halrail_phase`) gives the input switches non-overlapping phases and the middle switches overlapping ones. The driver holds phase A whenever `chop` is low, so the unchopped buffer has the choppers in its path but never switches them, and it drives the `ph` pin from the phase that the switches apply.
 
 ```
                                clk  en  chop
@@ -94,21 +94,25 @@ What is still open stands in `signoff/pending`: the unchopped noise stretch row,
 
 ## Layout
 
-Every amplifier block of the buffer is drawn by one Magic script from the kit's device generators: the input pair (`layout/halrail_inpair.tcl`), the summing stage (`layout/halrail_fold.tcl`), the bias generator (`layout/halrail_bias.tcl`) and the output stage (`layout/halrail_out.tcl`). Each P half of the input pair (ABBA) sits in its own n-well tied to its input, and each N half in its own p-well island over one deep n-well. The mirrors are built from fingers of one size, interdigitated or common-centroid with dummies at the ends of every matched row, and the output stage's sink fingers stand on both sides of their diode. The load stands for the ADC's sampling network and stays a schematic. The choppers and the phase driver are schematics so far, with estimated wire loads, and the logic runs as its RTL. They are drawn with the whole macro. The summing stage brings its cascodes' sources out on m2 at its right edge, beside the folding nodes, for the demodulating chopper.
+Every amplifier block of the buffer is drawn by one Magic script from the kit's device generators: the input pair (`layout/halrail_inpair.tcl`), the summing stage (`layout/halrail_fold.tcl`), the bias generator (`layout/halrail_bias.tcl`) and the output stage (`layout/halrail_out.tcl`). Each P half of the input pair (ABBA) sits in its own n-well tied to its input, and each N half in its own p-well island over one deep n-well. The mirrors are built from fingers of one size, interdigitated or common-centroid with dummies at the ends of every matched row, and the output stage's sink fingers stand on both sides of their diode. The load stands for the ADC's sampling network and stays a schematic. The choppers and the phase driver are schematics so far, with estimated wire loads, and they are drawn with the whole macro. In the buffer's testbenches the logic runs as its RTL, and its routed netlist runs on transistors in testbenches of its own. The summing stage brings its cascodes' sources out on m2 at its right edge, beside the folding nodes, for the demodulating chopper.
 
 <img src="doc/halrail_inpair.png" width="45%"> <img src="doc/halrail_fold.png" width="45%">
 
 <img src="doc/halrail_bias.png" width="45%"> <img src="doc/halrail_out.png" width="45%">
 
+The control logic is placed and routed by the kit's stock OpenROAD flow (`make flow`) into a block of 46 um by 46 um with 15 cells of sky130_fd_sc_hd, timed at the slow and fast Liberty corners with the clock at 440 kHz and derates of 0.95 and 1.05.
+
+<img src="doc/halrail_ctrl.png" width="45%">
+
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog 13 (for the model and the logic's testbenches), Verilator 5 and g++ (for the logic inside ngspice), Magic, Netgen, KLayout with its Python module, Python 3 with `venv`, GNU make and the sign-off command `signoff`, which judges every check. Only a run whose last line reads SIGNOFF PASS is signed off. A binding row or a part that stands in `signoff/pending` turns the verdict into SIGNOFF OPEN, while a stretch row there gates nothing.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog 13 (for the model and the logic's testbenches), Verilator 5 and g++ (for the logic inside ngspice), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (for the logic's layout), Magic, Netgen, KLayout with its Python module, Python 3 with `venv`, GNU make and the sign-off command `signoff`, which judges every check. Only a run whose last line reads SIGNOFF PASS is signed off. A binding row or a part that stands in `signoff/pending` turns the verdict into SIGNOFF OPEN, while a stretch row there gates nothing.
 
-Set up the Python environment (numpy and pytest in `build/venv`), compile the control logic for ngspice into `build/logic/` and draw the four layouts into `build/layout/`:
+Set up the Python environment (numpy and pytest in `build/venv`), compile the control logic for ngspice into `build/logic/`, draw the four layouts into `build/layout/` and take the control logic through the stock flow into `build/flow/` (about a minute):
 
 ```
 make setup
-make logic layout
+make logic layout flow
 ```
 
 Run the follower over its input range at the typical corner:
@@ -125,7 +129,9 @@ make check
 
 `make sim BENCH=thd CORNER=ss_cold` runs one testbench at one corner, and `make sim BENCH=model` fits the real-number model at that corner and steps it against the transistors. `make sweep-stage1`, `make sweep-offset`, `make sweep-range` and `make sweep-margins` run the input-range sweeps, `make crossings` runs the short testbenches at corners where process, supply and temperature pull apart, and `make model-sweeps` runs the long sweeps and spectra on the model fitted at the three corners. These are too long for CI and rewrite the tables of their pages in `doc/` (`JOBS=2` sets the cores). `make layout-png` redraws the layout pictures, and `make datasheet-plots` (after `make model-sweeps`) redraws the datasheet's curves, with matplotlib in `build/venv`.
 
-The control logic runs in ngspice as its RTL. `make logic` compiles `logic/halrail_ctrl.sv` with Verilator through ngspice's `vlnggen` script into `build/logic/halrail_ctrl.so`, which the XSPICE code model `d_cosim` loads behind bridges with 3 ns edges (`blocks/halrail_ctrl.spice`). Icarus runs only once in an ngspice process, and most testbenches run several analyses, so Icarus is kept for the logic's own testbenches and its reset test (`python3 -m logic.bench`).
+`make flow` runs `logic/flow.sh`, which takes `logic/halrail_ctrl.sv` through the stock flow for sky130hd with the settings and constraints in `logic/flow/`, and types the routed netlist into a SPICE subcircuit on the kit's cell netlists (`logic/gates_spice.py`), for the transistor-level runs of the logic.
+
+In the buffer's testbenches the control logic runs in ngspice as its RTL. `make logic` compiles `logic/halrail_ctrl.sv` with Verilator through ngspice's `vlnggen` script into `build/logic/halrail_ctrl.so`, which the XSPICE code model `d_cosim` loads behind bridges with 3 ns edges (`blocks/halrail_ctrl.spice`). Icarus runs only once in an ngspice process, and most testbenches run several analyses, so Icarus is kept for the logic's own testbenches and its reset test (`python3 -m logic.bench`).
 
 ## Files
 
@@ -133,9 +139,9 @@ The control logic runs in ngspice as its RTL. `make logic` compiles `logic/halra
 |---|---|
 | `blocks/` | One hand-written SPICE subcircuit for each block, and the top level `halrail.spice` with the input wells' junctions |
 | `layout/` | One Magic script for each drawn block, and their shared painting procedures (`paint.tcl`) |
-| `bench/` | ngspice testbenches (`openloop`, `thd`, `settle`, `follow`, `startup`, `noise`, `wells`, `psrr`, `stepbias`, `openref`), the power-down testbenches (`powerdown`, `outleak`, `wakesine`) with their fixture of separate supplies, the chopped-mode testbenches (`noisechop`, `chopoffset`, `thdchop`, `modechange`, `phaseb`) and the phase driver's own (`phasecell`), the drawn blocks' own testbenches (`biascell`, `outcell`), the sweeps (`stage1`, `offsetsweep`, `inputrange`, `margins`), the shared buffer and fixture, and `probes.py`, which finds the extracted fingers of each device that a sweep probes |
-| `logic/` | Control logic `halrail_ctrl.sv`, its self-checking testbench and reset test (Icarus), and the `ctrl` command testbench (`bench.py`) |
-| `model/` | Real-number model `halrail.sv` and its testbench `halrail_tb.sv` (Icarus), the parameter fit (`fit.py`), and the `model` command testbench (`bench.py`) with its ngspice decks in `model/spice/` |
+| `bench/` | ngspice testbenches (`openloop`, `thd`, `settle`, `follow`, `startup`, `noise`, `wells`, `psrr`, `stepbias`, `openref`), the power-down testbenches (`powerdown`, `outleak`, `wakesine`) with their fixture of separate supplies, the chopped-mode testbenches (`noisechop`, `chopoffset`, `thdchop`, `modechange`, `phaseb`) and the phase driver's own (`phasecell`), the logic's netlist on transistors (`ctrl_gates`, `ctrl_sleep`), the drawn blocks' own testbenches (`biascell`, `outcell`), the sweeps (`stage1`, `offsetsweep`, `inputrange`, `margins`), the shared buffer and fixture, and `probes.py`, which finds the extracted fingers of each device that a sweep probes |
+| `logic/` | Control logic `halrail_ctrl.sv`, its self-checking testbench and reset test (Icarus), the `ctrl` command testbench (`bench.py`), the stock flow's script, settings and constraints (`flow.sh`, `flow/`), the reader of its final reports (`flow_report.py`), and the scripts that type the routed netlist for ngspice, write the expected outputs from the RTL and judge the transistor-level run (`gates_spice.py`, `gates_vectors.py`, `gates_check.py`) |
+| `model/` | Real-number model `halrail.sv` with the logic's RTL inside, its testbench `halrail_tb.sv` and its self-checking testbench of the modes `halrail_modes_tb.sv` (Icarus), the parameter fit (`fit.py`), the `model` command testbench (`bench.py`) with its ngspice decks in `model/spice/`, and the `model_modes` command testbench (`modes.py`) |
 | `measure/` | Loop gain by double injection, THD, settling time and gain spread, run after the testbenches |
 | `tests/` | pytest tests of `measure/`, of the model's fit and numerics and of the finger probes, their cases in `tests/cases/` (generated by `tests/cases/make_cases.py`, which a test runs again), planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations of the buffer (`halrail.toml`), of the drawn core (`core.toml`) and of the drawn bias generator and output stage (`blocks.toml`), the locked limits and the pending list |
@@ -147,14 +153,14 @@ The control logic runs in ngspice as its RTL. `make logic` compiles `logic/halra
 | Cell | Ports | Contents |
 |---|---|---|
 | `halrail` | `vdd vss inp inn out ibias en chop clk ph` | Top level with the input wells' junction side walls and leakage |
-| `halrail_bias` | `vdd vss ibias en enb pb pc nb nc` | Mirrors the 1 uA reference into the gate voltages of the PMOS sources and cascodes and the NMOS sinks and cascodes. Holds the enable inverter, the power-down pulls of `pb`, `pc`, `nb`, `nc` and `ibias`, and the wake-up current. Drawn. |
+| `halrail_bias` | `vdd vss ibias en en_buf enb pb pc nb nc` | Mirrors the 1 uA reference into the gate voltages of the PMOS sources and cascodes and the NMOS sinks and cascodes. Holds the enable buffer of three inverters, the power-down pulls of `pb`, `pc`, `nb`, `nc` and `ibias`, and the wake-up current. Drawn. |
 | `halrail_inpair` | `vdd vss inp inn pb nb dna dnb dpa dpb tp tn` | P pair (pfet_01v8, W = 240 um, L = 0.15 um), N pair (nfet_01v8 in isolated p-wells, W = 40 um, L = 1 um), 8 uA tails and the tail switch. Drawn. |
 | `halrail_fold` | `vdd vss dna dnb dpa dpb fa fb ga gb pb pc nc o1` | 10 uA top sources, cascodes and the low-voltage cascode mirror that gives `o1`. The cascodes' sources come out as `fa`, `fb`, `ga` and `gb` for the demodulating chopper. Drawn. |
-| `halrail_out` | `vdd vss o1 out pb en enb` | pfet_01v8 common-source stage (W = 300 um, L = 0.18 um) with a 20 uA sink, 2.2 pF MIM Miller capacitor, a 7 kohm poly nulling resistor and the power-down pulls of `ob` and `o1`. Drawn. |
-| `halrail_chopin` | `vdd vss inp inn ia ib pha phb pha_n phb_n` | Input chopper: four transmission gates (nfet_01v8_lvt 16 um at L = 0.15 um, pfet_01v8_lvt 128 um at L = 0.35 um, 4.3 kohm at mid-supply, ss, 0 C), straight in phase A and crossed in phase B |
+| `halrail_out` | `vdd vss o1 out pb enb` | pfet_01v8 common-source stage (W = 300 um, L = 0.18 um) with a 20 uA sink, 2.2 pF MIM Miller capacitor, a 7 kohm poly nulling resistor, an 80 um power-down header in the output transistor's source and the power-down pull of the sink's gate. Drawn. |
+| `halrail_chopin` | `vdd vss inp inn ia ib pha phb pha_n phb_n` | Input chopper: four transmission gates (nfet_01v8_lvt 16 um at L = 0.15 um, pfet_01v8_lvt 128 um at L = 0.35 um, 4.3 kohm at mid-supply, ss, 0 C), straight in phase A and crossed in phase B, with a dummy of the same size beside each switch on `inn` |
 | `halrail_chopmid` | `vdd vss dna dnb dpa dpb fa fb ga gb qa qb qa_n qb_n` | Demodulating chopper between the folding nodes and the cascodes' sources: pfet_01v8_lvt 40 um at the top, nfet_01v8_lvt 6 um at the bottom, 0.34 kohm and 0.44 kohm at ss, 0 C |
 | `halrail_phase` | `vdd vss en chop request ph pha phb pha_n phb_n qa qb qa_n qb_n` | Phase driver of the kit's transistors: phase B only while `chop` and `request` are high, break before make for the input switches and make before break for the middle ones, both input phases open while `en` is low, and `ph` from the input switches' own phase-B gates |
-| `halrail_ctrl` | `clk en chop ph` | Control logic in SystemVerilog, wrapped for ngspice with bridges as `halrail_ctrl vdd vss clk en chop request` |
+| `halrail_ctrl` | `clk en chop ph` | Control logic in SystemVerilog, wrapped for ngspice with bridges as `halrail_ctrl vdd vss clk en chop request`, and taken through the stock flow to a routed layout |
 | `halrail_load` | `in cs vdd vss` | Closed sampling gate (nfet 60 um, pfet 120 um, L = 0.35 um, 3.6 kohm at mid-supply, ss_cold) and 5 pF of MIM capacitance |
 
 Every current mirror is built from repeated fingers of one size, the same in the schematic and in the drawing: a PMOS finger of W = 8 um, L = 4 um and an NMOS finger of W = 1 um, L = 2 um, two of which carry the 1 uA of the reference. The N pair's drains fold into the top of the summing stage and the P pair's into the bottom. `o1` is in the branch fed by `dna` and `dpa`, so `out` follows `inp`. The extracted input pair carries the wells' area capacitance, so the top level adds only their side walls and leakage, from copies of the kit's `pd2nw` and `pw2dn` cards with the area capacitance removed (and, for `pw2dn`, its series resistance, see `doc/failures.md`).
