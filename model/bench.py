@@ -17,7 +17,7 @@ from model import fit, icarus
 
 # Each deck with its fixture, the longest first, since they share three processes
 DECKS = (
-    ("loop", "fixture.sp"), ("chop", "buffer.sp"), ("kick", None), ("range", "fixture.sp"),
+    ("loop", "fixture.sp"), ("chop", "buffer.sp"), ("frontend", None), ("range", "fixture.sp"),
     ("wake", "sleep_fixture.sp"), ("steps", "fixture.sp"), ("small", "fixture.sp"), ("transfer", "fixture.sp"),
     ("compliance", "fixture.sp"),
 )
@@ -60,9 +60,9 @@ RIPPLE_FROM, RIPPLE_TO = 8.7e-6, 18.7e-6
 SAMPLE_AHEAD = 20e-9
 KICK_ROUNDS, KICK_SHARE = 8, 1e-3
 
-# Input chopper alone in model/spice/kick.sp: request rises at 1 us and falls at 2 us
-KICK_EDGES = ((1e-6, True), (2e-6, False))
-KICK_SPACING, KICK_SAMPLES = 2e-9, 80
+# Front end with o1 held in model/spice/frontend.sp: request rises at 0.2 us and falls at 0.7 us
+KICK_EDGES = (0.2e-6, 0.7e-6)
+KICK_SPACING, KICK_SAMPLES = 2e-9, 200
 RANGE_ROUNDS = 24
 
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
@@ -290,64 +290,51 @@ def fit_wake(fitter, directory, supply):
 
 def fit_chop(fitter, directory, supply, transfer):
     # Take the residual and the square wave from the chopped run at mid-supply,
-    # then set the middle chopper's kick so that the model's ripple there is the
-    # transistors'. The input chopper's kick adds to it, so the ripple can be
-    # met with either sign. Keep the sign whose record at cs follows the
-    # transistors' closer over the ripple's window, since the direction of the
-    # largest swing after a change picked the wrong one at ss_cold.
+    # then scale the front end's kick so that the model's ripple there is the
+    # transistors'
     transistor = {}
     for number, (name, level) in enumerate(levels(supply).items(), 1):
         record = wave.read(str(directory / f"chop{number}.txt"))
         transistor[name] = chopped(record.scale, record.column("v(cs)"), record.column("v(ph)"), level, supply / 2)
     middle = levels(supply)["mid"]
-    record = wave.read(str(directory / "chop1.txt"))
-    window = (record.scale >= RIPPLE_FROM) & (record.scale <= RIPPLE_TO)
-    reference = record.column("v(cs)")[window] - numpy.mean(record.column("v(cs)")[window])
     ripple, mean, square = transistor["mid"]
     unchopped = float(numpy.interp(middle, transfer.scale, transfer.column("error")))
     fixed = {"chop_residual": mean - unchopped, "chop_square": square}
 
-    def trial(kick):
-        found = fitter.run("model_chop", CHOP_END, {**fixed, "chop_kick": kick}, pwl=[(0.0, middle), (CHOP_END, middle)],
+    def error(scale):
+        found = fitter.run("model_chop", CHOP_END, {**fixed, "kick_scale": scale}, pwl=[(0.0, middle), (CHOP_END, middle)],
                            chop=(CHOP_AT, CLOCK_START, CLOCK_PERIOD))
-        return found, fit.ripple(found.scale, found.column("cs"), RIPPLE_FROM, RIPPLE_TO) - ripple
+        return fit.ripple(found.scale, found.column("cs"), RIPPLE_FROM, RIPPLE_TO) - ripple
 
-    # Solve each sign by the secant method, from the ripple and a fifth more
-    candidates = []
-    for sign in (1.0, -1.0):
-        low, high = sign * ripple, sign * 1.2 * ripple
-        low_error = trial(low)[1]
-        found, high_error = trial(high)
-        for _ in range(KICK_ROUNDS):
-            if abs(high_error) <= KICK_SHARE * ripple or high_error == low_error:
-                break
-            low, high, low_error = high, high - high_error * (high - low) / (high_error - low_error), high_error
-            found, high_error = trial(high)
-        if abs(high_error) <= KICK_SHARE * ripple and high * sign > 0:
-            model = numpy.interp(record.scale[window], found.scale, found.column("cs"))
-            distance = float(numpy.sqrt(numpy.mean((model - numpy.mean(model) - reference) ** 2)))
-            candidates.append((distance, high))
-            progress(f"middle chopper's kick {high * 1e3:.3g} mV, {distance * 1e3:.3g} mV rms from the transistors at cs")
-    if not candidates:
-        raise MeasureError(f"no kick brings the model's ripple to {ripple * 1e3:.3g} mV in {KICK_ROUNDS} rounds")
-    fixed["chop_kick"] = min(candidates)[1]
+    # Solve by the secant method from the unscaled kick and a fifth more
+    low, high = 1.0, 1.2
+    low_error, high_error = error(low), error(high)
+    for _ in range(KICK_ROUNDS):
+        if abs(high_error) <= KICK_SHARE * ripple or high_error == low_error:
+            break
+        low, high, low_error = high, max(high - high_error * (high - low) / (high_error - low_error), 0.5 * high), high_error
+        high_error = error(high)
+    if abs(high_error) > KICK_SHARE * ripple:
+        raise MeasureError(f"no scale of the kick brings the model's ripple to {ripple * 1e3:.3g} mV in {KICK_ROUNDS} rounds")
+    progress(f"front end's kick scaled by {high:.3g} at mid-supply")
+    fixed["kick_scale"] = high
     return fixed, transistor
 
 
 def kick_levels(supply):
-    # Levels of model/spice/kick.sp
+    # Levels of model/spice/frontend.sp
     return [0.0, 0.05, RANGE_EDGE, 0.3, 0.45, supply / 2, supply - 0.45, supply - 0.3, supply - RANGE_EDGE,
             supply - 0.05, supply]
 
 
 def input_kicks(directory, supply):
-    # Differential step on the wells against time after a phase change, at each level
+    # Input-referred charge of a phase change against time after it, at each level
     waves = []
     for number, level in enumerate(kick_levels(supply), 1):
-        record = wave.read(str(directory / f"kick{number}.txt"))
-        waves.append(fit.input_kick(record.scale, record.column("v(ia)"), record.column("v(ib)"),
-                                    record.column("v(pha_n)"), record.column("v(phb_n)"), KICK_EDGES, supply / 2,
-                                    KICK_SPACING, KICK_SAMPLES))
+        gain = wave.read(str(directory / f"transconductance{number}.txt"), scale="frequency")
+        record = wave.read(str(directory / f"frontend{number}.txt"))
+        waves.append(fit.front_kick(record.scale, record.column("i(vhold)"), float(gain.column("gm_re")[0]),
+                                    KICK_EDGES, KICK_SPACING, KICK_SAMPLES))
     return kick_levels(supply), waves
 
 
@@ -389,7 +376,7 @@ def evaluate(root, directory, supply, corner="unnamed"):
         "out_low": out[0], "out_high": out[-1], "slew_stage1": slew_stage1, "slew_sink": slew_sink,
         "stage1_range": 0.0, "supply": supply, "sink_knee": sink_knee, "source_knee": source_knee,
         "slew_source": slew_sink * source_middle / sink_middle, "wake_time": 0.0, "wake_restart": 0.0, "chop_residual": 0.0,
-        "chop_square": 0.0, "chop_kick": 0.0, "kick_spacing": KICK_SPACING,
+        "chop_square": 0.0, "kick_scale": 1.0, "kick_spacing": KICK_SPACING,
     }
 
     # Fit the first stage's range, the wake-up and the chopped mode on the model itself
@@ -467,7 +454,7 @@ def evaluate(root, directory, supply, corner="unnamed"):
         ("wake_restart_us", wake_restart * 1e6),
         ("chop_residual_uv", chopped_mode["chop_residual"] * 1e6),
         ("chop_square_uv", chopped_mode["chop_square"] * 1e6),
-        ("chop_kick_mv", chopped_mode["chop_kick"] * 1e3),
+        ("kick_scale", chopped_mode["kick_scale"]),
     ]
     for number, row in enumerate(table, 1):
         figures += [

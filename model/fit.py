@@ -9,7 +9,7 @@ from measure.loop import LOW_PHASE_DEG, at, crossing
 # Parameter file order: scalars first, then one table row for each point
 SCALARS = (
     "out_low", "out_high", "slew_stage1", "slew_sink", "stage1_range", "supply", "sink_knee", "source_knee",
-    "slew_source", "wake_time", "wake_restart", "chop_residual", "chop_square", "chop_kick", "kick_spacing",
+    "slew_source", "wake_time", "wake_restart", "chop_residual", "chop_square", "kick_scale", "kick_spacing",
 )
 TABLES = ("cm", "gain", "pole1", "pole2", "pole3", "delay")
 
@@ -246,26 +246,24 @@ def ripple(time, values, start, stop):
     return float(numpy.max(values[inside]) - numpy.min(values[inside]))
 
 
-def input_kick(time, well_a, well_b, gate_a, gate_b, edges, threshold, spacing, samples):
-    # Differential step on the pair's wells after each phase change, sampled
-    # every spacing from the change and averaged over the changes. Each edge is
-    # (time, True when phase A is the outgoing one). Phase A puts well_a on inp
-    # and phase B well_b. The wells float until the incoming phase's pfet gate
-    # falls through threshold, and then swap places.
+def front_kick(time, current, transconductance, edges, spacing, samples, before=100e-9):
+    # Charge that each phase change delivers into o1, over and above the
+    # current before it, divided by the front end's transconductance, so that
+    # it reads as the input's volt-seconds. Sampled every spacing from each
+    # change, and averaged over the changes.
+    if not transconductance < 0 and not transconductance > 0:
+        raise MeasureError(f"no transconductance into o1 ({transconductance:g} S)")
     waves = []
-    for edge, leaving_a in edges:
-        on_inp, on_inn = (well_a, well_b) if leaving_a else (well_b, well_a)
-        gate = gate_b if leaving_a else gate_a
-        before = numpy.interp(edge - 5e-9, time, on_inp - on_inn)
-        closed = numpy.flatnonzero((time > edge) & (gate < threshold))
-        if closed.size == 0:
-            raise MeasureError(f"the incoming phase never closed after the change at {edge * 1e6:g} us")
-        make = time[closed[0]]
+    for edge in edges:
+        quiet = (time >= edge - before) & (time < edge - 2e-9)
+        if numpy.count_nonzero(quiet) < 10:
+            raise MeasureError(f"too few samples before the change at {edge * 1e6:g} us")
         grid = edge + spacing * numpy.arange(samples)
         if grid[-1] > time[-1]:
             raise MeasureError(f"the kick's record ends before {grid[-1] * 1e6:g} us")
-        waves.append(numpy.where(grid < make, numpy.interp(grid, time, on_inp - on_inn) - before,
-                                 numpy.interp(grid, time, on_inn - on_inp) + before))
+        excess = current - numpy.mean(current[quiet])
+        charge = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (excess[1:] + excess[:-1]) / 2)])
+        waves.append((numpy.interp(grid, time, charge) - numpy.interp(edge, time, charge)) / transconductance)
     return numpy.mean(waves, axis=0)
 
 

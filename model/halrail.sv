@@ -7,7 +7,7 @@ module halrail_model #(
   parameter integer MAX_ORDER = 12,
   parameter integer HISTORY = 1024,
   parameter integer MAX_KICK_POINTS = 16,
-  parameter integer MAX_KICK_SAMPLES = 128
+  parameter integer MAX_KICK_SAMPLES = 256
 ) (
   input logic clock,
   input real vin,
@@ -47,18 +47,17 @@ module halrail_model #(
 
   // chopped mode, from a chopped run at mid-supply (V)
   // chop_residual is the two-phase mean's error less the unchopped offset,
-  // chop_square the phase-A error less the phase-B error, and chop_kick the
-  // step of the first stage's state at each phase change, which stands for
-  // the middle chopper's charge.
-  real chop_residual, chop_square, chop_kick;
+  // chop_square the phase-A error less the phase-B error, and kick_scale the
+  // factor on the front end's kick that meets the ripple at mid-supply.
+  real chop_residual, chop_square, kick_scale;
 
-  // input chopper's kick, from a run of the input chopper alone (V)
-  // kick_wave holds, for each level in kick_level, the differential step that
-  // the input switches leave on the pair's wells, every kick_spacing seconds
-  // from the phase change. The switches' channel charge goes onto the floating
-  // wells in the break before make, and the new phase's switches take charge
-  // back when they close. The step is input-referred, so it adds to the
-  // first stage's input unscaled.
+  // front end's kick, from a run of the choppers, the pair and the summing
+  // stage with o1 held (V s)
+  // kick_wave holds, for each level in kick_level, the charge that a phase
+  // change has delivered into o1 by each multiple of kick_spacing after it,
+  // divided by the front end's transconductance. The first stage's input
+  // takes the charge's rate over each step, so that it delivers the same
+  // charge into the Miller capacitor.
   integer kick_points, kick_samples;
   real kick_spacing;
   real kick_level [0:MAX_KICK_POINTS-1];
@@ -133,25 +132,25 @@ module halrail_model #(
   // coefficients of the present step
   real held, level_target, target, open_gain, w1, w2, lead, gate_share;
 
-  // Input chopper's step on the pair's inputs, some time after a phase change
+  // Front end's input-referred charge some time after a phase change, held at its end
   function real kick(input real level, input real after);
     integer low, sample;
     real along, share_level, early, late;
     begin
-      kick = 0.0;
       along = after / kick_spacing;
       sample = $rtoi(along);
-      if (sample < kick_samples - 1) begin
-        along = along - sample;
-        low = 0;
-        while (low < kick_points - 2 && level > kick_level[low + 1]) low = low + 1;
-        share_level = clip((level - kick_level[low]) / (kick_level[low + 1] - kick_level[low]), 0.0, 1.0);
-        early = kick_wave[low * kick_samples + sample]
-                + share_level * (kick_wave[(low + 1) * kick_samples + sample] - kick_wave[low * kick_samples + sample]);
-        late = kick_wave[low * kick_samples + sample + 1]
-               + share_level * (kick_wave[(low + 1) * kick_samples + sample + 1] - kick_wave[low * kick_samples + sample + 1]);
-        kick = early + along * (late - early);
-      end
+      if (sample > kick_samples - 2) begin
+        sample = kick_samples - 2;
+        along = 1.0;
+      end else along = along - sample;
+      low = 0;
+      while (low < kick_points - 2 && level > kick_level[low + 1]) low = low + 1;
+      share_level = clip((level - kick_level[low]) / (kick_level[low + 1] - kick_level[low]), 0.0, 1.0);
+      early = kick_wave[low * kick_samples + sample]
+              + share_level * (kick_wave[(low + 1) * kick_samples + sample] - kick_wave[low * kick_samples + sample]);
+      late = kick_wave[low * kick_samples + sample + 1]
+             + share_level * (kick_wave[(low + 1) * kick_samples + sample + 1] - kick_wave[low * kick_samples + sample + 1]);
+      kick = early + along * (late - early);
     end
   endfunction
 
@@ -233,13 +232,10 @@ module halrail_model #(
       // Chopped offset, a square wave on ph about the residual two-phase offset
       target = level_target;
       if (chop) target = level_target + chop_residual + (ph ? -0.5 : 0.5) * chop_square;
-      if (ph != last_phase) begin
-        x1 = x1 + chop_kick;
-        since_change = 0;
-      end
+      if (ph != last_phase) since_change = 0;
       last_phase = ph;
       if (since_change < kick_samples * (kick_spacing / STEP) + 1) begin
-        target = target + kick(level, (since_change + 0.5) * STEP);
+        target = target + kick_scale * (kick(level, (since_change + 1) * STEP) - kick(level, since_change * STEP)) / STEP;
         since_change = since_change + 1;
       end
 
@@ -311,7 +307,7 @@ module halrail_model #(
       poly_low = out_low; poly_high = out_low;
       supply = out_low; sink_knee = out_low; source_knee = out_low; slew_source = out_low;
       stage1_range = out_low; wake_time = out_low; wake_restart = out_low;
-      chop_residual = out_low; chop_square = out_low; chop_kick = out_low;
+      chop_residual = out_low; chop_square = out_low; kick_scale = out_low;
       kick_spacing = out_low;
       while ($fgets(line, file)) begin
         count = $sscanf(line, "%s %f", name, value);
@@ -331,7 +327,7 @@ module halrail_model #(
         else if (name == "wake_restart") wake_restart = value;
         else if (name == "chop_residual") chop_residual = value;
         else if (name == "chop_square") chop_square = value;
-        else if (name == "chop_kick") chop_kick = value;
+        else if (name == "kick_scale") kick_scale = value;
         else if (name == "kick_spacing") kick_spacing = value;
         else if (name == "kick_points") kick_points = $rtoi(value);
         else if (name == "kick_samples") kick_samples = $rtoi(value);
@@ -382,12 +378,12 @@ module halrail_model #(
       if (wake_time - wake_time != 0.0 || wake_restart - wake_restart != 0.0 || wake_restart < 0.0
           || wake_time < wake_restart)
         $fatal(1, "model: wake-up time missing");
-      if (chop_residual - chop_residual != 0.0 || chop_square - chop_square != 0.0 || chop_kick - chop_kick != 0.0)
+      if (chop_residual - chop_residual != 0.0 || chop_square - chop_square != 0.0 || kick_scale - kick_scale != 0.0)
         $fatal(1, "model: chopped offset missing");
       if (kick_spacing - kick_spacing != 0.0 || kick_spacing < STEP
           || kick_points < 2 || kick_samples < 2 || kick_samples > MAX_KICK_SAMPLES || n_level != kick_points
           || n_wave != kick_points * kick_samples)
-        $fatal(1, "model: input chopper's kick missing");
+        $fatal(1, "model: front end's kick missing");
       for (n_level = 1; n_level < kick_points; n_level = n_level + 1)
         if (kick_level[n_level] <= kick_level[n_level - 1]) $fatal(1, "model: kick levels must rise");
       if (points < 2 || n_cm != points || n_gain != points || n_pole1 != points

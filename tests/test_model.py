@@ -40,12 +40,15 @@ def two_pole_step(gain, pole1, pole2, time):
 # an instant wake-up and no chopped offset
 PLAIN = {
     "stage1_range": 0.0, "supply": 1.2, "sink_knee": 1e-9, "source_knee": 1e-9, "slew_source": 1e15,
-    "wake_time": 0.0, "wake_restart": 0.0, "chop_residual": 0.0, "chop_square": 0.0, "chop_kick": 0.0,
+    "wake_time": 0.0, "wake_restart": 0.0, "chop_residual": 0.0, "chop_square": 0.0, "kick_scale": 1.0,
     "kick_spacing": 2e-9,
 }
 
-# An input chopper that leaves no step on the wells
+# A front end that delivers no charge into o1
 QUIET = ([0.0, 1.2], [[0.0] * 8, [0.0] * 8])
+
+# 40 mV at the input for 16 ns after each phase change, as volt-seconds against time
+PULSE = [0.04 * 2e-9 * min(sample, 8) for sample in range(16)]
 
 
 def parameters(path, gain=3000.0, pole1=700.0, pole2=5e6, delay=0.0, slew=1e15, sink=1e15, cm=(0.15, 1.05), order=0,
@@ -383,11 +386,11 @@ def test_wake_fit_recovers_known_values(image, tmp_path):
     assert wake_time - restart == pytest.approx(1.4e-6, abs=3e-9)
 
 
-def fitter_for(directory, scalars):
+def fitter_for(directory, scalars, kick=QUIET):
     table = [{"cm": level, "gain": 3000.0, "pole1": 700.0, "pole2": 5e6, "pole3": 1e12, "delay": 0.0} for level in (0.15, 1.05)]
     base = {"out_low": 0.0, "out_high": 1.2, "slew_stage1": 1e15, "slew_sink": 1e15, **PLAIN}
     base.update({key: value for key, value in scalars.items() if key in base})
-    return bench.Fitter(ROOT, directory, 1.2, base, table, [0.0], QUIET)
+    return bench.Fitter(ROOT, directory, 1.2, base, table, [0.0], kick)
 
 
 class Transfer:
@@ -403,22 +406,23 @@ class Transfer:
 
 def test_ripple_fit_recovers_known_values(image, tmp_path):
     # Records made by the model itself stand for the transistors' chopped runs
-    known = {"chop_residual": 0.4e-3, "chop_square": 1e-3, "chop_kick": 5e-3}
-    params = parameters(tmp_path / "known.txt", pole2=3e6, **known)
+    known = {"chop_residual": 0.4e-3, "chop_square": 1e-3, "kick_scale": 2.0}
+    kick = ([0.15, 1.05], [PULSE, PULSE])
+    params = parameters(tmp_path / "known.txt", pole2=3e6, kick=kick, **known)
     chop = (bench.CHOP_AT, bench.CLOCK_START, bench.CLOCK_PERIOD)
     for number, level in enumerate(bench.levels(1.2).values(), 1):
         record = run_modes(image, tmp_path, params, f"chop{number}", level, bench.CHOP_END, chop=chop)
         lines = [f"{t:.12e} {v:.12e} {p * 1.2:.3f}" for t, v, p in zip(record.scale, record.column("cs"), record.column("ph"))]
         (tmp_path / f"chop{number}.txt").write_text("time v(cs) v(ph)\n" + "\n".join(lines) + "\n")
-    fitter = fitter_for(tmp_path, {})
+    fitter = fitter_for(tmp_path, {}, kick)
     fitter.table = [dict(row, pole2=3e6) for row in fitter.table]
     unchopped = -0.6 / 3001
     found, _ = bench.fit_chop(fitter, tmp_path, 1.2, Transfer(unchopped))
-    residual, square, kick = found["chop_residual"], found["chop_square"], found["chop_kick"]
-    print(f"residual {residual * 1e6:.4g} uV, square {square * 1e6:.4g} uV, kick {kick * 1e3:.4g} mV")
+    residual, square, scale = found["chop_residual"], found["chop_square"], found["kick_scale"]
+    print(f"residual {residual * 1e6:.4g} uV, square {square * 1e6:.4g} uV, kick scale {scale:.4g}")
     assert residual == pytest.approx(0.4e-3, abs=2e-6)
     assert square == pytest.approx(1e-3, abs=2e-6)
-    assert kick == pytest.approx(5e-3, rel=0.01)
+    assert scale == pytest.approx(2.0, rel=0.01)
 
 
 def test_ph_follows_the_logic_and_parks_in_phase_a(image, tmp_path):
@@ -431,12 +435,12 @@ def test_ph_follows_the_logic_and_parks_in_phase_a(image, tmp_path):
 
 @pytest.mark.parametrize("name, message", [
     ("wake_time", "wake-up time missing"),
-    ("chop_kick", "chopped offset missing"),
+    ("kick_scale", "chopped offset missing"),
     ("chop_residual", "chopped offset missing"),
     ("sink_knee", "output compliance missing"),
     ("stage1_range", "first-stage range missing"),
-    ("kick_spacing", "input chopper's kick missing"),
-    ("kick_points", "input chopper's kick missing"),
+    ("kick_spacing", "front end's kick missing"),
+    ("kick_points", "front end's kick missing"),
 ])
 def test_missing_new_parameter_fails(image, tmp_path, name, message):
     path = parameters(tmp_path / "params.txt")
@@ -473,56 +477,47 @@ def test_modes_bench_passes_on_the_typed_parameters():
     assert result.stdout == "failures = 0\n"
 
 
-def chopper_record(level_step, make=17e-9, decay=10e-9):
-    # Wells and gates of the input chopper alone: the well on inp in the
-    # outgoing phase rises by level_step until the incoming gates close, then
-    # the wells swap and the step, now of the other sign, decays
-    time = numpy.arange(0, 2.4e-6, 0.2e-9)
-    well_a, well_b = numpy.full_like(time, 0.6), numpy.full_like(time, 0.6)
-    gate_a, gate_b = numpy.zeros_like(time), numpy.full_like(time, 1.2)
-    for edge, leaving_a in bench.KICK_EDGES:
-        floating = (time >= edge) & (time < edge + make)
-        after = time >= edge + make
-        tail = -0.5 * level_step * numpy.exp(-(time - edge - make) / decay)
-        rising, still = (well_a, well_b) if leaving_a else (well_b, well_a)
-        rising[floating] += level_step
-        still[after & (time < edge + 1e-6)] += tail[after & (time < edge + 1e-6)]
-        closing = gate_b if leaving_a else gate_a
-        opening = gate_a if leaving_a else gate_b
-        closing[time >= edge + make] = 0.0
-        opening[time >= edge + 2e-9] = 1.2
-    return time, well_a, well_b, gate_a, gate_b
+def front_record(offset=50e-9):
+    # Current into the held o1: 1 uA for 10 ns after each phase change, then
+    # -0.5 uA for 10 ns, on a steady offset
+    time = numpy.arange(0, 1.2e-6, 0.2e-9)
+    current = numpy.full_like(time, offset)
+    for edge in bench.KICK_EDGES:
+        current[(time >= edge + 5e-9) & (time < edge + 15e-9)] += 1e-6
+        current[(time >= edge + 15e-9) & (time < edge + 25e-9)] -= 0.5e-6
+    return time, current
 
 
-def test_input_kick_of_a_known_record():
-    # Edges of both directions give the same step on the well that sits on inp
-    time, well_a, well_b, gate_a, gate_b = chopper_record(0.05)
-    wave = fit.input_kick(time, well_a, well_b, gate_a, gate_b, bench.KICK_EDGES, 0.6, 2e-9, 40)
-    print("kick against time (mV):", " ".join(f"{value * 1e3:.1f}" for value in wave[::4]))
-    assert wave[0] == pytest.approx(0.05) and wave[8] == pytest.approx(0.05)
-    assert wave[9] == pytest.approx(-0.025 * math.exp(-1e-9 / 10e-9), rel=1e-3)
-    assert abs(wave[-1]) < 1e-3
+def test_front_kick_of_a_known_record():
+    # The offset drops out, and the charge reads as the input's volt-seconds
+    time, current = front_record()
+    wave = fit.front_kick(time, current, -25e-6, bench.KICK_EDGES, 2e-9, 40)
+    print("input-referred charge against time (V ns):", " ".join(f"{value * 1e9:.3f}" for value in wave[::4]))
+    assert wave[0] == pytest.approx(0.0, abs=1e-15)
+    assert wave[7] == pytest.approx(-1e-6 * 9e-9 / 25e-6, rel=2e-2)
+    assert wave[-1] == pytest.approx(-0.5e-6 * 10e-9 / 25e-6, rel=2e-2)
 
 
-def test_input_kick_refuses_a_phase_that_never_closes():
-    time, well_a, well_b, gate_a, gate_b = chopper_record(0.05)
-    with pytest.raises(MeasureError, match="never closed"):
-        fit.input_kick(time, well_a, well_b, gate_a, numpy.full_like(time, 1.2), bench.KICK_EDGES, 0.6, 2e-9, 40)
+def test_front_kick_refuses_no_transconductance_or_a_short_record():
+    time, current = front_record()
+    with pytest.raises(MeasureError, match="no transconductance"):
+        fit.front_kick(time, current, 0.0, bench.KICK_EDGES, 2e-9, 40)
+    with pytest.raises(MeasureError, match="record ends"):
+        fit.front_kick(time, current, -25e-6, bench.KICK_EDGES, 2e-9, 400)
 
 
-def test_input_kick_grows_the_ripple_with_level(image, tmp_path):
+def test_front_kick_grows_the_ripple_with_level(image, tmp_path):
     # A kick table that is zero at 0.15 V and 40 mV for 16 ns at 1.05 V
-    wave = [0.04] * 8 + [0.0] * 8
-    kick = ([0.15, 1.05], [[0.0] * 16, wave])
-    params = parameters(tmp_path / "params.txt", pole2=3e6, kick=kick, chop_kick=5e-3)
+    kick = ([0.15, 1.05], [[0.0] * 16, PULSE])
+    params = parameters(tmp_path / "params.txt", pole2=3e6, kick=kick)
     chop = (bench.CHOP_AT, bench.CLOCK_START, bench.CLOCK_PERIOD)
     ripples = {}
     for level in (0.15, 0.6, 1.05):
         record = run_modes(image, tmp_path, params, f"kick_{level}", level, bench.CHOP_END, chop=chop)
         ripples[level] = fit.ripple(record.scale, record.column("cs"), bench.RIPPLE_FROM, bench.RIPPLE_TO)
     print("ripple (mV):", {level: round(value * 1e3, 3) for level, value in ripples.items()})
-    assert ripples[0.15] < ripples[0.6] < ripples[1.05]
-    assert ripples[1.05] > 2 * ripples[0.15]
+    assert ripples[0.15] < 1e-6 < ripples[0.6] < ripples[1.05]
+    assert ripples[1.05] == pytest.approx(2 * ripples[0.6], rel=0.1)
 
 
 def test_falling_kick_levels_fail(image, tmp_path):
