@@ -76,15 +76,26 @@ The offset is reported as it comes, without trim, as the mean and 3 sigma of 20 
 
 ## Power-down
 
-With `en` low, switches inside the bias generator pull the PMOS source and cascode gates (`pb`, `pc`) to `vdd` and the NMOS sink and cascode gates (`nb`, `nc`) to `vss`, and a switch holds `ibias` at `vss`, which also turns the reference diode off. In the output stage the sink's gate is pulled to `vss` and the output transistor's gate `o1` to `vdd`, so `out` is left at high impedance. Every switch sits beside the signal path, never in it, and is narrow and long, because it hangs on a bias net while the buffer runs. An inverter in the bias generator makes `enb` from `en`.
+With `en` low, switches inside the bias generator pull the PMOS source and cascode gates (`pb`, `pc`) to `vdd` and the NMOS sink and cascode gates (`nb`, `nc`) to `vss`, and a switch holds `ibias` at `vss`, which also turns the reference diode off. In the output stage an 80 um header in the output transistor's source opens and the sink's gate is pulled to `vss`, so `out` is left at high impedance. The output transistor's gate `o1` is left where it was, because pulling it to `vdd` would carry its 0.5 V to 0.8 V step through the 2.2 pF Miller capacitor onto `out`. The phase driver opens both phases of the input chopper, so a sleeping `out` can't reach `inp`. Three inverters in the bias generator buffer `en` into `en_buf` and `enb`, and every switch hangs on one of them, so all of them change at the first inverter's threshold however slowly `en` moves. Every pull-off switch sits beside the signal path and is narrow and long, because it hangs on a bias net while the buffer runs.
 
 The supply current in power-down counts only what flows into the buffer's own `vdd` pin. In the `powerdown` testbench the 1 uA reference comes from a PMOS mirror on the patch's supply, with its own compliance, and while the buffer sleeps that current flows through the pin's switch into `vss`. Switch the patch's reference off with `en` so that it does not burn its 1 uA in the switch.
 
-`out` keeps its voltage while the buffer sleeps, held by the sampling capacitor, and draws only the leakage of the output devices and of the `inn` wells (3.9 nA at most, at ff_hot). A sleeping buffer still hangs its 2.2 pF Miller capacitor, its `inn` wells and its output drains on `out`, so two buffers must not share one ADC input: give each buffer its own sampling gate.
+A sleeping buffer still hangs its 2.2 pF Miller capacitor, its `inn` wells and its output drains on `out`, so two buffers must not share one ADC input: give each buffer its own sampling gate. `out` draws only the leakage of the output devices and of the `inn` wells.
 
-When `en` rises, the 1 uA reference alone would need about 9 us to pull `pb` down to its value, because `pb` holds about 17 pF of gate (estimated from the gate area of its devices). A wake-up current therefore pulls `pb` down while `nb` is still low and stops by itself once the sink mirror has started, before `pb` reaches its value. A weak always-on branch senses `nb` for it, and its current is part of the running supply current. The output is back within 1 mV of its final value 1.3 us to 2.0 us after the enable's midpoint at every corner, and a buffer put to sleep in the middle of a 2 kHz sine follows the sine again within 2.0 us.
+When `en` rises, the 1 uA reference alone would need about 9 us to pull `pb` down to its value, because `pb` holds about 17 pF of gate (estimated from the gate area of its devices). A wake-up current therefore pulls `pb` down while `nb` is still low and stops by itself once the sink mirror has started, before `pb` reaches its value. A weak always-on branch senses `nb` for it, and its current is part of the running supply current.
 
-Power-down entry and wake-up move `out` while the sampling gate is closed. In the `powerdown` deck of the crossing corner ff_1v1_0c (ff, 1.1 V, 0 C), rerun by hand at commit 99ea87c with the input at mid-supply and its waveforms written out, `out` had climbed from 0.550 V to 0.742 V 1 us after `en` fell, because the sink's gate is pulled off at once while the output transistor's gate rises slowly, and it dipped to 0.043 V 0.2 us after `en` rose before it came back. `pb` went to `vdd` while asleep and undershot its running value by 83 mV 0.2 us after `en` rose, where the wake-up current pulls it down, before it settled. Open the sampling gate before `en` falls, and close it only after the wake-up time.
+### Sequence
+
+Follow this sequence from the ADC's controller:
+
+1. Open the sampling gate.
+2. Take `en` low. Its edges may take up to 10 us, the slowest edge that the testbenches run.
+3. Take `en` high to wake the buffer.
+4. Close the sampling gate only after the wake-up time of the table below.
+
+With the gate closed, power-down entry and wake-up move `out`. The header and the sink turn off within a few nanoseconds of each other, and the largest move over the first 5 us asleep is given below. The largest part of what remains is the channel charge of the input chopper's 128 um switch on `inn`, which it releases onto the floating `out` as it opens. While asleep, `o1` and `out` drift with leakage, up to about 2 mV/us at ff_hot, so `out` does not hold a sample. On waking, `out` dips below its input while the sink starts ahead of the output transistor, and it is back within 1 mV in the wake-up time.
+
+PD_TABLE
 
 ## Chopped mode
 
@@ -123,6 +134,16 @@ The ripple holds the square wave of the offset and the short kicks of charge tha
 The residual chopped offset holds what the demodulator cannot reach. The output transistor needs `o1` at VDD less its source-gate voltage, 0.32 V at ss_cold and 0.78 V at ff_hot, while the bottom mirror's diode sits near 0.5 V at every corner, so the first stage balances with the difference over its gain, which no chopping removes. The cascodes' own mismatch after the switches reaches the output as well, through the output conductance of the top sources and bottom sinks. At tt the two-phase mean holds the 1 mV that the patch asks for, and at ss_cold and ff_hot it does not (see `signoff/pending`).
 
 The supply current in the chopped mode at tt is 60.9 uA, against 60.6 uA unchopped. The phase driver stays powered in power-down, where `en` also holds both input phases open, so a sleeping buffer's `out` and `inp` see only the open switches' leakage.
+
+## Control logic
+
+`halrail_ctrl` holds four flip-flops: a two-stage synchroniser that releases the reset of `en` on `clk`, the chopping flag and the phase request. `clk` reaches them through a plain AND gate with `en`, so nothing in the logic toggles while the buffer sleeps. It is taken from `logic/halrail_ctrl.sv` through the kit's stock OpenROAD flow for sky130hd by `logic/flow.sh` (`make flow`), into a routed block of 46 um by 46 um with 15 cells. The flow times it at the kit's slow (ss, 1.28 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners in one run, with the clock at 440 kHz, 0.1 ns of uncertainty and derates of 0.95 and 1.05. `en` and `chop` are asynchronous and their paths are false: the synchroniser resolves the rise of `en`, and `chop` has a whole clock period to settle before the chopping flag is read. `ph` must move within a fifth of the clock period.
+
+The kit's slowest Liberty is above halrail's 1.1 V supply, so the flow's netlist is also run on transistors with the kit's cell netlists, through the reset and chopping sequences of the logic's own testbench at 440 kHz (`ctrl_gates`), and asleep with `clk` running (`ctrl_sleep`).
+
+CTRL_TABLE
+
+<img src="halrail_ctrl.png" width="45%">
 
 ## Supply rejection
 

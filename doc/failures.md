@@ -137,7 +137,7 @@ A vertical link that started on an m2 strap also placed a via1, whose m1 sat 0.1
 
 ## Output stage: resistor and capacitor generators
 
-The kit has no generator for res_high_po of any width, only fixed-width ones from 0.35 um to 5.73 um, and the MIM capacitor's parameter dialog stops W and L at 30 um, under the schematic's 32.5 um. The 1.41 um resistor generator is given W = 1 um and L = 20 um, which it draws as given and Magic extracts as res_high_po of that size, and the capacitor's draw procedure is called directly at 32.5 um. Both DRC decks pass.
+The kit has no generator for res_high_po of any width, only fixed-width ones from 0.35 um to 5.73 um, and the MIM capacitor's parameter dialog stops W and L at 30 um, under the schematic's 32.5 um. The 1.41 um resistor generator is given W = 1 um and L = 26 um, which it draws as given and Magic extracts as res_high_po of that size, and the capacitor's draw procedure is called directly at 32.5 um. Both DRC decks pass.
 
 ## Output stage: Magic DRC at the tap ring and the out wire
 
@@ -229,15 +229,26 @@ Fix: three inverters buffer `en` in the bias generator. The pull-ups and the wak
 
 The model's ripple at `cs` is fitted at mid-supply and compared at 0.15 V and VDD - 0.15 V (`model_ripple`). Without mismatch the two phases of the transistors agree within 0.02 uV, so the ripple is the switches' kick at each phase change, and the transistors' kick depends strongly on the input level (at tt 7.7 mV at mid-supply and 48 mV at VDD - 0.15 V, before the dummies on `inn`). Probes of a chopped run at ss_cold showed how. When a phase opens, the input pfets release their channel charge onto the pair's wells, which float for about 17 ns until the next phase closes. The well on `inp` rises much more than the one on `inn`, because `inp` sits behind the source's 10 kohm while the loop holds `inn`. The demodulator adds a second kick of 22 mV to 30 mV on `o1`, about the same at every level.
 
-Four attempts were run and recorded, each on the model testbench's own runs at the three corners:
+Six attempts were run and recorded, each on the model testbench's own runs at the three corners:
 
 1. One kick on the first stage's state, fitted at mid-supply. The row missed by 84 % at tt, 68 % at ss_cold and 198 % at ff_hot.
 2. The step on the wells from a run of the phase driver and the input chopper alone (`model/spice/kick.sp`, eleven levels from 0 V to VDD), times one scale fitted at mid-supply. The scale came out 8.6 at tt, because the ripple at mid-supply is mostly the demodulator's, and the row missed by 29 % and 106 % at tt.
 3. The same step unscaled, plus one kick of the demodulator fitted at mid-supply with its sign taken from the mid-supply waveform. That stands, and it missed by 73 %, 40 % and 192 % (40 um output header, no dummies).
 4. With the dummies on `inn` and the 80 um header in the circuit, the same model missed by 42.7 %, 24.9 % and 410 % (`signoff sim model` on commit e77ec14). At ff_hot the transistors' ripple at 0.15 V is 3.5 mV against the model's 17.9 mV, and 57.0 mV against 32.0 mV at VDD - 0.15 V.
 
-Near `vdd` the model's output moves a quarter to a half as much as the transistors' for the same step on the wells, which suggests a path from the wells through their junctions into the pair's sources and drains, which a first stage of transconductance alone lacks. That was not confirmed. The row stands in `signoff/pending`.
+Near `vdd` the model's output moved a quarter to a half as much as the transistors' for the same step on the wells, so the step on the wells alone does not say what reaches the summing stage. Two more attempts took the kick from a run of the whole front end (`model/spice/frontend.sp`: the phase driver, both choppers, the input pair, the summing stage and the output stage, with `o1` held through 10 kohm at its own level and `out` held on the input level), which measures the charge that each phase change delivers into `o1` at eleven levels and the transconductance into `o1`:
+
+5. The charge divided by the transconductance, unscaled. The charge follows the level (at ff_hot about +0.26 V ns at 0.15 V, -0.68 V ns at mid-supply and -2.6 V ns at VDD - 0.15 V), but the model's ripple at mid-supply came out at about 1/2.8 of the transistors'.
+6. The same, times one factor fitted at mid-supply (1.7 to 2.8 over the corners). That stands. The row missed by 37.1 % at tt, 15.7 % at ss_cold and 49.6 % at ff_hot (`signoff sim model` on the tree of commit ab44d6f before the nulling resistor was lengthened), where the transistors' ripple at 0.15 V at ff_hot cancels to 3.5 mV and the model gives 5.2 mV, and at VDD - 0.15 V at tt the model gives 59.3 mV against 43.2 mV.
+
+Why the unscaled charge moves the model too little was not found. The model's gain-bandwidth against the deck's transconductance into the Miller capacitor, and `out` held in the deck while it moves in the loop, are the candidates. The row stands in `signoff/pending`.
 
 ## Model's wake-up at the range ends
 
 With the output header in place of the pull-up on `o1`, the model (which restarts its loop from the output transistor off) missed `model_wake` at ss_cold by 17.9 % with the 40 um header. Probes of the transistors' wake-up at ss_cold and tt showed four phases: `out` first rises about 100 mV, because the header closes with `o1` where it slept while the sink's gate is still at `vss`. Then the sink's gate overshoots its value and pulls `out` 110 mV to 145 mV low, `pc` comes down from `vdd` last, about 1.1 us after `en` rises, and `out` creeps back over about 0.5 us while the tail switch's slow bias nodes settle. The creep sets the wake-up time, and where it only just crosses the 1 mV band the time jumps. With the 80 um header and the dummies on `inn` the model met the row at every corner (7.2 %, 7.8 % and 4.2 %, commit e77ec14) with no change to the model, so its margin at ss_cold rests on that creep.
+
+## Phase margin of 54.8 degrees at a crossing corner
+
+After the output header and the dummies on `inn` went in, `make crossings` (commit 1632f23) missed `phase_margin` at ss_rclow_1v1_70c, with 54.8 degrees against 55, where the same corner had 56.1 degrees before (commit 99ea87c). The header's resistance degenerates the output transistor, and the dummies add their channel capacitance to `out`, which each lowered the output pole. At that corner the poly resistors are low, so the nulling resistor's zero sits highest. On the output stage's schematic at that corner, a 300 um header gained only 0.6 degrees over 80 um, and the dummies cost about 0.5 degrees.
+
+Fix: the nulling resistor went from 7 kohm to 9.1 kohm (L = 20 um to 26 um), which moves the zero down. On the output stage's schematic the phase margin at ss_rclow_1v1_70c went from 53.8 to 56.4 degrees, at ss_cold from 59.7 to 63.6 degrees, and the 0.5 V step at ss_cold settled in 0.63 us instead of 0.72 us.
