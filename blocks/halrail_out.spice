@@ -26,7 +26,7 @@ xms10 out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd
 
 * Miller compensation with nulling resistor
 xcc cc o1 sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5 $ 2.2 pF
-xrz out cc vss sky130_fd_pr__res_high_po w=1 l=26 $ 9.1 kohm, about 3.2/gm of xmo, zero in the left half-plane for phase lead; 7 kohm left 54.8 degrees at ss, 1.1 V, 70 C with low passives
+xrz out cc vss sky130_fd_pr__res_high_po w=1 l=23 $ 8 kohm, about 2.9/gm of xmo, zero in the left half-plane for phase lead; 7 kohm left 54.8 degrees at ss, 1.1 V, 70 C with low passives
 
 * power-down switches
 * The header cuts the output pfet's current with o1 left where it was, so the

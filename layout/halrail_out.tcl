@@ -144,7 +144,7 @@ fet halrail_out_pulldown nfet_01v8 0.42 1 1 bottom
 # The capacitor's dialog stops W and L at 30 um, but its draw procedure and the
 # rules take 32.5 um. The resistor has generators for fixed widths only, and
 # the 1.41 um one draws the 1 um width as given.
-foreach {cell kind w l} {halrail_out_miller cap_mim_m3_1 32.5 32.5 halrail_out_nulling res_high_po_1p41 1 26} {
+foreach {cell kind w l} {halrail_out_miller cap_mim_m3_1 32.5 32.5 halrail_out_nulling res_high_po_1p41 1 23} {
     load $cell -silent
     set params [sky130::sky130_fd_pr__${kind}_defaults]
     dict set params w $w
@@ -197,7 +197,7 @@ set capY [expr {$yBottom + 1.0 + 16.45}]
 set capTop [expr {$capY + 16.45}]
 place halrail_out_miller $capX $capY 1
 set resX [expr {$capX + 18.7}]
-set resY [expr {$yBottom + 15.645}]
+set resY [expr {$yBottom + 14.145}]
 place halrail_out_nulling $resX $resY
 
 # Draw the n-well, its taps and the vdd rails
@@ -335,12 +335,12 @@ foreach y [list [expr {$driverRow - 2.5}] $sinkRow $outY] {
     via2 [expr {$outX + 0.25}] $y
 }
 rect m2 [expr {$outX - 0.5}] [expr {$yBottom - 0.6}] [expr {$resX + 0.45}] [expr {$yBottom + 0.4}]
-set resBottom [expr {$resY - 14.0}]
+set resBottom [expr {$resY - 12.5}]
 via1 $resX $resBottom
 rect m2 [expr {$resX - 0.25}] $outY [expr {$resX + 0.25}] $resBottom
 
 # Join cc from the top plate to the top of the resistor
-set resTop [expr {$resY + 14.0}]
+set resTop [expr {$resY + 12.5}]
 via1 $resX $resTop
 via2 $resX $resTop
 via3 $resX $resTop

@@ -156,7 +156,7 @@ In the buffer's testbenches the control logic runs in ngspice as its RTL. `make 
 | `halrail_bias` | `vdd vss ibias en en_buf enb pb pc nb nc` | Mirrors the 1 uA reference into the gate voltages of the PMOS sources and cascodes and the NMOS sinks and cascodes. Holds the enable buffer of three inverters, the power-down pulls of `pb`, `pc`, `nb`, `nc` and `ibias`, and the wake-up current. Drawn. |
 | `halrail_inpair` | `vdd vss inp inn pb nb dna dnb dpa dpb tp tn` | P pair (pfet_01v8, W = 240 um, L = 0.15 um), N pair (nfet_01v8 in isolated p-wells, W = 40 um, L = 1 um), 8 uA tails and the tail switch. Drawn. |
 | `halrail_fold` | `vdd vss dna dnb dpa dpb fa fb ga gb pb pc nc o1` | 10 uA top sources, cascodes and the low-voltage cascode mirror that gives `o1`. The cascodes' sources come out as `fa`, `fb`, `ga` and `gb` for the demodulating chopper. Drawn. |
-| `halrail_out` | `vdd vss o1 out pb enb` | pfet_01v8 common-source stage (W = 300 um, L = 0.18 um) with a 20 uA sink, 2.2 pF MIM Miller capacitor, a 9.1 kohm poly nulling resistor, an 80 um power-down header in the output transistor's source and the power-down pull of the sink's gate. Drawn. |
+| `halrail_out` | `vdd vss o1 out pb enb` | pfet_01v8 common-source stage (W = 300 um, L = 0.18 um) with a 20 uA sink, 2.2 pF MIM Miller capacitor, an 8 kohm poly nulling resistor, an 80 um power-down header in the output transistor's source and the power-down pull of the sink's gate. Drawn. |
 | `halrail_chopin` | `vdd vss inp inn ia ib pha phb pha_n phb_n` | Input chopper: four transmission gates (nfet_01v8_lvt 16 um at L = 0.15 um, pfet_01v8_lvt 128 um at L = 0.35 um, 4.3 kohm at mid-supply, ss, 0 C), straight in phase A and crossed in phase B, with a dummy of the same size beside each switch on `inn` |
 | `halrail_chopmid` | `vdd vss dna dnb dpa dpb fa fb ga gb qa qb qa_n qb_n` | Demodulating chopper between the folding nodes and the cascodes' sources: pfet_01v8_lvt 40 um at the top, nfet_01v8_lvt 6 um at the bottom, 0.34 kohm and 0.44 kohm at ss, 0 C |
 | `halrail_phase` | `vdd vss en chop request ph pha phb pha_n phb_n qa qb qa_n qb_n` | Phase driver of the kit's transistors: phase B only while `chop` and `request` are high, break before make for the input switches and make before break for the middle ones, both input phases open while `en` is low, and `ph` from the input switches' own phase-B gates |

@@ -137,7 +137,7 @@ A vertical link that started on an m2 strap also placed a via1, whose m1 sat 0.1
 
 ## Output stage: resistor and capacitor generators
 
-The kit has no generator for res_high_po of any width, only fixed-width ones from 0.35 um to 5.73 um, and the MIM capacitor's parameter dialog stops W and L at 30 um, under the schematic's 32.5 um. The 1.41 um resistor generator is given W = 1 um and L = 26 um, which it draws as given and Magic extracts as res_high_po of that size, and the capacitor's draw procedure is called directly at 32.5 um. Both DRC decks pass.
+The kit has no generator for res_high_po of any width, only fixed-width ones from 0.35 um to 5.73 um, and the MIM capacitor's parameter dialog stops W and L at 30 um, under the schematic's 32.5 um. The 1.41 um resistor generator is given W = 1 um and L = 23 um, which it draws as given and Magic extracts as res_high_po of that size, and the capacitor's draw procedure is called directly at 32.5 um. Both DRC decks pass.
 
 ## Output stage: Magic DRC at the tap ring and the out wire
 
@@ -251,4 +251,4 @@ With the output header in place of the pull-up on `o1`, the model (which restart
 
 After the output header and the dummies on `inn` went in, `make crossings` (commit 1632f23) missed `phase_margin` at ss_rclow_1v1_70c, with 54.8 degrees against 55, where the same corner had 56.1 degrees before (commit 99ea87c). The header's resistance degenerates the output transistor, and the dummies add their channel capacitance to `out`, which each lowered the output pole. At that corner the poly resistors are low, so the nulling resistor's zero sits highest. On the output stage's schematic at that corner, a 300 um header gained only 0.6 degrees over 80 um, and the dummies cost about 0.5 degrees.
 
-Fix: the nulling resistor went from 7 kohm to 9.1 kohm (L = 20 um to 26 um), which moves the zero down. On the output stage's schematic the phase margin at ss_rclow_1v1_70c went from 53.8 to 56.4 degrees, at ss_cold from 59.7 to 63.6 degrees, and the 0.5 V step at ss_cold settled in 0.63 us instead of 0.72 us.
+Fix: the nulling resistor went from 7 kohm to 8 kohm (L = 20 um to 23 um), which moves the zero down, and `signoff sim openloop` at ss_rclow_1v1_70c then read 56.1 degrees at worst (one run of the crossing corner's `openloop` on the drawn blocks). A 9.1 kohm resistor (L = 26 um) was tried first. On the output stage's schematic it raised the phase margin at that corner from 53.8 to 56.4 degrees and at ss_cold from 59.7 to 63.6 degrees, but on the drawn blocks the model's 0.5 V rising step at ff_hot then settled 24.9 % later than the transistors', whose tail now stayed just inside the 0.5 mV band, and `model_settling` missed. With 8 kohm `model_settling` holds at every corner (2.8 %, 6.5 % and 6.6 %), while the same band effect moves `model_range_steps` at ff_hot to 22.1 % (the rise to VDD - 0.15 V, transistors 0.298 us, model 0.363 us), which stands in `signoff/pending`. The model carries the loop's zero at the sampling gate's pole but no zero of its own for the nulling resistor, which the fit lumps into the second pole and the delay.
