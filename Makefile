@@ -88,11 +88,16 @@ signoff: setup logic layout flow
 	signoff run signoff/blocks.toml
 
 # Tests, every sign-off, then what is still open
-check: test logic layout flow
+# The drawn blocks' two small configurations run beside the buffer's, whose
+# last long testbenches would otherwise leave cores idle.
+check: setup
+	$(MAKE) --no-print-directory -j4 test logic layout flow
 	status=0; \
+	signoff run signoff/core.toml > build/core.log 2>&1 & core=$$!; \
+	signoff run signoff/blocks.toml > build/blocks.log 2>&1 & blocks=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
-	signoff run signoff/core.toml || status=$$?; \
-	signoff run signoff/blocks.toml || status=$$?; \
+	wait $$core || status=$$?; cat build/core.log; \
+	wait $$blocks || status=$$?; cat build/blocks.log; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Sweeps and crossing corners outside CI; their pages land in doc/

@@ -12,7 +12,7 @@
 .include ../blocks/halrail_ctrl.spice
 .include ../blocks/halrail.spice
 
-* sine of vpp at mid-supply, one period to settle and four to measure
+* sine of vpp at mid-supply, one period to settle and two to measure
 vin src 0 sin({vdd/2} {vpp/2} 2k)
 
 .include fixture.sp
@@ -20,7 +20,7 @@ vfb out inn 0
 
 .control
 set num_threads=1
-tran 0.2u 2.5m 0 0.2u
+tran 0.2u 1.5m 0 0.2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

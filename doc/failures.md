@@ -252,3 +252,9 @@ With the output header in place of the pull-up on `o1`, the model (which restart
 After the output header and the dummies on `inn` went in, `make crossings` (commit 1632f23) missed `phase_margin` at ss_rclow_1v1_70c, with 54.8 degrees against 55, where the same corner had 56.1 degrees before (commit 99ea87c). The header's resistance degenerates the output transistor, and the dummies add their channel capacitance to `out`, which each lowered the output pole. At that corner the poly resistors are low, so the nulling resistor's zero sits highest. On the output stage's schematic at that corner, a 300 um header gained only 0.6 degrees over 80 um, and the dummies cost about 0.5 degrees.
 
 Fix: the nulling resistor went from 7 kohm to 8 kohm (L = 20 um to 23 um), which moves the zero down, and `signoff sim openloop` at ss_rclow_1v1_70c then read 56.1 degrees at worst (one run of the crossing corner's `openloop` on the drawn blocks). A 9.1 kohm resistor (L = 26 um) was tried first. On the output stage's schematic it raised the phase margin at that corner from 53.8 to 56.4 degrees and at ss_cold from 59.7 to 63.6 degrees, but on the drawn blocks the model's 0.5 V rising step at ff_hot then settled 24.9 % later than the transistors', whose tail now stayed just inside the 0.5 mV band, and `model_settling` missed. With 8 kohm `model_settling` holds at every corner (2.8 %, 6.5 % and 6.6 %), while the same band effect moves `model_range_steps` at ff_hot to 22.1 % (the rise to VDD - 0.15 V, transistors 0.298 us, model 0.363 us), which stands in `signoff/pending`. The model carries the loop's zero at the sampling gate's pole but no zero of its own for the nulling resistor, which the fit lumps into the second pole and the delay.
+
+## CI over 30 minutes
+
+With the logic's flow, its transistor-level runs and the model's new decks, `.ci/run` took 32.8 minutes on a clean clone of commit 71f24c2 (1968 s), of which 1746 s went to the buffer's configuration. Its testbenches used 225 CPU minutes, 132 of them in the 43 chopped THD runs and 43 in the 64 unchopped ones, and the two small configurations of the drawn blocks ran after it, one at a time.
+
+Fix: the unchopped THD testbench measures two periods after one period of settling, instead of four. On the records of that CI run, THD over the last two periods equals THD over four to 0.0001 dB at the three corners and on two mismatch samples, and `signoff sim thd` with the shorter deck gave the same figures (-88.373, -85.240 and -83.817 dBc at 0.8 Vpp, -86.52 dBc at 1.0 Vpp at tt). The chopped THD testbench keeps its two periods, because over one period its THD read 2 dB to 4 dB higher. `make check` now runs the tests, the logic, the layouts and the flow four at a time, and runs the drawn blocks' two configurations beside the buffer's.
