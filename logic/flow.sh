@@ -16,6 +16,10 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 
+# The stock flow's makefile is not safe under a parallel make, so it must not
+# inherit a job server from a caller running with -j.
+unset MAKEFLAGS MFLAGS
+
 # Yosys's abc hangs with a long TMPDIR or a dumb terminal, so both are set.
 export TMPDIR=/tmp
 export TERM=xterm
