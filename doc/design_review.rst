@@ -189,6 +189,11 @@ The power-down mode was reviewed with the plan's later additions before it was d
      - A held sample is lost at every power-down, and the wake-up starts far from the input
      - The output transistor's source goes through a header on ``enb`` and ``o1`` is left where it was. The sink's pull-down stays weak, so the sink fades after the header is off. The datasheet's sequence opens the sampling gate before ``en`` falls and closes it only after the wake-up time. Each input switch on ``inn`` has a dummy of its own size, driven by the opposite phase, so the chopper no longer kicks the floating ``out`` with its channel charge as it opens (``doc/failures.md``).
      - ``pd_entry_step`` (at most 50 mV at every corner), ``pd_drift`` and ``wake_dip``, printed (testbench ``powerdown``)
+   * - R32
+     - The output header and the dummies on ``inn`` each lowered the output pole, and ``make crossings`` read 54.8 degrees of phase margin at ss_rclow_1v1_70c, where the poly resistors are low and the nulling resistor's zero sits highest.
+     - Breaks ``phase_margin`` away from the sign-off corners
+     - The header is 80 um rather than 40 um, and the nulling resistor is 8 kohm rather than 7 kohm. A 9.1 kohm resistor gave more margin but moved the model's settling at ff_hot out of its band (``doc/failures.md``).
+     - ``phase_margin`` at every corner, and ``make crossings`` (``doc/crossings.md``)
 
 The chopped mode
 ----------------

@@ -1,6 +1,6 @@
 # halrail
 
-halrail is a rail-to-rail input, unity-gain buffer for the ADC of a wearable ECG patch on SKY130. It takes the electrode front end's output, follows it from 0.15 V to VDD - 0.15 V, and drives the ADC's 5 pF sampling capacitor through its closed sampling gate. It runs from one rail of 1.1 V to 1.3 V between 0 C and 70 C and holds its distortion below -55 dBc for 0.8 Vpp at 2 kHz. Between samples it sleeps at under a nanoampere at the typical corner (`en` low), and it wakes within 2 us. For the ECG band it has a chopped low-noise mode (`chop` high), in which the flicker noise and the offset of the input pair and the summing stage move to the 200 kHz chopping frequency and the ADC takes the mean of one sample in each phase.
+halrail is a rail-to-rail input, unity-gain buffer for the ADC of a wearable ECG patch on SKY130. It takes the electrode front end's output, follows it from 0.15 V to VDD - 0.15 V, and drives the ADC's 5 pF sampling capacitor through its closed sampling gate. It runs from one rail of 1.1 V to 1.3 V between 0 C and 70 C and holds its distortion below -55 dBc for 0.8 Vpp at 2 kHz. Between samples it sleeps at under a nanoampere at the typical corner (`en` low), and it wakes within 2.1 us. For the ECG band it has a chopped low-noise mode (`chop` high), in which the flicker noise and the offset of the input pair and the summing stage move to the 200 kHz chopping frequency and the ADC takes the mean of one sample in each phase.
 
 The input stage is a complementary pair of bulk-driven transistors. Their gates are held at the rails and the signal drives their wells, so the stage works with less than one threshold of headroom. Both pairs carry the whole input range, so no pair hands over inside the signal swing. A tail-current switch, gated by the P pair's own forward bias, hands part of the P tail to the N pair below the input range and hands nothing inside it. A folded-cascode stage sums the pairs' currents, and a pfet_01v8 common-source stage with Miller compensation gives the second gain stage. In power-down, switches inside the bias generator pull every bias gate to its off rail and hold the reference pin at ground, and a header in the output transistor's source opens, so `out` is left at high impedance without a kick through the Miller capacitor. Every power-down switch hangs on one buffered enable, so all of them change at one threshold however slowly `en` moves.
 
@@ -33,64 +33,82 @@ In the chopped mode an input chopper swaps `inp` and `inn` at the pairs' wells, 
 
 ## Results
 
-Every figure below comes from run D: `signoff run` of `signoff/halrail.toml`, `signoff/core.toml` and `signoff/blocks.toml` on a clean clone of commit d93f6bf, on 8 cores (38 minutes for the buffer's configuration, which shared the cores with the crossing corners). The input pair, the summing stage, the bias generator and the output stage are simulated as drawn and extracted by Magic (capacitance only), the choppers, the phase driver and the sampling load from their schematics, and the control logic as its RTL. signoff's status text reads "on the schematic" for such a mix. The worst value of each corner is given. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum, the crossing corners, the input range out to both rails, the fitted model and the main curves.
+Every figure below comes from run E: the CI run (`.ci/run`) on a clean clone of commit 6501a2a with an empty HOME, on 8 cores in 1712 s, which runs `signoff/halrail.toml`, `signoff/core.toml` and `signoff/blocks.toml`. The input pair, the summing stage, the bias generator and the output stage are simulated as drawn and extracted by Magic (capacitance only), the choppers, the phase driver and the sampling load from their schematics, and the control logic as its RTL, except in the testbenches of its routed netlist. signoff's status text reads "on the schematic" for such a mix. The worst value of each corner is given. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum, the crossing corners, the input range out to both rails, the fitted model and the main curves.
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.3 V, 70 C |
 |---|---|---|---|---|
-| THD, 2 kHz, 0.8 Vpp (dBc) | at most -55 | -88.3 | -85.1 | -83.9 |
-| THD over 20 mismatch samples (dBc) | at most -55 | -61.6 | -59.9 | -63.7 |
-| Open-loop DC gain at 0.15 V, mid-supply, VDD - 0.15 V (dB) | at least 60 | 68.8 | 67.6 | 63.3 |
-| Spread of that gain (dB) | at most 6 | 2.2 | 4.7 | 2.1 |
-| Unity-gain bandwidth into 5 pF (MHz) | at least 1.5 | 2.20 | 2.08 | 2.10 |
-| Unity-gain bandwidth, drawn core configuration (MHz) | at least 1.5 | 2.30 | 2.15 | 2.21 |
-| Phase margin (deg) | at least 55 | 61.8 | 62.2 | 62.2 |
-| Settling of a 0.5 V step to 0.1 % (us) | at most 2 | 0.63 | 0.70 | 0.59 |
+| THD, 2 kHz, 0.8 Vpp (dBc) | at most -55 | -88.4 | -85.2 | -83.8 |
+| THD over 20 mismatch samples (dBc) | at most -55 | -63.9 | -61.9 | -66.1 |
+| Open-loop DC gain at 0.15 V, mid-supply, VDD - 0.15 V (dB) | at least 60 | 68.7 | 66.9 | 63.3 |
+| Spread of that gain (dB) | at most 6 | 2.2 | 5.1 | 2.1 |
+| Unity-gain bandwidth into 5 pF (MHz) | at least 1.5 | 2.19 | 2.06 | 2.09 |
+| Unity-gain bandwidth, drawn core configuration (MHz) | at least 1.5 | 2.29 | 2.14 | 2.20 |
+| Phase margin (deg) | at least 55 | 62.4 | 62.3 | 62.6 |
+| Settling of a 0.5 V step to 0.1 % (us) | at most 2 | 0.65 | 0.72 | 0.62 |
 | Supply current (uA) | at most 90 | 60.6 | | |
-| Tracking error over the input range (mV) | at most 10 | 0.49 | 1.28 | 2.26 |
+| Tracking error over the input range (mV) | at most 10 | 0.48 | 1.31 | 2.27 |
 | Largest bulk-source forward bias (mV) | at most 400 | 310 | 367 | 278 |
-| Power-up time to 1 mV (us) | at most 20 | 1.03 | 0.90 | 1.19 |
-| Real-number model against the transistors, 0.1 % settling time error of a 0.5 V step (%) | at most 15 | 1.8 | 8.0 | 5.5 |
-| The same for a 20 mV step at mid-supply (%) | at most 15 | 1.9 | 19.4, open | 18.0, open |
-| Supply current in power-down (nA) | at most 200, and 5 at tt | 2.1 | 0.43 | 31.8 |
-| Wake-up to 1 mV from `en` rising (us) | at most 10 | 1.67 | 1.75 | 1.91 |
-| Back on a 2 kHz sine within 1 mV after a sleep (us) | at most 10 | 1.69 | 1.28 | 1.97 |
-| Current into `out` in power-down (nA) | at most 100 | 0.19 | 0.03 | 44.7 |
+| Power-up time to 1 mV (us) | at most 20 | 1.05 | 0.92 | 1.20 |
+| Real-number model against the transistors, 0.1 % settling time error of a 0.5 V step (%) | at most 15 | 2.8 | 6.5 | 6.6 |
+| The same for a 20 mV step at mid-supply (%) | at most 15 | 0.8 | 19.4, open | 17.2, open |
+| Supply current in power-down (nA) | at most 200, and 5 at tt | 0.74 | 0.37 | 49.9 |
+| Wake-up to 1 mV from `en` rising (us) | at most 10 | 1.75 | 1.67 | 2.00 |
+| Wake-up on 10 us ramps of `en` (us) | at most 10 | 1.97 | 2.67 | 2.33 |
+| Largest move of `out` over 5 us after `en` falls, gate closed (mV) | at most 50 | 20.0 | 26.3 | 34.4 |
+| Back on a 2 kHz sine within 1 mV after a sleep (us) | at most 10 | 1.69 | 1.47 | 2.00 |
+| Current into `out` in power-down (nA) | at most 100 | 0.14 | 0.04 | 44.6 |
+| Drift of the floating `out` asleep, reported (mV/us) | | 0.29 | 0.36 | 3.02 |
+| Largest dip of `out` below its input on waking, reported (mV) | | 140 | 145 | 282 |
 | Bias generator alone, mirrored unit current error (%) | at most 15 | 3.6 | 10.9 | 3.9 |
-| Output stage alone, gain from `o1` to `out` (dB) | at least 18 | 23.1 | 24.9 | 20.2 |
+| Output stage alone, gain from `o1` to `out` (dB) | at least 18 | 23.0 | 24.7 | 20.2 |
 | Input-referred noise at 1 kHz, unchopped, stretch (nV/rtHz) | at most 150 | 590 | 516 | 687 |
 | THD, 2 kHz, 1.0 Vpp, stretch (dBc) | at most -50 | -86.5 | | |
 | Input current at 70 C, reported (nA) | | 7.8 | 10.0 | 4.3 |
-| Untrimmed offset, 3 sigma bounds of 20 samples (mV) | | -15.0 to 12.7 | | |
-| Rejection of a ripple on `vdd` at 100 Hz, 10 kHz, 1 MHz, reported (dB) | | 47.6, 44.2, 8.3 | 46.3, 43.4, 8.2 | 45.6, 43.0, 7.9 |
-| Rejection of a ripple on `vss` at 100 Hz, 10 kHz, 1 MHz, reported (dB) | | 48.2, 48.1, 18.1 | 47.0, 46.5, 12.6 | 46.4, 46.3, 18.2 |
-| Forward bias during a 0.5 V step that ends at a range end, reported (mV) | | 384 | 480 | 296 |
-| Area of the input pair, summing stage, bias generator and output stage (um2) | | 4221, 3621, 752 and 2190 | | |
+| Untrimmed offset, 3 sigma bounds of 20 samples (mV) | | -12.8 to 11.6 | | |
+| Rejection of a ripple on `vdd` at 100 Hz, 10 kHz, 1 MHz, reported (dB) | | 47.6, 44.1, 8.3 | 45.9, 43.1, 8.0 | 45.6, 43.0, 7.9 |
+| Rejection of a ripple on `vss` at 100 Hz, 10 kHz, 1 MHz, reported (dB) | | 48.2, 48.0, 18.1 | 46.6, 46.2, 12.7 | 46.4, 46.3, 18.1 |
+| Forward bias during a 0.5 V step that ends at a range end, reported (mV) | | 385 | 481 | 296 |
+| Area of the input pair, summing stage, bias generator and output stage (um2) | | 4221, 3621, 845 and 2240 | | |
 
 The chopped mode, with `chop` high and a 400 kHz clock:
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.3 V, 70 C |
 |---|---|---|---|---|
-| Input-referred noise at 1 kHz, chopped, estimate (nV/rtHz) | at most 150 | 125 | 110 | 149 |
+| Input-referred noise at 1 kHz, chopped, estimate (nV/rtHz) | at most 150 | 125 | 110 | 149.5 |
 | Noise from 0.05 Hz to 150 Hz, unchopped and chopped, estimates (uV rms) | | 42.0 and 1.53 | 37.2 and 1.34 | 48.4 and 1.83 |
-| Offset of the two-phase mean, 3 sigma bounds of 20 samples (mV) | -1 to 1 | -0.78 to 0.78 | -1.57 to -0.18, open | 0.57 to 2.59, open |
-| THD, 2 kHz, 0.8 Vpp, chopped (dBc) | at most -55 | -68.1 | -73.7 | -68.4 |
-| The same over 20 mismatch samples, worst (dBc) | at most -55 | -67.2 | -69.2 | |
-| Ripple of `cs`, peak to peak, reported (mV) | | 8.6 | 6.4 | 20.3 |
-| Supply current, chopped (uA) | | 60.9 | | |
+| Offset of the two-phase mean, 3 sigma bounds of 20 samples (mV) | -1 to 1 | -0.79 to 0.85 | -1.66 to -0.08, open | 0.69 to 2.64, open |
+| THD, 2 kHz, 0.8 Vpp, chopped (dBc) | at most -55 | -68.3 | -73.4 | -67.6 |
+| The same over 20 mismatch samples, worst (dBc) | at most -55 | -66.9 | -68.0 | |
+| Ripple of `cs`, peak to peak, reported (mV) | | 9.6 | 6.7 | 22.6 |
+| Supply current, chopped (uA) | | 61.0 | | |
 | Error 10 us after a change of `chop`, from its reference (mV) | at most 1 | 0.00 | 0.00 | 0.00 |
 | Sampling instants where `ph` differs from the applied phase | at most 0 | 0 | 0 | 0 |
-| Follower error with the clock stopped in phase B (mV) | at most 10 | 0.33 | 0.93 | 1.87 |
-| Open-loop DC gain in phase B (dB) | at least 60 | 68.8 | 67.6 | 63.3 |
-| Phase margin in phase B (deg) | at least 55 | 61.8 | 62.2 | 62.2 |
-| Phase driver: break before make and make before break (ns) | at least 2 | 8.5 and 9.0 | 23.5 and 23.5 | 4.0 and 4.1 |
+| Follower error with the clock stopped in phase B (mV) | at most 10 | 0.32 | 0.96 | 1.89 |
+| Open-loop DC gain in phase B (dB) | at least 60 | 68.7 | 66.9 | 63.3 |
+| Phase margin in phase B (deg) | at least 55 | 62.3 | 62.3 | 62.6 |
+| Phase driver: break before make and make before break (ns) | at least 2 | 10.0 and 9.3 | 26.7 and 23.4 | 3.9 and 4.0 |
 | Phase driver asleep (nA) | at most 20 | 0.06 | 0.05 | 0.14 |
-| Control logic: testbench failures and unknown outputs after reset | 0 | 0 and 0 | | |
 
-The rows of the 20 mV step, of power-down, of the bias generator and the output stage alone, and every row of the chopped mode are the project's own, beside the specification's. The loop gain is measured by double injection at the break between `out` and `inn`, and the gain margin is printed beside the phase margin. The mismatch rows of the slow and fast corners are the project's own, because the locked row samples mismatch at the typical corner only. The unchopped noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The chopped noise is folded from the same spectrum at the odd harmonics of 200 kHz, so both are estimates, and the chopped one meets 150 nV/rtHz with 0.5 nV/rtHz to spare at ff_hot. Run D judged the chopped offset against its upper bound only; the rows now hold it to 1 mV on both sides, which turns ss_cold into a miss, as `signoff sim signoff/halrail.toml chopoffset --corner ss_cold` on commit c646671 shows.
+The control logic and the model:
 
-The drawn core's own configuration, `signoff/core.toml`, and the drawn bias generator and output stage's configuration, `signoff/blocks.toml`, pass with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match for every cell. The short testbenches, the power-down testbenches, the phase driver's testbench and the mode changes also meet every binding row at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`, which says what ran there: no mismatch, no model, no noise and no chopped offset or THD). The real-number model (`model/halrail.sv`) is fitted at each corner from simulations of the buffer with its four blocks extracted and the choppers held in phase A, and its 0.1 % settling time at `cs` agrees with the transistors' within 8.0 % on a 0.5 V step. On a 20 mV step it misses by 19.4 % at ss_cold and 18.0 % at ff_hot, where the model rings just past the 20 uV band that the transistors stay inside.
+| Row | Limit | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.3 V, 70 C |
+|---|---|---|---|---|
+| Logic's testbench failures and unknown outputs after reset (RTL) | 0 | 0 and 0 | | |
+| Routed logic: worst setup slack of the slow and fast Liberty corners (ns) | at least 0 | 445.1 (slow 445.1, fast 453.5) | | |
+| Routed logic: worst hold slack of the slow and fast Liberty corners (ns) | at least 0 | 0.10 (slow 1.86, fast 0.10) | | |
+| Routed logic: routing DRC errors, antenna violations and unrouted nets | at most 0 | 0 | | |
+| Routed logic on transistors: wrong outputs over 1539 samples at 440 kHz | at most 0 | | 0 | 0 |
+| Routed logic on transistors asleep, `clk` at 440 kHz (nA) | at most 1 at tt | 0.18 | | 0.67 |
+| Model with the logic's RTL: testbench failures | at most 0 | 0 | | |
+| Model's wake-up time against the transistors at the range ends (%) | at most 15 | 7.6 | 4.9 | 3.7 |
+| Model's chopped ripple against the transistors at the range ends (%) | at most 15 | 39.7, open | 13.0 | 34.5, open |
+| Model's 0.1 % settling of 0.5 V steps that end at the range ends (%) | at most 15 | 5.3 | 10.1 | 22.1, open |
 
-What is still open stands in `signoff/pending`: the unchopped noise stretch row, the chopped offset at ss_cold and ff_hot, the model's 20 mV step, the logic's flow and the testbench around the model, and the drawing of the choppers. `signoff/core.toml` and `signoff/blocks.toml` read SIGNOFF PASS, and `signoff/halrail.toml` reads SIGNOFF OPEN with only those items. The CI run (`.ci/run`) on a clean clone of commit 3f64b3c with an empty HOME ended that way too, with 107 tests passed, in 1447 s on 8 cores.
+The rows of the 20 mV step, of power-down, of the bias generator and the output stage alone, every row of the chopped mode, the logic and the model's modes are the project's own, beside the specification's. The loop gain is measured by double injection at the break between `out` and `inn`, and the gain margin is printed beside the phase margin. The mismatch rows of the slow and fast corners are the project's own, because the locked row samples mismatch at the typical corner only. The unchopped noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The chopped noise is folded from the same spectrum at the odd harmonics of 200 kHz, so both are estimates, and the chopped one meets 150 nV/rtHz with 0.5 nV/rtHz to spare at ff_hot. The logic's slack comes from the flow's own timing at the kit's slow (ss, 1.28 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, with the clock at 440 kHz, derates of 0.95 and 1.05 and a hold margin of 0.1 ns, and the transistor-level runs show the same netlist at 1.1 V.
+
+The drawn core's own configuration, `signoff/core.toml`, and the drawn bias generator and output stage's configuration, `signoff/blocks.toml`, pass with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match for every cell. The short testbenches, the power-down testbenches, the phase driver's testbench and the mode changes also run at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`, which names its run and says what ran there: no mismatch, no model, no noise, no chopped offset or THD and no logic on transistors). The real-number model (`model/halrail.sv`) is fitted at each corner from simulations of the buffer with its four blocks extracted, and carries the power-down, the chopped mode and the range ends. Its 0.1 % settling time at `cs` agrees with the transistors' within 6.6 % on a 0.5 V step, and its wake-up within 7.6 %.
+
+What is still open stands in `signoff/pending`: the unchopped noise stretch row, the chopped offset at ss_cold and ff_hot, three rows of the model (the 20 mV step at ss_cold and ff_hot, the chopped ripple at tt and ff_hot, the steps to the range ends at ff_hot), and the drawing of the choppers with the whole macro. `signoff/core.toml` and `signoff/blocks.toml` read SIGNOFF PASS, and `signoff/halrail.toml` reads SIGNOFF OPEN with only those items, in run E, which passed its 157 tests and exited 0.
 
 ## Layout
 

@@ -257,4 +257,4 @@ Fix: the nulling resistor went from 7 kohm to 8 kohm (L = 20 um to 23 um), which
 
 With the logic's flow, its transistor-level runs and the model's new decks, `.ci/run` took 32.8 minutes on a clean clone of commit 71f24c2 (1968 s), of which 1746 s went to the buffer's configuration. Its testbenches used 225 CPU minutes, 132 of them in the 43 chopped THD runs and 43 in the 64 unchopped ones, and the two small configurations of the drawn blocks ran after it, one at a time.
 
-Fix: the unchopped THD testbench measures two periods after one period of settling, instead of four. On the records of that CI run, THD over the last two periods equals THD over four to 0.0001 dB at the three corners and on two mismatch samples, and `signoff sim thd` with the shorter deck gave the same figures (-88.373, -85.240 and -83.817 dBc at 0.8 Vpp, -86.52 dBc at 1.0 Vpp at tt). The chopped THD testbench keeps its two periods, because over one period its THD read 2 dB to 4 dB higher. `make check` now runs the tests, the logic, the layouts and the flow four at a time, and runs the drawn blocks' two configurations beside the buffer's.
+Fix: the unchopped THD testbench measures two periods after one period of settling, instead of four. On the records of that CI run, THD over the last two periods equals THD over four to 0.0001 dB at the three corners and on two mismatch samples, and `signoff sim thd` with the shorter deck gave the same figures (-88.373, -85.240 and -83.817 dBc at 0.8 Vpp, -86.52 dBc at 1.0 Vpp at tt). The chopped THD testbench keeps its two periods, because over one period its THD read 2 dB to 4 dB higher. `make check` now runs the tests, the logic, the layouts and the flow four at a time, and runs the drawn blocks' two configurations beside the buffer's. The first run of that stopped in the stock flow, whose makefile inherited the parallel job server and asked for a floorplan file before it had written it, so `logic/flow.sh` now clears `MAKEFLAGS` before it starts the flow.
