@@ -19,20 +19,23 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def compile_testbench(directory, name):
+def compile_icarus(directory, top, sources):
     # Build one testbench, and fail on any warning
-    sources = [DESIGN, Path("logic") / f"{name}.sv"]
     for source in sources:
         if not source.is_file():
             raise BenchError(f"{source} is missing")
-    image = directory / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-s", name, "-o", str(image), *map(str, sources)]
-    progress(f"compiling {name}")
+    image = directory / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *map(str, sources)]
+    progress(f"compiling {top}")
     result = subprocess.run(command, capture_output=True, text=True)
-    (directory / f"{name}.compile.log").write_text(result.stdout + result.stderr, encoding="utf-8")
+    (directory / f"{top}.compile.log").write_text(result.stdout + result.stderr, encoding="utf-8")
     if result.returncode != 0 or result.stderr.strip():
-        raise BenchError(f"iverilog failed on {name}: {(result.stderr or result.stdout).strip()}")
+        raise BenchError(f"iverilog failed on {top}: {(result.stderr or result.stdout).strip()}")
     return image
+
+
+def compile_testbench(directory, name):
+    return compile_icarus(directory, name, [DESIGN, Path("logic") / f"{name}.sv"])
 
 
 def run_testbench(directory, name, figure, image):

@@ -7,34 +7,13 @@ import sys
 import tempfile
 from pathlib import Path
 
+from logic.bench import BenchError, compile_icarus, progress
+
 SOURCES = (Path("model/halrail.sv"), Path("logic/halrail_ctrl.sv"), Path("model/halrail_modes_tb.sv"))
 TOP = "halrail_modes_tb"
 
 # Parameters typed from a fit at the typical corner, named on their first line
 PARAMETERS = Path("tests/cases/halrail_params_tt.dat")
-
-
-class BenchError(Exception):
-    pass
-
-
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def compile_testbench(directory):
-    # Build the testbench, and fail on any warning
-    for source in SOURCES:
-        if not source.is_file():
-            raise BenchError(f"{source} is missing")
-    image = directory / f"{TOP}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(image), *map(str, SOURCES)]
-    progress(f"compiling {TOP}")
-    result = subprocess.run(command, capture_output=True, text=True)
-    (directory / f"{TOP}.compile.log").write_text(result.stdout + result.stderr, encoding="utf-8")
-    if result.returncode != 0 or result.stderr.strip():
-        raise BenchError(f"iverilog failed: {(result.stderr or result.stdout).strip()}")
-    return image
 
 
 def run_testbench(directory, image, parameters):
@@ -68,7 +47,7 @@ def main():
     directory = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="halrail_modes_"))
     directory.mkdir(parents=True, exist_ok=True)
     progress(f"working in {directory}")
-    count = run_testbench(directory, compile_testbench(directory), PARAMETERS)
+    count = run_testbench(directory, compile_icarus(directory, TOP, SOURCES), PARAMETERS)
     progress(f"{TOP}: failures = {count}")
     print(f"failures = {count}")
 
