@@ -106,7 +106,7 @@ The control logic and the model:
 
 The rows of the 20 mV step, of power-down, of the bias generator and the output stage alone, every row of the chopped mode, the logic and the model's modes are the project's own, beside the specification's. The loop gain is measured by double injection at the break between `out` and `inn`, and the gain margin is printed beside the phase margin. The mismatch rows of the slow and fast corners are the project's own, because the locked row samples mismatch at the typical corner only. The unchopped noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included, and it misses the stretch row because bulk drive divides the input transconductance by about four. The chopped noise is folded from the same spectrum at the odd harmonics of 200 kHz, so both are estimates, and the chopped one meets 150 nV/rtHz with 0.5 nV/rtHz to spare at ff_hot. The logic's slack comes from the flow's own timing at the kit's slow (ss, 1.28 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, with the clock at 440 kHz, derates of 0.95 and 1.05 and a hold margin of 0.1 ns, and the transistor-level runs show the same netlist at 1.1 V.
 
-The drawn core's own configuration, `signoff/core.toml`, and the drawn bias generator and output stage's configuration, `signoff/blocks.toml`, pass with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match for every cell. The short testbenches, the power-down testbenches, the phase driver's testbench and the mode changes also run at twelve crossing corners, where process, supply, temperature and the passives pull apart (`doc/crossings.md`, which names its run and says what ran there: no mismatch, no model, no noise, no chopped offset or THD and no logic on transistors). The real-number model (`model/halrail.sv`) is fitted at each corner from simulations of the buffer with its four blocks extracted, and carries the power-down, the chopped mode and the range ends. Its 0.1 % settling time at `cs` agrees with the transistors' within 6.6 % on a 0.5 V step, and its wake-up within 7.6 %.
+The drawn core's own configuration, `signoff/core.toml`, and the drawn bias generator and output stage's configuration, `signoff/blocks.toml`, pass with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match for every cell. The short testbenches, the power-down testbenches, the phase driver's testbench and the mode changes also meet every binding row at twelve crossing corners (`make crossings` at commit 6501a2a), where process, supply, temperature and the passives pull apart (`doc/crossings.md`, which names its run and says what ran there: no mismatch, no model, no noise, no chopped offset or THD and no logic on transistors). The real-number model (`model/halrail.sv`) is fitted at each corner from simulations of the buffer with its four blocks extracted, and carries the power-down, the chopped mode and the range ends. Its 0.1 % settling time at `cs` agrees with the transistors' within 6.6 % on a 0.5 V step, and its wake-up within 7.6 %.
 
 What is still open stands in `signoff/pending`: the unchopped noise stretch row, the chopped offset at ss_cold and ff_hot, three rows of the model (the 20 mV step at ss_cold and ff_hot, the chopped ripple at tt and ff_hot, the steps to the range ends at ff_hot), and the drawing of the choppers with the whole macro. `signoff/core.toml` and `signoff/blocks.toml` read SIGNOFF PASS, and `signoff/halrail.toml` reads SIGNOFF OPEN with only those items, in run E, which passed its 157 tests and exited 0.
 

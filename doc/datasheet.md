@@ -41,32 +41,32 @@ Unless named otherwise, the figures come from run E: the CI run (`.ci/run`) on a
 
 | Figure | Condition | Min | Typ | Max | Crossings | Limit |
 |---|---|---|---|---|---|---|
-| THD (dBc) | 2 kHz, 0.8 Vpp at mid-supply | -88.4 | -88.4 | -83.8 | -89.3 to -81.3 | at most -55 |
+| THD (dBc) | 2 kHz, 0.8 Vpp at mid-supply | -88.4 | -88.4 | -83.8 | -89.2 to -81.4 | at most -55 |
 | THD over 20 mismatch samples, worst (dBc) | as above | -66.1 | -63.9 | -61.9 | not run | at most -55 |
 | THD (dBc) | 2 kHz, 1.0 Vpp, tt | | -86.5 | | -87.1 to -66.9 | at most -50, stretch |
-| Open-loop DC gain (dB) | input at 0.15 V, mid-supply, VDD - 0.15 V | 63.3 | 68.7 | 72.0 | 63.0 to 72.5 | at least 60 |
-| Gain spread over those points (dB) | | 2.1 | 2.2 | 5.1 | 1.9 to 4.7 | at most 6 |
-| Unity-gain bandwidth (MHz) | into the load, three input levels | 2.06 | 2.19 | 2.35 | 1.67 to 2.51 | at least 1.5 |
-| Phase margin (deg) | three input levels | 62.3 | 62.4 | 68.5 | 56.1 to 68.4 | at least 55 |
+| Open-loop DC gain (dB) | input at 0.15 V, mid-supply, VDD - 0.15 V | 63.3 | 68.7 | 72.0 | 62.9 to 72.3 | at least 60 |
+| Gain spread over those points (dB) | | 2.1 | 2.2 | 5.1 | 2.0 to 5.1 | at most 6 |
+| Unity-gain bandwidth (MHz) | into the load, three input levels | 2.06 | 2.19 | 2.35 | 1.66 to 2.50 | at least 1.5 |
+| Phase margin (deg) | three input levels | 62.3 | 62.4 | 68.5 | 56.1 to 69.0 | at least 55 |
 | Gain margin (dB) | three input levels | 16.2 | 17.0 | 27.4 | not recorded | none |
-| Settling to 0.1 % at `cs` (us) | 0.5 V step about mid-supply, rising and falling | 0.31 | 0.65 | 0.72 | 0.53 to 0.74 | at most 2 |
+| Settling to 0.1 % at `cs` (us) | 0.5 V step about mid-supply, rising and falling | 0.31 | 0.65 | 0.72 | 0.55 to 0.76 | at most 2 |
 | Supply current (uA) | running | | 60.6 | | 56.3 to 64.9 | at most 90 at tt |
-| Tracking error (mV) | 0.15 V to VDD - 0.15 V | 0.48 | 0.48 | 2.27 | 0.56 to 2.26 | at most 10 |
+| Tracking error (mV) | 0.15 V to VDD - 0.15 V | 0.48 | 0.48 | 2.27 | 0.58 to 2.27 | at most 10 |
 | Bulk-source forward bias (mV) | 0.15 V to VDD - 0.15 V, DC | 278 | 310 | 367 | 274 to 370 | at most 400 |
 | Bulk-source forward bias during steps (mV) | 0.5 V steps that end at 0.15 V and VDD - 0.15 V | 296 | 385 | 481 | not run | reported |
 | Bulk-source forward bias during steps (mV) | full-range steps | 312 | 455 | 543 | not run | reported |
-| Power-up to 1 mV (us) | VDD ramp, three input levels | 0.87 | 1.05 | 1.20 | 0.86 to 1.23 | at most 20 |
-| Input current at 70 C (nA) | 0.15 V to VDD - 0.15 V, largest | 4.3 | 7.8 | 10.0 | 4.3 to 11.2 | reported |
+| Power-up to 1 mV (us) | VDD ramp, three input levels | 0.87 | 1.05 | 1.20 | 0.87 to 1.25 | at most 20 |
+| Input current at 70 C (nA) | 0.15 V to VDD - 0.15 V, largest | 4.3 | 7.8 | 10.0 | 4.3 to 10.8 | reported |
 | Untrimmed offset (mV) | mid-supply, 20 samples at tt | | -12.8 to 11.6 at 3 sigma | | not run | reported |
 | Input-referred noise at 1 kHz (nV/rtHz) | estimate from `.noise` | 516 | 590 | 687 | not run | at most 150, stretch, missed |
-| Supply current in power-down (nA) | `en` low, three input levels | 0.30 | 0.74 | 49.9 | 0.43 to 31.8 | at most 200, and 5 at tt |
-| Wake-up to 1 mV (us) | `en` rising, three input levels | 1.36 | 1.75 | 2.00 | 1.60 to 9.63 | at most 10 |
-| Return to the awake waveform within 1 mV (us) | `en` low for 100 us in a 2 kHz, 0.8 Vpp sine | 1.47 | 1.69 | 2.00 | 1.28 to 1.97 | at most 10 |
-| Current into `out` in power-down (nA) | `out` held at 0.15 V and VDD - 0.15 V | 0.010 | 0.14 | 44.6 | 0.03 to 44.7 | at most 100 |
+| Supply current in power-down (nA) | `en` low, three input levels | 0.30 | 0.74 | 49.9 | 0.37 to 49.9 | at most 200, and 5 at tt |
+| Wake-up to 1 mV (us) | `en` rising, three input levels | 1.36 | 1.75 | 2.00 | 1.57 to 2.02 | at most 10 |
+| Return to the awake waveform within 1 mV (us) | `en` low for 100 us in a 2 kHz, 0.8 Vpp sine | 1.47 | 1.69 | 2.00 | 1.33 to 2.08 | at most 10 |
+| Current into `out` in power-down (nA) | `out` held at 0.15 V and VDD - 0.15 V | 0.010 | 0.14 | 44.6 | 0.04 to 44.6 | at most 100 |
 | Model's 0.1 % settling time against the transistors (%) | 0.5 V step at `cs`, rising and falling | 2.3 | 2.8 | 6.6 | not run | at most 15 |
 | Model's 0.1 % settling time against the transistors (%) | 20 mV step at mid-supply | 0.5 | 0.8 | 19.4 | not run | at most 15, open |
 
-The wake-up of 9.63 us at the crossing corner ff_1v1_0c (ff, 1.1 V, 0 C, input at mid-supply) ends in a tail of about 2 mV that decays over several microseconds, while the same deck with the input chopper held closed in power-down wakes in 1.61 us. The input chopper opens with `en` low, so the pairs' wells float while the buffer sleeps, and the tail comes with their reconnection. The rows of the sign-off corners stay under 2 us.
+At the crossing corners the wake-up takes 1.57 us to 2.02 us. At commit 99ea87c it took 9.63 us at ff_1v1_0c (ff, 1.1 V, 0 C, input at mid-supply), in a tail of about 2 mV, and no such tail shows in this run.
 
 The mismatch rows at ss_cold and ff_hot are the project's own, because the specification samples mismatch at the typical corner only. The noise figure is the total input-referred noise from `.noise`, the 10 kohm source resistor included. It is an estimate, because ngspice has no periodic noise analysis, and it misses the stretch limit by a factor of about four, because bulk drive divides the input transconductance by about four.
 
