@@ -29,8 +29,10 @@ xmpnc2 nc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd
 xmnc nc nc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=3 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ 0.23 of the unit's W/L, leaves about 0.16 V across the bottom sinks
 
 * enable buffer
-* Every power-down switch hangs on en_buf or enb, so all of them change at the
-* threshold of the first inverter, however slow the edge of en.
+* Every power-down switch hangs on en_buf or enb, so the pull-ups and the
+* pull-downs change at the threshold of the first inverter. The output header
+* on enb opens shortly before the phase driver, which runs from en_buf through
+* a delay of its own, opens the input switches.
 xmenn en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbufn en_buf en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

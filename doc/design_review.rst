@@ -182,7 +182,7 @@ The power-down mode was reviewed with the plan's later additions before it was d
    * - R30
      - The pull-ups of ``pb``, ``pc`` and ``o1`` were gated by ``en`` itself and the pull-downs by ``enb``. On a 100 us ramp of ``en`` the pull-ups still conducted while the bias ran: the supply current peaked at 87 uA at ss_cold, and at ff_hot the output settled only once ``en`` reached 1.10 V.
      - Power-down and wake-up depend on the edge rate of ``en``
-     - Three inverters buffer ``en``. The pull-ups, the wake-up enable and the phase driver take ``en_buf``, the pull-downs and the output header ``enb``, so every switch changes at one threshold. The datasheet gives 10 us as the slowest edge of ``en``.
+     - Three inverters buffer ``en``. The pull-ups, the wake-up enable and the phase driver take ``en_buf``, the pull-downs and the output header ``enb``, so the pull-ups and the pull-downs change at the first inverter's threshold. The output header still opens shortly before the phase driver opens the input switches. The datasheet gives 10 us as the slowest edge of ``en``.
      - ``wake_slow_en`` (10 us ramps of ``en``, at most 10 us at every corner) and ``slow_en_peak_current``, printed (testbench ``powerdown``)
    * - R31
      - With the sampling gate closed, ``out`` climbed 124 mV to 233 mV within 2 us of ``en`` falling, and on waking it dived 0.4 V to 0.75 V below its input. Pulling ``o1`` to ``vdd`` carries its 0.5 V to 0.8 V step through the Miller capacitor onto the floating ``out``, whatever the order of the pulls.

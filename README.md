@@ -2,7 +2,7 @@
 
 halrail is a rail-to-rail input, unity-gain buffer for the ADC of a wearable ECG patch on SKY130. It takes the electrode front end's output, follows it from 0.15 V to VDD - 0.15 V, and drives the ADC's 5 pF sampling capacitor through its closed sampling gate. It runs from one rail of 1.1 V to 1.3 V between 0 C and 70 C and holds its distortion below -55 dBc for 0.8 Vpp at 2 kHz. Between samples it sleeps at under a nanoampere at the typical corner (`en` low), and it wakes within 2.1 us. For the ECG band it has a chopped low-noise mode (`chop` high), in which the flicker noise and the offset of the input pair and the summing stage move to the 200 kHz chopping frequency and the ADC takes the mean of one sample in each phase.
 
-The input stage is a complementary pair of bulk-driven transistors. Their gates are held at the rails and the signal drives their wells, so the stage works with less than one threshold of headroom. Both pairs carry the whole input range, so no pair hands over inside the signal swing. A tail-current switch, gated by the P pair's own forward bias, hands part of the P tail to the N pair below the input range and hands nothing inside it. A folded-cascode stage sums the pairs' currents, and a pfet_01v8 common-source stage with Miller compensation gives the second gain stage. In power-down, switches inside the bias generator pull every bias gate to its off rail and hold the reference pin at ground, and a header in the output transistor's source opens, so `out` is left at high impedance without a kick through the Miller capacitor. Every power-down switch hangs on one buffered enable, so all of them change at one threshold however slowly `en` moves.
+The input stage is a complementary pair of bulk-driven transistors. Their gates are held at the rails and the signal drives their wells, so the stage works with less than one threshold of headroom. Both pairs carry the whole input range, so no pair hands over inside the signal swing. A tail-current switch, gated by the P pair's own forward bias, hands part of the P tail to the N pair below the input range and hands nothing inside it. A folded-cascode stage sums the pairs' currents, and a pfet_01v8 common-source stage with Miller compensation gives the second gain stage. In power-down, switches inside the bias generator pull every bias gate to its off rail and hold the reference pin at ground, and a header in the output transistor's source opens, so `out` is left at high impedance without a kick through the Miller capacitor. Every power-down switch hangs on one buffered enable, but they do not all change at once: the output header opens shortly before the input switches do, and in between the loop pulls `out` down. On 10 us ramps of `en` the move of `out` over the first 5 us asleep fails its 50 mV limit at ss_cold, and the datasheet's sequence, which opens the sampling gate before `en` falls, keeps that move off a held sample.
 
 In the chopped mode an input chopper swaps `inp` and `inn` at the pairs' wells, and a demodulating chopper swaps the folding nodes onto the cascodes' sources, so the pairs, the top sources and the bottom sinks are chopped together. A small logic block (`halrail_ctrl`, SystemVerilog, taken through the kit's stock OpenROAD flow) toggles the phase on every rising edge of a 400 kHz clock, and a transistor-level phase driver (`halrail_phase`) gives the input switches non-overlapping phases and the middle switches overlapping ones. The driver holds phase A whenever `chop` is low, so the unchopped buffer has the choppers in its path but never switches them, and it drives the `ph` pin from the phase that the switches apply.
 
@@ -54,7 +54,7 @@ Every figure below comes from run E: the CI run (`.ci/run`) on a clean clone of 
 | Supply current in power-down (nA) | at most 200, and 5 at tt | 0.74 | 0.37 | 49.9 |
 | Wake-up to 1 mV from `en` rising (us) | at most 10 | 1.75 | 1.67 | 2.00 |
 | Wake-up on 10 us ramps of `en` (us) | at most 10 | 1.97 | 2.67 | 2.33 |
-| Largest move of `out` over 5 us after `en` falls, gate closed (mV) | at most 50 | 20.0 | 26.3 | 34.4 |
+| Largest move of `out` over 5 us after `en` falls, gate closed, 50 ns edges of `en` (mV) | at most 50 | 20.0 | 26.3 | 34.4 |
 | Back on a 2 kHz sine within 1 mV after a sleep (us) | at most 10 | 1.69 | 1.47 | 2.00 |
 | Current into `out` in power-down (nA) | at most 100 | 0.14 | 0.04 | 44.6 |
 | Drift of the floating `out` asleep, reported (mV/us) | | 0.29 | 0.36 | 3.02 |
@@ -75,7 +75,7 @@ The chopped mode, with `chop` high and a 400 kHz clock:
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.3 V, 70 C |
 |---|---|---|---|---|
 | Input-referred noise at 1 kHz, chopped, estimate (nV/rtHz) | at most 150 | 125 | 110 | 149.5 |
-| Noise from 0.05 Hz to 150 Hz, unchopped and chopped, estimates (uV rms) | | 42.0 and 1.53 | 37.2 and 1.34 | 48.4 and 1.83 |
+| Noise from 0.05 Hz to 150 Hz, unchopped and chopped (continuous-time output before sampling), estimates (uV rms) | | 42.0 and 1.53 | 37.2 and 1.34 | 48.4 and 1.83 |
 | Offset of the two-phase mean, 3 sigma bounds of 20 samples (mV) | -1 to 1 | -0.79 to 0.85 | -1.66 to -0.08, open | 0.69 to 2.64, open |
 | THD, 2 kHz, 0.8 Vpp, chopped (dBc) | at most -55 | -68.3 | -73.4 | -67.6 |
 | The same over 20 mismatch samples, worst (dBc) | at most -55 | -66.9 | -68.0 | |

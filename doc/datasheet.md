@@ -76,7 +76,7 @@ The offset is reported as it comes, without trim, as the mean and 3 sigma of 20 
 
 ## Power-down
 
-With `en` low, switches inside the bias generator pull the PMOS source and cascode gates (`pb`, `pc`) to `vdd` and the NMOS sink and cascode gates (`nb`, `nc`) to `vss`, and a switch holds `ibias` at `vss`, which also turns the reference diode off. In the output stage an 80 um header in the output transistor's source opens and the sink's gate is pulled to `vss`, so `out` is left at high impedance. The output transistor's gate `o1` is left where it was, because pulling it to `vdd` would carry its 0.5 V to 0.8 V step through the 2.2 pF Miller capacitor onto `out`. The phase driver opens both phases of the input chopper, so a sleeping `out` can't reach `inp`. Three inverters in the bias generator buffer `en` into `en_buf` and `enb`, and every switch hangs on one of them, so all of them change at the first inverter's threshold however slowly `en` moves. Every pull-off switch sits beside the signal path and is narrow and long, because it hangs on a bias net while the buffer runs.
+With `en` low, switches inside the bias generator pull the PMOS source and cascode gates (`pb`, `pc`) to `vdd` and the NMOS sink and cascode gates (`nb`, `nc`) to `vss`, and a switch holds `ibias` at `vss`, which also turns the reference diode off. In the output stage an 80 um header in the output transistor's source opens and the sink's gate is pulled to `vss`, so `out` is left at high impedance. The output transistor's gate `o1` is left where it was, because pulling it to `vdd` would carry its 0.5 V to 0.8 V step through the 2.2 pF Miller capacitor onto `out`. The phase driver opens both phases of the input chopper, so a sleeping `out` can't reach `inp`. Three inverters in the bias generator buffer `en` into `en_buf` and `enb`, and every switch hangs on one of them. They do not all change at once: the output header, on `enb`, opens shortly before the input switches, whose phase driver runs from `en_buf` through a delay of its own. In between, the loop is still closed around an output stage with no source current, so the sink and the loop pull `out` down until the input switches open. Every pull-off switch sits beside the signal path and is narrow and long, because it hangs on a bias net while the buffer runs.
 
 The supply current in power-down counts only what flows into the buffer's own `vdd` pin. In the `powerdown` testbench the 1 uA reference comes from a PMOS mirror on the patch's supply, with its own compliance, and while the buffer sleeps that current flows through the pin's switch into `vss`. Switch the patch's reference off with `en` so that it does not burn its 1 uA in the switch.
 
@@ -89,7 +89,7 @@ When `en` rises, the 1 uA reference alone would need about 9 us to pull `pb` dow
 Follow this sequence from the ADC's controller:
 
 1. Open the sampling gate.
-2. Take `en` low. Its edges may take up to 10 us, the slowest edge that the testbenches run.
+2. Take `en` low. Its edges may take up to 10 us, the slowest edge that the testbenches run. On 10 us ramps of `en` the move of `out` on entry fails the 50 mV limit of the table below at ss_cold, and opening the sampling gate first (step 1) keeps it off a held sample. On the ramps the `powerdown` testbench reads only the wake-up time and the peak supply current.
 3. Take `en` high to wake the buffer.
 4. Close the sampling gate only after the wake-up time of the table below.
 
@@ -103,7 +103,7 @@ The figures come from the `powerdown` testbench in run E, with the input at 0.15
 | Wake-up, from the enable's midpoint to 1 mV of the final value (us) | 1.75 | 1.67 | 2.00 | at most 10 |
 | Wake-up on a 10 us ramp of `en`, from the ramp's midpoint (us) | 1.97 | 2.67 | 2.33 | at most 10 |
 | Largest supply current on the 10 us ramps (uA) | 202 | 129 | 255 | reported |
-| Largest move of `out` over the first 5 us asleep, gate closed (mV) | 20.0 | 26.3 | 34.4 | at most 50 |
+| Largest move of `out` over the first 5 us asleep, gate closed, 50 ns edges of `en` (mV) | 20.0 | 26.3 | 34.4 | at most 50 |
 | Drift of `out` while asleep, largest (mV/us) | 0.29 | 0.36 | 3.02 | reported |
 | Largest dip of `out` below its input on waking (mV) | 140 | 145 | 282 | reported |
 | Current into `out` held at 0.15 V and VDD - 0.15 V (nA) | 0.14 | 0.04 | 44.6 | at most 100 |
@@ -131,7 +131,7 @@ The figures come from run E (see Characteristics), with the same load and source
 |---|---|---|---|---|---|
 | Input-referred noise at 1 kHz, estimate (nV/rtHz) | chopped, from `.noise` in phase A | 125 | 110 | 149.5 | at most 150 |
 | Noise from 0.05 Hz to 150 Hz, estimate (uV rms) | unchopped | 42.0 | 37.2 | 48.4 | reported |
-| Noise from 0.05 Hz to 150 Hz, estimate (uV rms) | chopped | 1.53 | 1.34 | 1.83 | reported |
+| Noise from 0.05 Hz to 150 Hz, estimate (uV rms) | chopped, the continuous-time output before sampling | 1.53 | 1.34 | 1.83 | reported |
 | Offset of the two-phase mean (mV) | input at mid-supply, 3 sigma bounds of 20 samples | -0.79 to 0.85 | -1.66 to -0.08 | 0.69 to 2.64 | -1 to 1, open at ss_cold and ff_hot |
 | THD (dBc) | 2 kHz, 0.8 Vpp at mid-supply | -68.3 | -73.4 | -67.6 | at most -55 |
 | THD over 20 mismatch samples, worst (dBc) | as above | -66.9 | -68.0 | not run | at most -55 |
@@ -142,6 +142,8 @@ The figures come from run E (see Characteristics), with the same load and source
 | Follower error with the clock stopped in phase B (mV) | 2 kHz sine | 0.32 | 0.96 | 1.89 | at most 10 |
 | Open-loop DC gain in phase B (dB) | input at 0.15 V, mid-supply, VDD - 0.15 V | 68.7 | 66.9 | 63.3 | at least 60 |
 | Phase margin in phase B (deg) | three input levels | 62.3 | 62.3 | 62.6 | at least 55 |
+
+Samples of `cs` taken as in [Taking the two-phase mean](#taking-the-two-phase-mean) also carry the buffer's wideband noise up to its closed-loop bandwidth, aliased into the band, so their two-phase means hold several times the chopped band noise of the table unless `cs` is band-limited before it is sampled.
 
 The ripple holds the square wave of the offset and the short kicks of charge that the switches inject at each phase change. In the waveform of one mismatch sample at tt the kick was gone 0.25 us after the phase change, well before the end of the phase, where the two-phase mean is taken. The kicks grow toward the ends of the swing: in the `modechange` run at tt at commit 4334344, before the dummies on `inn` (a 2 kHz, 0.8 Vpp sine, rerun by hand with its waveforms written out), they moved `cs` by up to 21 mV from the input while chopping, against 0.35 mV of steady error unchopped. No change of `chop` and no stop of the clock moved `cs` further than the kicks, and the bias net `pb` stayed within 1 mV through every change. The THD of the chopped follower is worse than the unchopped one's at nominal, but it improves on the worst mismatch sample by 3 dB to 6 dB, since chopping takes the offset that moves with the common mode out of the base band. The mode-change figure is taken without mismatch, where the chopped and unchopped errors differ little; the figure says that no change leaves a latch or a slow tail behind.
 
