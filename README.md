@@ -2,7 +2,7 @@
 
 halrail is a rail-to-rail input, unity-gain buffer for the ADC of a wearable ECG patch on SKY130. It takes the electrode front end's output, follows it from 0.15 V to VDD - 0.15 V, and drives the ADC's 5 pF sampling capacitor through its closed sampling gate. It runs from one rail of 1.1 V to 1.3 V between 0 C and 70 C and holds its distortion below -55 dBc for 0.8 Vpp at 2 kHz. Between samples it sleeps at under a nanoampere at the typical corner (`en` low), and it wakes within 2.1 us. For the ECG band it has a chopped low-noise mode (`chop` high), in which the flicker noise and the offset of the input pair and the summing stage move to the 200 kHz chopping frequency and the ADC takes the mean of one sample in each phase.
 
-The input stage is a complementary pair of bulk-driven transistors. Their gates are held at the rails and the signal drives their wells, so the stage works with less than one threshold of headroom. Both pairs carry the whole input range, so no pair hands over inside the signal swing. A tail-current switch, gated by the P pair's own forward bias, hands part of the P tail to the N pair below the input range and hands nothing inside it. A folded-cascode stage sums the pairs' currents, and a pfet_01v8 common-source stage with Miller compensation gives the second gain stage. In power-down, switches inside the bias generator pull every bias gate to its off rail and hold the reference pin at ground, and a header in the output transistor's source opens, so `out` is left at high impedance without a kick through the Miller capacitor. Every power-down switch hangs on one buffered enable, but they do not all change at once: the output header opens shortly before the input switches do, and in between the loop pulls `out` down. On 10 us ramps of `en` the move of `out` over the first 5 us asleep fails its 50 mV limit at ss_cold, and the datasheet's sequence, which opens the sampling gate before `en` falls, keeps that move off a held sample.
+The input stage is a complementary pair of bulk-driven transistors. Their gates are held at the rails and the signal drives their wells, so the stage works with less than one threshold of headroom. Both pairs carry the whole input range, so no pair hands over inside the signal swing. A tail-current switch, gated by the P pair's own forward bias, hands part of the P tail to the N pair below the input range and hands nothing inside it. A folded-cascode stage sums the pairs' currents, and a pfet_01v8 common-source stage with Miller compensation gives the second gain stage. In power-down, switches inside the bias generator pull every bias gate to its off rail and hold the reference pin at ground, and a header in the output transistor's source opens, so `out` is left at high impedance without a kick through the Miller capacitor. Every power-down switch hangs on one buffered enable, but they do not all change at once: the output header opens shortly before the input switches do, and in between the loop pulls `out` down. On 10 us ramps of `en` that move fails its 50 mV limit at ss_cold, and the datasheet's sequence keeps it off a held sample.
 
 In the chopped mode an input chopper swaps `inp` and `inn` at the pairs' wells, and a demodulating chopper swaps the folding nodes onto the cascodes' sources, so the pairs, the top sources and the bottom sinks are chopped together. A small logic block (`halrail_ctrl`, SystemVerilog, taken through the kit's stock OpenROAD flow) toggles the phase on every rising edge of a 400 kHz clock, and a transistor-level phase driver (`halrail_phase`) gives the input switches non-overlapping phases and the middle switches overlapping ones. The driver holds phase A whenever `chop` is low, so the unchopped buffer has the choppers in its path but never switches them, and it drives the `ph` pin from the phase that the switches apply.
 

@@ -89,13 +89,13 @@ When `en` rises, the 1 uA reference alone would need about 9 us to pull `pb` dow
 Follow this sequence from the ADC's controller:
 
 1. Open the sampling gate.
-2. Take `en` low. Its edges may take up to 10 us, the slowest edge that the testbenches run. On 10 us ramps of `en` the move of `out` on entry fails the 50 mV limit of the table below at ss_cold, and opening the sampling gate first (step 1) keeps it off a held sample. On the ramps the `powerdown` testbench reads only the wake-up time and the peak supply current.
+2. Take `en` low. Its edges may take up to 10 us, the slowest edge that the testbenches run. On 10 us ramps of `en` the move of `out` on entry fails the 50 mV limit of the table below at ss_cold, and opening the sampling gate first (step 1) keeps it off a held sample.
 3. Take `en` high to wake the buffer.
 4. Close the sampling gate only after the wake-up time of the table below.
 
 With the gate closed, power-down entry and wake-up move `out`. The header and the sink turn off within a few nanoseconds of each other, and the largest move over the first 5 us asleep is given below. The largest part of what remains is the channel charge of the input chopper's 128 um switch on `inn`, which it releases onto the floating `out` as it opens. While asleep, `o1` and `out` drift with leakage, up to about 2 mV/us at ff_hot, so `out` does not hold a sample. On waking, `out` dips below its input while the sink starts ahead of the output transistor, and it is back within 1 mV in the wake-up time.
 
-The figures come from the `powerdown` testbench in run E, with the input at 0.15 V, mid-supply and VDD - 0.15 V, `en` falling at 20 us and rising at 100 us on 50 ns edges through 1 kohm, and a fourth run at mid-supply on 10 us ramps of `en`.
+The figures come from the `powerdown` testbench in run E, with the input at 0.15 V, mid-supply and VDD - 0.15 V, `en` falling at 20 us and rising at 100 us on 50 ns edges through 1 kohm, and a fourth run at mid-supply on 10 us ramps of `en`, on which it reads only the wake-up time and the peak supply current.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|

@@ -223,7 +223,7 @@ The rest was the channel charge of the 128 um pfet switch on `inn`, released ont
 
 The pull-ups of `pb`, `pc` and `o1` were gated by `en` itself and the pull-downs by `enb`, the output of one inverter. On a slow edge of `en` the pull-ups still conducted while the bias generator ran. On 100 us ramps of `en` with the input at mid-supply (schematic runs at the three corners), the supply current peaked at 87 uA at ss_cold while the pull-ups fought the bias, and at ff_hot the output settled only once `en` had reached 1.10 V, 34 us after the ramp's midpoint.
 
-Fix: three inverters buffer `en` in the bias generator. The pull-ups and the wake-up enable take `en_buf`, and the pull-downs, the output header and the phase driver's enable take `enb` or `en_buf`, so the pull-ups and the pull-downs change at the first inverter's threshold. The output header still opens shortly before the phase driver opens the input switches. The same 100 us ramps then settled with `en` at 0.62 V to 0.71 V, 3.6 us to 6.3 us after the ramp's midpoint. The peaks of 137 uA to 175 uA are the wake-up's own start-up current, which a fast edge draws as well.
+Fix: three inverters buffer `en` in the bias generator. The pull-ups and the wake-up enable take `en_buf`, and the pull-downs, the output header and the phase driver's enable take `enb` or `en_buf`, so the pull-ups and the pull-downs change at the first inverter's threshold. The same 100 us ramps then settled with `en` at 0.62 V to 0.71 V, 3.6 us to 6.3 us after the ramp's midpoint. The peaks of 137 uA to 175 uA are the wake-up's own start-up current, which a fast edge draws as well.
 
 ## Model's chopped ripple wrong at the range ends
 
